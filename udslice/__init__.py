@@ -1,0 +1,3 @@
+# udslice generator
+
+__version__ = "0.1.0"

@@ -1,0 +1,5 @@
+# Generator errors
+
+
+class UdsliceError(ValueError):
+    """Bad input to the generator, with a message that names the cause."""

@@ -1,0 +1,7 @@
+# Slice registry
+
+from .end_cap import EndCap
+from .guard_tap import GuardTap
+from .row_drv import RowDrv
+
+SLICES = {piece.name: piece for piece in (GuardTap, EndCap, RowDrv)}

@@ -1,0 +1,92 @@
+# Slice base
+
+import dataclasses
+
+from .. import pitch as pitches
+from ..geometry import Part
+from ..layers import METALS
+from ..pitch import PITCH
+
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "POWER", "GROUND")
+
+
+@dataclasses.dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str
+    layer: str
+    shapes: list
+
+    @property
+    def supply(self):
+        return self.use in ("POWER", "GROUND")
+
+
+@dataclasses.dataclass
+class Wire:
+    """A drawn wire of the slice's plan: pin metal when net is a port, obstruction otherwise."""
+    layer: str
+    shape: object
+    net: str
+
+
+class Slice:
+    """A row cell at the pitch: its pins and wiring plan, netlist description and drawing."""
+
+    name = ""
+    units = 2
+    lef_class = "CORE"
+
+    def __init__(self, pitch=PITCH):
+        self.pitch = pitch
+
+    @property
+    def width(self):
+        return round(self.units * self.pitch.grid, 4)
+
+    def outline(self):
+        return pitches.outline(self.width, self.pitch)
+
+    # Supplies that every slice carries
+    def supply_pins(self):
+        return [Pin("VDD", "INOUT", "POWER", "Metal1", [pitches.rail("VDD", self.width, self.pitch)]),
+                Pin("VSS", "INOUT", "GROUND", "Metal1", [pitches.rail("VSS", self.width, self.pitch)]),
+                Pin("VDDQ", "INOUT", "POWER", "Metal3", [pitches.strap(self.width, self.pitch)])]
+
+    def pins(self):
+        return self.supply_pins()
+
+    def obstructions(self):
+        """(layer, box) pairs of metal that belongs to no pin."""
+        return []
+
+    def netlist(self):
+        raise NotImplementedError
+
+    def draw(self):
+        raise NotImplementedError
+
+    # Drawing helpers
+    def start(self):
+        part = Part(self.name)
+        part.add("prBoundary", self.outline())
+        return part
+
+    def draw_pins(self, part, pins=None):
+        """Metal, pin shapes and a label for every pin, on the pin's own layer."""
+        for pin in pins if pins is not None else self.pins():
+            assert pin.layer in METALS
+            for shape in pin.shapes:
+                part.add(pin.layer, shape)
+                part.add(f"{pin.layer}.pin", shape)
+            first = pin.shapes[0]
+            part.label(f"{pin.layer}.text", pin.name, first.cx, first.cy)
+
+    def draw_wells(self, part, nwell=True, psd=True):
+        """The NWell and pSD bands, edge to edge, so that they merge with every neighbour."""
+        if nwell:
+            part.rect("NWell", 0, self.pitch.nwell_y, self.width, self.pitch.height)
+        if psd:
+            part.rect("pSD", 0, self.pitch.psd_y, self.width, self.pitch.height)

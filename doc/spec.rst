@@ -1,0 +1,214 @@
+udslice specification
+=====================
+
+udslice draws a macro of physically unclonable bits, random bits and a tamper mesh for IHP SG13G2 from slices of one fixed pitch. Every slice is a row cell on the site ``udslice_site`` (defined in ``lef/udslice_site.lef``), so that slices abut in any order and rows flip about their shared rails. This page holds the only copy of every number of the pitch, the slices and the primitives. Rule names are those of "SG13G2 Layout Rules" (Rev. 0.4), and each value comes from the project's rule table (``udslice/rules.py``), which a test compares with the kit's own DRC deck settings.
+
+Pitch
+-----
+
+All slice edges lie on a 0.48 um grid in x and y. Rows alternate between orientations N and FS, so a row shares its VSS rail with the row below and its VDD rail and NWell with the row above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Reason
+   * - Site
+     - 0.48 by 3.84 um
+     - one grid unit wide and one slice high
+   * - Slice height
+     - 3.84 um
+     - eight grid units hold three gate tracks between the device rows (row_drv)
+   * - Bit slice width (puf_bit, trng_bit, col_sense, col_mux, mesh_seg)
+     - 3.84 um
+     - as planned, to be confirmed by puf_bit
+   * - guard_tap and end_cap width
+     - 0.96 um
+     - both pass DRC alone and in every abutted pair at this width, so guard_tap does not grow
+   * - VSS and VDD rails
+     - Metal1, 0.48 um wide, centred on the bottom and top edges
+     - as planned
+   * - VDDQ strap
+     - Metal3, 0.48 um wide, centred at y = 1.92 um, in every slice
+     - every slice, guard_tap and end_cap included, carries the strap edge to edge as a VDDQ pin (see below)
+   * - Row lines PRE_N, EVAL and RWL
+     - Metal3, 0.24 um wide, at y = 0.48, 0.96 and 2.88 um
+     - 0.24 um leaves Mn.b between PRE_N and EVAL and Mn.e to the strap
+   * - Column line RBL
+     - Metal2, 0.24 um wide, at x = 1.92 um
+     - as planned
+   * - Tamper mesh
+     - Metal4 at x = 0.96 and 2.88 um, Metal5 at y = 0.96 and 2.88 um, 0.24 um wide
+     - as planned
+   * - NWell
+     - from y = 1.92 um to the top edge, across the whole slice width
+     - merges with the neighbours in the row and with the flipped row above
+   * - pSD band
+     - from y = 1.92 um to the top edge, across the whole slice width, in every slice but guard_tap
+     - see below
+   * - NMOS Activ
+     - at or below y = 1.61 um
+     - NW.d from the well edge
+   * - PMOS Activ
+     - from y = 2.23 um to 3.53 um
+     - NW.c inside the well edge and below the top edge of a lone row, pSD.i inside the band
+   * - Tap policy
+     - guard_tap at both ends of the bit field and after every 8 bit columns, plus the top and bottom ring rows
+     - every Activ lies within 15.84 um of a tie (LU.a and LU.b allow 20 um)
+
+The pSD band starts at the well edge (y = 1.92 um) rather than at 2.16 um. An NMOS Activ edge at or below 1.61 um (NW.d) keeps pSD.d (0.18 um to N+ Activ) and pSD.j (0.30 um to an NFET gate), so the lower band edge costs nothing, and it lowers the least PMOS Activ edge from 2.46 um to 2.23 um. guard_tap draws no band, because its ntap1 must stay N+. The bands of its neighbours end 0.24 um from that tie, which keeps pSD.d1.
+
+The VDDQ strap is a pin of every slice. The plan gave guard_tap and end_cap only VDD and VSS, but the strap must pass over them without a break, and a strap that belonged to no pin would be metal under no PIN in the LEF. guard_tap and end_cap connect nothing to it.
+
+Metal2 and Metal4 run vertically and Metal1, Metal3 and Metal5 horizontally. A slice uses Metal1 and Metal2 freely between the rails, Metal3 only on the strap and the row tracks, and Metal4 and Metal5 not at all. A signal pin of a slice is on Metal2, or on Metal3 exactly on a row track.
+
+Slices
+------
+
+The areas below are those of signoff's lvs check (figure ``CELL.area_um2``) in the run that CI makes of ``signoff run signoff/udslice.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - LEF class
+     - Size (um)
+     - Area (um2)
+     - Ports
+   * - guard_tap
+     - CORE WELLTAP
+     - 0.96 by 3.84
+     - 3.69
+     - VDD VSS VDDQ
+   * - end_cap
+     - ENDCAP PRE
+     - 0.96 by 3.84
+     - 3.69
+     - VDD VSS VDDQ
+   * - row_drv
+     - CORE
+     - 6.72 by 3.84
+     - 25.80
+     - VDD VSS VDDQ SEL PRE EVAL RD PRE_N_R EVAL_R RWL
+
+guard_tap holds a ptap1 of 0.48 by 1.14 um (3 rows, 1 column of contacts) tied to VSS, centred in the room below the well that NW.f leaves, and an ntap1 of the same size tied to VDD, centred in the well. end_cap carries the rails, the strap, the NWell and the pSD band, so that a row ends 0.96 um beyond its last device slice.
+
+row_drv gates the global phase signals with its row's SEL. Every transistor is 0.70 um wide at L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - SEL
+     - input
+     - Metal2
+     - row select
+   * - PRE, EVAL, RD
+     - input
+     - Metal2
+     - global precharge, evaluate and read phases
+   * - PRE_N_R
+     - output
+     - Metal3, PRE_N track
+     - not (SEL and PRE), pulled up to VDDQ
+   * - EVAL_R
+     - output
+     - Metal3, EVAL track
+     - SEL and EVAL
+   * - RWL
+     - output
+     - Metal3, RWL track
+     - SEL and RD
+   * - VDD, VSS, VDDQ
+     - supply
+     - Metal1 rails, Metal3 strap
+     - VDDQ feeds only the PRE_N_R pull-up
+
+The PRE_N_R stage is a NAND2 whose PMOS sources sit on VDDQ while their bodies are in the VDD well. An idle row therefore holds PRE_N_R at VDDQ, and every precharge PMOS of the row sees zero gate-source voltage. VDDQ must never exceed VDD, at power-up too: VDD rises first.
+
+Primitives
+----------
+
+The primitives take the parameter names of the ihp-gdsfactory cells of the same name. Every transistor is a 1.2 V lv device (sg13_lv_nmos, sg13_lv_pmos).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - Parameters
+     - Least values
+   * - nmos, pmos
+     - width (total, um), length (um, default 0.13), nf, m
+     - length 0.13 um (Gat.a1, Gat.a2); width / nf at least 0.30 um, the Activ that holds a contact (Cnt.a, Cnt.c); nf and m whole and at least 1
+   * - ptap1, ntap1
+     - width (along x), length (along y), rows, cols
+     - 0.30 um each way, and rows by cols contacts at Cnt.b (Cnt.b1 above 4 by 4) must fit with Cnt.c
+   * - via_array
+     - via_type (Via1, Via2, Via3, Via4, TopVia1, TopVia2), columns, rows
+     - columns and rows whole and at least 1; cut size and space from V1, Vn, TV1 and TV2 rules
+
+Every size is on the 5 nm drawing grid. A bad value stops the generator with a message that names the parameter, the value and the rule.
+
+Specification limits
+--------------------
+
+The limits below are locked in ``signoff/udslice.limits.toml``. The corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C, wcs resistance and capacitance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - puf_bias
+     - puf_bias.ones, mean over 200 mismatch samples
+     - 0.40 to 0.60
+     - tt
+   * - trng_off
+     - trng_off.deterministic, noise off
+     - at least 1
+     - tt, ss
+   * - trng_on_random
+     - trng_on.deterministic, every one of 30 mismatch samples
+     - at most 0
+     - tt
+   * - trng_on_bias
+     - trng_on.ones, every one of 30 mismatch samples
+     - 0.40 to 0.60
+     - tt
+   * - tamper_ok
+     - tamper.mesh_ok
+     - at least 1
+     - tt, ss
+   * - droop_ratio, peak_ratio
+     - droop.droop_ratio, droop.peak_ratio
+     - at most 1.0 (0.5 as a stretch goal)
+     - tt, ss
+
+Rules for parts not yet built
+-----------------------------
+
+The second review of the plan set the following rules. Each part is on the pending list until it is built and meets its rule.
+
+trng_bit
+   trng_bit is a wider cell outside the bit pitch, with its own TRIM lines and stored code. Its trim covers at least +-100 mV in steps of at most 0.5 mV, which the floorplan must allow for before the tiler is written.
+
+Droop bench
+   The udslice sequence also runs TRNG generation with its trim loop and mesh pattern edges, overlapped wherever the glue logic allows, and droop and peak are the worst over the whole sequence.
+
+Macro Liberty
+   The one-column netlist carries the extracted wire and gate loads of the other C - 1 columns on every row and control line. The second simulation runs on the full macro netlist.
+
+Flip rate
+   A bench reads each mismatch sample again with noise, with the same mismatch at both corners. The datasheet gives the flip rate, and a limit on it is enforced by the project's check.
+
+TRNG dependence
+   The determinism flag is also set when earlier bits predict the next beyond a stated limit, and the min-entropy estimate is computed from those conditional probabilities.
+
+col_mux
+   col_mux has a PCH_N port and a precharge PMOS on each of A and B. A macro read test with known, differing bits in both columns and successive rows checks it.

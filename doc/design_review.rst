@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before layout. The first review worked concrete cases through the plan with small schematic simulations. The second worked them from the plan and the specification alone, with no simulation. Every case below is kept with its fix and with the test or run that covers it. A case on a part that is not built is on ``signoff/pending`` under the key given, and the rule it sets is written in the specification (doc/spec.rst, "Rules for parts not yet built").
+The plan was reviewed twice before layout. The first review worked concrete cases through the plan with small schematic simulations. The second worked them from the plan and the specification alone, with no simulation. Every case below is kept with its fix and with the test or run that covers it. A case on a part that is not built is on ``signoff/pending`` under the key given, and the rule it sets is written in the udslice specification, section "Rules for parts not yet built".
 
 First review
 ------------

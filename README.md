@@ -4,13 +4,13 @@ udslice generates a pitch-matched macro of physically unclonable bits, random bi
 
 This release holds the rule table, the pitch, the primitives and three slices.
 
-| Slice | Function | Size (um) |
-|---|---|---|
-| guard_tap | the library's tap: ptap1 to VSS, ntap1 to VDD | 0.96 by 3.84 |
-| end_cap | the library's endcap: ends a row and closes NWell and pSD | 0.96 by 3.84 |
-| row_drv | gates PRE, EVAL and RD with SEL into PRE_N_R (on VDDQ), EVAL_R and RWL | 6.72 by 3.84 |
+| Slice | Function |
+|---|---|
+| guard_tap | the library's tap: ptap1 to VSS, ntap1 to VDD |
+| end_cap | the library's endcap: ends a row and closes NWell and pSD |
+| row_drv | gates PRE, EVAL and RD with SEL into PRE_N_R (on VDDQ), EVAL_R and RWL |
 
-The pitch, the ports and every number that verification needs are in doc/spec.rst. The review of the plan and what covers each of its cases are in doc/design_review.rst. What is not built or not met yet is listed in signoff/pending.
+The pitch, the ports and every number that verification needs are in the udslice specification (doc/spec.rst). The design review (doc/design_review.rst) keeps each case found in the plan with the test or run that covers it. What is not built or not met yet is listed in signoff/pending.
 
 ## Setting up
 

@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -35,11 +36,10 @@ def parameter(text):
     key, _, value = text.partition("=")
     if not key or not value:
         raise UdsliceError(f"parameter {text!r} is not of the form name=value")
-    for kind in (int, float):
-        try:
-            return key, kind(value)
-        except ValueError:
-            pass
+    if re.fullmatch(r"[+-]?\d+", value):
+        return key, int(value)
+    if re.fullmatch(r"[+-]?(\d+\.\d*|\.\d+|\d+)([eE][+-]?\d+)?", value):
+        return key, float(value)
     return key, value
 
 

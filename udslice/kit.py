@@ -28,9 +28,19 @@ def deck_values(name=KIT, pdk_root=None):
     """The rule values that the kit's KLayout DRC deck uses, by deck key (NW_c)."""
     path = kit_root(name, pdk_root) / DECK_SETTINGS
     try:
-        return json.loads(path.read_text())["drc_rules"]
-    except (OSError, ValueError, KeyError) as error:
+        values = json.loads(path.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise UdsliceError(f"cannot read the kit's rule values from {path}: {error}") from None
+    if not isinstance(values, dict):
+        raise UdsliceError(f"the kit's rule values in {path} are no table of rules")
+    return values
+
+
+def _number(deck, key):
+    try:
+        return float(deck[key])
+    except (TypeError, ValueError):
+        raise UdsliceError(f"the kit's deck gives {key} as {deck[key]!r}, which is no number") from None
 
 
 def rule_mismatches(table=RULES, deck=None):
@@ -42,13 +52,10 @@ def rule_mismatches(table=RULES, deck=None):
         if key not in deck:
             absent.append(entry.name)
             continue
-        try:
-            value = float(deck[key])
-        except (TypeError, ValueError):
-            raise UdsliceError(f"the kit's deck gives {key} as {deck[key]!r}, which is no number") from None
+        value = _number(deck, key)
         if abs(value - entry.value) > 1e-9:
             differ.append(f"{entry.name}: table {entry.value:g}, kit deck {value:g}")
         wider = f"{key}_w"
-        if entry.wider and wider in deck and abs(float(deck[wider]) - entry.wider) > 1e-9:
-            differ.append(f"{entry.name}: table applies it above {entry.wider:g} um, kit deck above {float(deck[wider]):g} um")
+        if entry.wider and wider in deck and abs(_number(deck, wider) - entry.wider) > 1e-9:
+            differ.append(f"{entry.name}: table applies it above {entry.wider:g} um, kit deck above {_number(deck, wider):g} um")
     return differ, absent

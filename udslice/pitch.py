@@ -75,6 +75,10 @@ def _faults(pitch):
     need(on_grid(pitch.grid), f"grid {pitch.grid:g} um is off the drawing grid", "grid")
     for field in ("rail_width", "strap_y", "strap_width", "row_width", "column_x", "column_width", "mesh_width", "nwell_y", "psd_y"):
         need(on_grid(getattr(pitch, field)), f"{field} {getattr(pitch, field):g} um is off the drawing grid", "grid")
+    places = [(f"row track {name}", y) for name, y in pitch.row_tracks]
+    places += [("Metal4 mesh", x) for x in pitch.mesh_x] + [("Metal5 mesh", y) for y in pitch.mesh_y]
+    for name, value in places:
+        need(on_grid(value), f"{name} at {value:g} um is off the drawing grid", "grid")
 
     # Rails, strap and row lines
     need(pitch.rail_width >= rule("M1.a"), f"rail width {pitch.rail_width:g} um", "M1.a")
@@ -95,10 +99,14 @@ def _faults(pitch):
     edge = min(pitch.column_x, pitch.bit_width - pitch.column_x) - pitch.column_width / 2
     need(edge >= rule("Mn.b") / 2 - 1e-9, f"column line at x = {pitch.column_x:g} is {edge:.3g} um from the slice's side", "Mn.b")
     need(pitch.mesh_width >= rule("Mn.a"), f"mesh width {pitch.mesh_width:g} um", "Mn.a")
-    for name, places, size in (("Metal4 mesh", pitch.mesh_x, pitch.bit_width), ("Metal5 mesh", pitch.mesh_y, pitch.height)):
-        spots = sorted(places)
-        gaps = [b - a - pitch.mesh_width for a, b in zip(spots, spots[1:])] + [spots[0] + size - spots[-1] - pitch.mesh_width]
-        need(min(gaps) >= rule("Mn.b") - 1e-9, f"{name} tracks are {min(gaps):.3g} um apart", "Mn.b")
+    # Metal4 repeats from slice to slice, Metal5 flips with the rows like the row tracks
+    spots = sorted(pitch.mesh_x)
+    gaps = [b - a - pitch.mesh_width for a, b in zip(spots, spots[1:])] + [spots[0] + pitch.bit_width - spots[-1] - pitch.mesh_width]
+    need(min(gaps) >= rule("Mn.b") - 1e-9, f"Metal4 mesh tracks are {min(gaps):.3g} um apart", "Mn.b")
+    spots = sorted(pitch.mesh_y)
+    gaps = [b - a - pitch.mesh_width for a, b in zip(spots, spots[1:])]
+    gaps += [2 * spots[0] - pitch.mesh_width, 2 * (pitch.height - spots[-1]) - pitch.mesh_width]
+    need(min(gaps) >= rule("Mn.b") - 1e-9, f"Metal5 mesh tracks are {min(gaps):.3g} um apart, or from their mirror in the next row", "Mn.b")
 
     # Wells and implants
     need(pitch.height - pitch.nwell_y >= rule("NW.a") - 1e-9, f"NWell from y = {pitch.nwell_y:g} is narrower than allowed", "NW.a")
@@ -110,8 +118,9 @@ def _faults(pitch):
     need(pitch.height - pitch.psd_y >= rule("pSD.a") - 1e-9, f"pSD band from y = {pitch.psd_y:g} is narrower than allowed", "pSD.a")
 
     # Ties
-    need(isinstance(pitch.tap_every, int) and pitch.tap_every >= 1, f"tap_every {pitch.tap_every!r} is not a whole number of at least 1")
-    if isinstance(pitch.tap_every, int) and pitch.tap_every >= 1:
+    counted = isinstance(pitch.tap_every, int) and not isinstance(pitch.tap_every, bool) and pitch.tap_every >= 1
+    need(counted, f"tap_every {pitch.tap_every!r} is not a whole number of at least 1")
+    if counted:
         reach = pitch.tie_distance()
         need(reach <= rule("LU.a"), f"a guard_tap every {pitch.tap_every} bit slices leaves {reach:.4g} um to the nearest NWell tie", "LU.a")
         need(reach <= rule("LU.b"), f"a guard_tap every {pitch.tap_every} bit slices leaves {reach:.4g} um to the nearest substrate tie", "LU.b")

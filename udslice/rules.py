@@ -107,5 +107,6 @@ def rule(name):
 
 def cite(name):
     """The rule as a document reference, for messages."""
+    rule(name)
     entry = RULES[name]
     return f"{entry.name} ({SOURCE}, section {entry.section}: {entry.text}, {entry.value:g})"

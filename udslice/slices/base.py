@@ -7,10 +7,6 @@ from ..geometry import Part
 from ..layers import METALS
 from ..pitch import PITCH
 
-DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
-USES = ("SIGNAL", "POWER", "GROUND")
-
-
 @dataclasses.dataclass
 class Pin:
     name: str

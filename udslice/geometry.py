@@ -53,12 +53,6 @@ class Box:
         dy = dx if dy is None else dy
         return Box(snap(self.x0 - dx), snap(self.y0 - dy), snap(self.x1 + dx), snap(self.y1 + dy))
 
-    def mirrored_y(self, axis):
-        """Mirrored about the horizontal line y = axis."""
-        return Box(self.x0, snap(2 * axis - self.y1), self.x1, snap(2 * axis - self.y0))
-
-    def union(self, other):
-        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
 
 def box(x0, y0, x1, y1):
@@ -94,28 +88,14 @@ class Part:
     def label(self, layer, text, x, y):
         self.labels.append(Label(layer, text, snap(x), snap(y)))
 
-    def place(self, other, dx=0.0, dy=0.0, mirror_y=None):
-        """Copy another part's shapes here, moved (and mirrored about y = mirror_y first); returns its terminals."""
-        def move(shape):
-            if mirror_y is not None:
-                shape = shape.mirrored_y(mirror_y)
-            return shape.moved(dx, dy)
-
+    def place(self, other, dx=0.0, dy=0.0):
+        """Copy another part's shapes here, moved; returns its terminals, moved alike."""
         for layer, shape in other.shapes:
-            self.add(layer, move(shape))
-        return {name: [move(one) for one in shapes] for name, shapes in other.terminals.items()}
+            self.add(layer, shape.moved(dx, dy))
+        return {name: [one.moved(dx, dy) for one in shapes] for name, shapes in other.terminals.items()}
 
     def on(self, layer):
         return [shape for name, shape in self.shapes if name == layer]
-
-    def extent(self):
-        shapes = [shape for _, shape in self.shapes]
-        if not shapes:
-            raise UdsliceError(f"{self.name} has no shapes")
-        whole = shapes[0]
-        for shape in shapes[1:]:
-            whole = whole.union(shape)
-        return whole
 
     def cell(self, lib):
         """The part as a gdstk cell in lib."""

@@ -49,9 +49,6 @@ class Pitch:
                 return y
         raise UdsliceError(f"no row track named {name!r}")
 
-    def units(self, width):
-        return round(width / self.grid)
-
     def tie_distance(self):
         """Farthest distance from a bit slice's Activ to a guard_tap's tie along a row."""
         return self.tap_every * self.bit_width / 2 + self.tap_width / 2
@@ -143,11 +140,6 @@ def rail(name, width, pitch=PITCH):
 
 def strap(width, pitch=PITCH):
     return box(0, pitch.strap_y - pitch.strap_width / 2, width, pitch.strap_y + pitch.strap_width / 2)
-
-
-def row_line(name, x0, x1, pitch=PITCH):
-    y = pitch.track(name)
-    return box(x0, y - pitch.row_width / 2, x1, y + pitch.row_width / 2)
 
 
 def outline(width, pitch=PITCH):

@@ -4,7 +4,7 @@ import math
 import numbers
 
 from .errors import UdsliceError
-from .geometry import Part, box, on_grid, snap
+from .geometry import Part, on_grid, snap
 from .rules import cite, rule
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}

@@ -15,10 +15,6 @@ class Pin:
     layer: str
     shapes: list
 
-    @property
-    def supply(self):
-        return self.use in ("POWER", "GROUND")
-
 
 @dataclasses.dataclass
 class Wire:

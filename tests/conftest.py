@@ -9,10 +9,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# Import udslice from the work tree, because the package is not installed in the venv
-sys.path.insert(0, str(ROOT))
 
-
+# Give the command line the work tree's package, because it runs outside the work tree
 def _run(*arguments, cwd):
     search = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     return subprocess.run([sys.executable, "-m", "udslice", *map(str, arguments)], cwd=cwd,

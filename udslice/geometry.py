@@ -54,7 +54,6 @@ class Box:
         return Box(snap(self.x0 - dx), snap(self.y0 - dy), snap(self.x1 + dx), snap(self.y1 + dy))
 
 
-
 def box(x0, y0, x1, y1):
     return Box(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 

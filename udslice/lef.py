@@ -6,10 +6,9 @@ from .pitch import PITCH, rail, strap
 
 SITE = "udslice_site"
 
-# Layers that the pitch fixes for the supplies; signals enter on Metal2, or on Metal3 along a row track
-PIN_LAYERS = {"VDD": "Metal1", "VSS": "Metal1", "VDDQ": "Metal3"}
+# Supplies with the layer and use that the pitch fixes; signals enter on Metal2, or on Metal3 along a row track
+SUPPLIES = {"VDD": ("Metal1", "POWER"), "VSS": ("Metal1", "GROUND"), "VDDQ": ("Metal3", "POWER")}
 SIGNAL_LAYERS = ("Metal2", "Metal3")
-SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND", "VDDQ": "POWER"}
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 
@@ -43,13 +42,12 @@ def check_pins(piece):
         raise UdsliceError(f"{piece.name}: a pin is declared twice")
     box = piece.outline()
     for pin in pins:
-        fixed = PIN_LAYERS.get(pin.name)
+        fixed, use = SUPPLIES.get(pin.name, (None, "SIGNAL"))
         if pin.direction not in DIRECTIONS:
             raise UdsliceError(f"{piece.name}: pin {pin.name} has direction {pin.direction!r}; use one of {', '.join(DIRECTIONS)}")
-        use = SUPPLY_USES.get(pin.name, "SIGNAL")
         if pin.use != use:
             raise UdsliceError(f"{piece.name}: pin {pin.name} has USE {pin.use}, and it must be {use}")
-        if pin.name in SUPPLY_USES:
+        if fixed:
             track = strap(piece.width, piece.pitch) if pin.name == "VDDQ" else rail(pin.name, piece.width, piece.pitch)
             if not pin.shapes or pin.shapes[0] != track:
                 raise UdsliceError(f"{piece.name}: pin {pin.name} must start with the pitch's {'strap' if pin.name == 'VDDQ' else 'rail'} {track}")

@@ -7,6 +7,7 @@ from ..geometry import Part
 from ..layers import METALS
 from ..pitch import PITCH
 
+
 @dataclasses.dataclass
 class Pin:
     name: str

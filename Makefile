@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef test signoff clean
+.PHONY: views lef extracted models commit-models test signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
@@ -20,6 +20,21 @@ views: $(VENV)/ready
 # Committed LEF, renewed from the built one
 lef: views
 	cp $(BUILD)/lef/*.lef lef/
+
+# Netlists that signoff extracts from the built GDS, for the characteriser
+extracted: views
+	signoff extract signoff/udslice.toml --to $(BUILD)/extracted
+
+# Liberty at every corner and Verilog with specify delays, under build/
+models: extracted
+	$(PYTHON) -m udslice characterise --netlists $(BUILD)/extracted --out $(BUILD)/lib
+	$(PYTHON) -m udslice verilog --lib $(BUILD)/lib/udslice_tt.lib --out $(BUILD)/verilog
+
+# Committed Liberty and Verilog, renewed from the built ones
+commit-models: models
+	mkdir -p lib verilog
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

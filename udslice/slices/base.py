@@ -32,6 +32,10 @@ class Slice:
     units = 2
     lef_class = "CORE"
 
+    # Liberty function of each output, and the supply of each output other than VDD
+    functions = {}
+    output_supplies = {}
+
     def __init__(self, pitch=PITCH):
         self.pitch = pitch
 

@@ -15,6 +15,8 @@ class RowDrv(Slice):
     name = "row_drv"
     units = 14
     lef_class = "CORE"
+    functions = {"PRE_N_R": "!(SEL & PRE)", "EVAL_R": "SEL & EVAL", "RWL": "SEL & RD"}
+    output_supplies = {"PRE_N_R": "VDDQ"}
 
     # Netlist description
     def netlist(self):

@@ -1,0 +1,117 @@
+# ngspice decks and runs
+
+import dataclasses
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+
+from ..errors import UdsliceError
+
+KIT = "ihp-sg13g2"
+SUPPLIES = ("VDD", "VSS", "VDDQ")
+GROUNDS = ("VSS",)
+
+# Model sections of the kit, chosen by the devices that a netlist holds
+MODEL_FILES = (
+    (re.compile(r"\bsg13_lv_[np]mos\b"), "cornerMOSlv.lib", "mos_{process}"),
+    (re.compile(r"\bsg13_hv_[np]mos\b"), "cornerMOShv.lib", "mos_{process}"),
+    (re.compile(r"\b(rsil|rppd|rhigh)\b"), "cornerRES.lib", "res_{res}"),
+    (re.compile(r"\b(cap_cmim|cap_rfcmim)\b"), "cornerCAP.lib", "cap_{cap}"),
+)
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def corners(limits):
+    """The corners of a limits file, in its order."""
+    try:
+        data = tomllib.loads(pathlib.Path(limits).read_text())
+    except OSError as error:
+        raise UdsliceError(f"{limits}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise UdsliceError(f"{limits}: {error}") from None
+    if data.get("kit") != KIT:
+        raise UdsliceError(f"{limits}: kit {data.get('kit')!r} is not {KIT}")
+    found = []
+    for entry in data.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise UdsliceError(f"{limits}: corner {entry.get('name', '?')} has no {', '.join(missing)}")
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ")))
+    if not found:
+        raise UdsliceError(f"{limits}: no corner")
+    return found
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise UdsliceError("PDK_ROOT is not set")
+    models = pathlib.Path(root) / KIT / "libs.tech" / "ngspice"
+    if not (models / ".spiceinit").is_file():
+        raise UdsliceError(f"{models}: no .spiceinit of the kit")
+    return models
+
+
+def model_lines(netlist_text, corner):
+    lines = []
+    for pattern, name, section in MODEL_FILES:
+        if pattern.search(netlist_text):
+            lines.append(f".lib {name} {section.format(process=corner.process, res=corner.res, cap=corner.cap)}")
+    if not lines:
+        raise UdsliceError("the netlist holds no device of the kit")
+    return lines
+
+
+def ports(netlist_text, cell):
+    """Port names of cell's .subckt line, in order."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", netlist_text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise UdsliceError(f"the netlist holds no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def ramp(start, levels, times):
+    """A PWL source text: levels[k] reached at times[k], straight between them."""
+    points = " ".join(f"{number(time)} {number(level)}" for time, level in zip(times, levels))
+    return f"pwl({points})"
+
+
+def run(deck, folder, title):
+    """Run one deck in folder with one thread; raise with the log's tail on any failure."""
+    folder.mkdir(parents=True, exist_ok=True)
+    models = kit_models()
+    init = (models / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    if shutil.which("ngspice") is None:
+        raise UdsliceError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|fatal|singular matrix|timestep too small", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        tail = "\n".join((errors or log.splitlines())[-5:])
+        raise UdsliceError(f"{title}: ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
+    return log

@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef extracted models commit-models test signoff clean
+.PHONY: views lef extracted models commit-models between test signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
@@ -36,7 +36,15 @@ commit-models: models
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
-test: $(VENV)/ready
+# Committed Liberty against ngspice between its grid points, written to reports/
+between: extracted
+	for corner in tt ss; do \
+		$(PYTHON) -m udslice between row_drv --lib lib/udslice_$$corner.lib --corner $$corner \
+			--netlists $(BUILD)/extracted --out $(BUILD)/between --report reports/between_$$corner.md || exit 1; \
+	done
+
+# The tests compare the committed Liberty with second simulations of the extracted netlists
+test: extracted
 	$(PYTHON) -m pytest -q tests
 
 signoff: views

@@ -130,6 +130,104 @@ row_drv gates the global phase signals with its row's SEL. Every transistor is 0
 
 The PRE_N_R stage is a NAND2 whose PMOS sources sit on VDDQ while their bodies are in the VDD well. An idle row therefore holds PRE_N_R at VDDQ, and every precharge PMOS of the row sees zero gate-source voltage. VDDQ must never exceed VDD, at power-up too: VDD rises first.
 
+Liberty and Verilog
+-------------------
+
+The Liberty files ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` come from the project's characteriser, which runs ngspice on the netlist that ``signoff extract`` writes for each cell (Magic's extraction with wiring capacitance), with the kit's models at the corners of the limits file. ``make models`` builds both under ``build/lib`` and the Verilog models under ``build/verilog``. ``make commit-models`` copies them to ``lib/`` and ``verilog/``, and signoff's rebuilt check requires the committed files to equal the rebuilt ones within 1% or 0.5 ps.
+
+Every logic cell is characterised with these conventions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Convention
+   * - delay
+     - 50% of the input to 50% of the output
+   * - transition
+     - 20% to 80%, slew derate 1
+   * - driver
+     - a straight ramp of 20% to 80% time equal to the slew index (full ramp 1/0.6 of it)
+   * - load
+     - the same capacitance on every output
+   * - slew index
+     - 0.01, 0.022, 0.045, 0.1, 0.2, 0.4, 0.8, 1.6 ns
+   * - load index
+     - 0.0005, 0.0012, 0.0027, 0.006, 0.013, 0.028, 0.06, 0.13 pF
+   * - arcs
+     - one timing group and one internal_power group for each side state that lets the input move the output, with that state as ``when``
+   * - energy
+     - from the supplies over the edge, less the load's CV\ :sup:`2` where the supplies charge it, less the mean static power of the states before and after times the window
+   * - hidden energy
+     - the energy of an input edge that moves no output, at the smallest load, as a table over slew on the input pin
+   * - capacitance
+     - charge over swing of the input source at slew 0.1 ns and the smallest load, the mean over every side state; rise and fall apart
+   * - leakage
+     - static power from VDD and VDDQ in each input state from an operating point, ``cell_leakage_power`` the mean of the states
+   * - limits
+     - ``max_transition`` and ``max_capacitance`` are the last index values
+
+VDDQ is set to the corner's VDD in every run. The output stage of PRE_N_R is on VDDQ, so its ``related_power_pin`` and the ``related_pg_pin`` of its energy are VDDQ. Each run ends with every output within 0.2% of its rail, and a window that leaves more is doubled, at most three times, before the run fails. ngspice runs with the Gear method, ``reltol=1e-4`` and ``trtol=0.1``. With the default trtol, output slews at slow input edges came out 5% to 7% slower than with a 0.5 ps step limit, and trapezoidal steps rang in the supply current that the energy reads.
+
+The Verilog model of a logic cell has the Liberty function of each output and a specify block. Each path delay is the greatest ``cell_rise`` and ``cell_fall`` over the arc's side states at slew index 3 and load index 3 (0.1 ns, 0.006 pF). guard_tap and end_cap have modules with supply ports only, and enter Liberty with their area alone.
+
+The grid was chosen with ``make between``, which simulates the midpoint of every grid cell and compares it with the table interpolated bilinearly. The result is in ``reports/between_tt.md`` and ``reports/between_ss.md``.
+
+.. list-table:: Worst error between grid points, row_drv (``make between`` on the Liberty of commit 0dabab5)
+   :header-rows: 1
+
+   * - Table
+     - tt
+     - ss
+   * - cell_rise
+     - 3.26%
+     - 3.09%
+   * - rise_transition
+     - 2.89%
+     - 2.75%
+   * - cell_fall
+     - 3.23%
+     - 3.09%
+   * - fall_transition
+     - 2.70%
+     - 2.85%
+
+At tt, 0.1 ns input slew and 0.006 pF load, row_drv compares with the kit's cells of nearest drive as follows. The row_drv figures are from ``lib/udslice_tt.lib`` and the kit's from its own typical Liberty at 1.20 V and 25 C, both interpolated at that point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - row_drv, RD to RWL
+     - sg13g2_buf_1, A to X
+     - sg13g2_and2_1, A to X
+   * - rise delay
+     - 123.3 ps
+     - 98.7 ps
+     - 115.0 ps
+   * - fall delay
+     - 113.8 ps
+     - 99.0 ps
+     - 103.7 ps
+   * - rise transition
+     - 55.9 ps
+     - 37.5 ps
+     - 40.4 ps
+   * - fall transition
+     - 33.0 ps
+     - 31.3 ps
+     - 31.6 ps
+   * - rise plus fall energy
+     - 13.1 fJ (when SEL&!PRE&!EVAL)
+     - 11.0 fJ
+     - 11.8 fJ
+   * - input capacitance
+     - 2.63 fF
+     - 2.26 fF
+     - 2.54 fF
+
+row_drv's RWL stage has a 0.70 um PMOS, and its rising edge is slower than that of sg13g2_and2_1.
+
 Primitives
 ----------
 

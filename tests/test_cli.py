@@ -67,3 +67,32 @@ def test_primitive_written(udslice_cli, tmp_path):
     assert result.returncode == 0, result.stderr
     (cell,) = gdstk.read_gds(str(tmp_path / "x.gds")).top_level()
     assert cell.name == "nmos_w1_l0.13_nf2_m1"
+
+
+# Refused characterisation requests
+@pytest.mark.parametrize("arguments, named", [
+    (["characterise", "nosuchcell", "--netlists", "nets"], "nosuchcell"),
+    (["characterise", "row_drv", "--netlists", "nets"], "row_drv.spice"),
+    (["characterise", "row_drv", "--limits", "missing.toml"], "missing.toml"),
+    (["characterise", "row_drv", "--corners", "tt,nokit"], "tt,nokit"),
+    (["verilog", "--lib", "missing.lib"], "missing.lib"),
+    (["between", "row_drv", "--lib", "missing.lib", "--corner", "tt"], "missing.lib"),
+    (["between", "row_drv", "--lib", "missing.lib", "--corner", "nokit"], "nokit"),
+])
+def test_characterisation_refuses(udslice_cli, tmp_path, arguments, named):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "cells"\nkit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    if arguments[0] != "verilog" and "--limits" not in arguments:
+        arguments = arguments + ["--limits", limits]
+    result = udslice_cli(*arguments)
+    assert result.returncode == 2
+    assert named in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_verilog_of_garbled_liberty(udslice_cli, tmp_path):
+    (tmp_path / "bad.lib").write_text("library (udslice_tt) {\n  cell (row_drv) {\n")
+    result = udslice_cli("verilog", "--lib", "bad.lib", "--out", "v")
+    assert result.returncode == 2
+    assert "not closed" in result.stderr
+    assert not (tmp_path / "v").exists()

@@ -5,7 +5,10 @@ import re
 
 from .errors import UdsliceError
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()'])|(\S))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()'*+])|(\S))")
+
+# Liberty's spellings of the operators; two operands side by side are ANDed
+SPELLINGS = {"*": "&", "+": "|"}
 
 
 class Function:
@@ -27,7 +30,7 @@ class Function:
         for name, operator, other in TOKEN.findall(text):
             if other:
                 raise UdsliceError(f"function {text!r}: unknown character {other!r}")
-            tokens.append(name or operator)
+            tokens.append(name or SPELLINGS.get(operator, operator))
         if not tokens:
             raise UdsliceError(f"function {text!r} is empty")
         return tokens
@@ -42,26 +45,32 @@ class Function:
         self._position += 1
         return token
 
+    # Precedence from loosest: OR, AND, XOR, then NOT and the postfix complement
     def _either(self):
-        node = self._exclusive()
+        node = self._both()
         while self._peek() == "|":
             self._take()
-            node = ("|", node, self._exclusive())
-        return node
-
-    def _exclusive(self):
-        node = self._both()
-        while self._peek() == "^":
-            self._take()
-            node = ("^", node, self._both())
+            node = ("|", node, self._both())
         return node
 
     def _both(self):
-        node = self._unary()
-        while self._peek() == "&":
-            self._take()
-            node = ("&", node, self._unary())
+        node = self._exclusive()
+        while self._peek() == "&" or self._starts_operand():
+            if self._peek() == "&":
+                self._take()
+            node = ("&", node, self._exclusive())
         return node
+
+    def _exclusive(self):
+        node = self._unary()
+        while self._peek() == "^":
+            self._take()
+            node = ("^", node, self._unary())
+        return node
+
+    def _starts_operand(self):
+        token = self._peek()
+        return token is not None and (token in ("!", "(") or re.fullmatch(r"[A-Za-z_]\w*", token) is not None)
 
     def _unary(self):
         token = self._take()

@@ -20,11 +20,10 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
     """Write out/udslice_CORNER.lib for every corner; cells with no function enter with their area alone."""
     started = time.monotonic()
     work = pathlib.Path(work or out / "work")
-    cells = {name: describe(name, pathlib.Path(netlists) / f"{name}.spice")
-             for name in names if SLICES[name].functions} if names else {}
     unknown = [name for name in names if name not in SLICES]
     if unknown:
-        raise UdsliceError(f"unknown cell {', '.join(unknown)}")
+        raise UdsliceError(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(SLICES)}")
+    cells = {name: describe(name, pathlib.Path(netlists) / f"{name}.spice") for name in names if SLICES[name].functions}
 
     # Queue one deck per grid point: every side state that moves an output, at the smallest load a quiet state for
     # hidden energy, and every state at the capacitance point

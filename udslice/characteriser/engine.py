@@ -127,7 +127,7 @@ def _measure(job, waves, marks, saved):
                 rising_out = follows == rising_in
                 trace = wave[f"v({output}_{index})".lower()]
                 measure.settled(time, trace, vdd if rising_out else 0.0, vdd, end, SETTLED)
-                delay, transition = measure.edge(time, driven, trace, vdd, start, rising_in, rising_out, THRESHOLDS)
+                delay, transition = measure.edge(time, driven, trace, vdd, start, rising_in, rising_out, THRESHOLDS, end)
                 edge["outputs"][output] = {"rising": rising_out, "delay": delay, "transition": transition}
             power = numpy.zeros_like(time)
             for supply in cell.supplies:

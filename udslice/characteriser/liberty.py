@@ -1,5 +1,6 @@
 # Liberty writer and reader
 
+import math
 import re
 
 from ..errors import UdsliceError
@@ -147,7 +148,9 @@ def logic_cell(cell, arcs, pins, leakage):
 def read(text):
     """A Liberty file as nested groups: {"name": ..., "args": [...], "attrs": {...}, "groups": [...]}."""
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.DOTALL).replace("\\\n", " ")
-    tokens = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
+    tokens = re.findall(r'"[^"]*"|"|[{}();:,]|[^\s{}();:,"]+', text)
+    if '"' in tokens:
+        raise UdsliceError("Liberty: a string is not closed")
     position = 0
 
     def group(name, args):
@@ -189,11 +192,11 @@ def read(text):
                 raise UdsliceError(f"Liberty: unexpected {tokens[position]!r} after {word!r}")
         raise UdsliceError(f"Liberty: group {name} is not closed")
 
-    if len(tokens) < 4 or tokens[0] != "library" or tokens[1] != "(":
+    if len(tokens) < 5 or tokens[0] != "library" or tokens[1] != "(":
         raise UdsliceError("Liberty: the text does not start with a library group")
-    position = 5 if tokens[3] == ")" and tokens[4] == "{" else None
-    if position is None:
+    if tokens[3] != ")" or tokens[4] != "{":
         raise UdsliceError("Liberty: bad library header")
+    position = 5
     library = group("library", [tokens[2].strip('"')])
     if position != len(tokens):
         raise UdsliceError("Liberty: text after the library group")
@@ -202,6 +205,9 @@ def read(text):
 
 def numbers(text):
     try:
-        return [float(value) for value in text.replace(",", " ").split()]
+        values = [float(value) for value in text.replace(",", " ").split()]
     except ValueError:
         raise UdsliceError(f"Liberty: {text!r} is not a list of numbers") from None
+    if not all(math.isfinite(value) for value in values):
+        raise UdsliceError(f"Liberty: {text!r} holds a value that is not finite")
+    return values

@@ -33,8 +33,8 @@ def read_wrdata(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def crossing(time, value, level, rising, after=0.0, before=None):
-    """First time in (after, before) at which value passes level in the given direction."""
+def crossings(time, value, level, rising, after=0.0, before=None):
+    """Every time in (after, before) at which value passes level in the given direction, interpolated."""
     time, value = numpy.asarray(time), numpy.asarray(value)
     window = time >= after
     if before is not None:
@@ -44,14 +44,21 @@ def crossing(time, value, level, rising, after=0.0, before=None):
         raise MeasureError(f"no samples between {after:.4g} and {before} s")
     span_time, span_value = time[index], value[index]
     side = span_value > level if rising else span_value < level
-    passes = numpy.flatnonzero(~side[:-1] & side[1:])
-    if not len(passes):
+    found = []
+    for first in numpy.flatnonzero(~side[:-1] & side[1:]):
+        t0, t1 = span_time[first], span_time[first + 1]
+        v0, v1 = span_value[first], span_value[first + 1]
+        found.append(float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
+    return found
+
+
+def crossing(time, value, level, rising, after=0.0, before=None):
+    """First time in (after, before) at which value passes level in the given direction."""
+    found = crossings(time, value, level, rising, after, before)
+    if not found:
         edge = "rising" if rising else "falling"
         raise MeasureError(f"no {edge} crossing of {level:.4g} V after {after:.4g} s")
-    first = passes[0]
-    t0, t1 = span_time[first], span_time[first + 1]
-    v0, v1 = span_value[first], span_value[first + 1]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found[0]
 
 
 def settled(time, value, target, swing, at, tolerance=0.01):
@@ -62,15 +69,24 @@ def settled(time, value, target, swing, at, tolerance=0.01):
     return reached
 
 
-def edge(time, driven, output, swing, start, rising_in, rising_out, thresholds):
-    """Delay and transition of one output edge, by the library's thresholds in shares of the swing."""
-    middle_in = crossing(time, driven, thresholds["input"] * swing, rising_in, after=start)
-    middle_out = crossing(time, output, thresholds["output"] * swing, rising_out, after=start)
-    low = crossing(time, output, thresholds["slew_lower"] * swing, rising_out, after=start)
-    high = crossing(time, output, thresholds["slew_upper"] * swing, rising_out, after=start)
-    transition = (high - low) if rising_out else (low - high)
-    if transition <= 0:
+def edge(time, driven, output, swing, start, rising_in, rising_out, thresholds, end=None):
+    """Delay and transition of one output edge, by the library's thresholds in shares of the swing.
+
+    The output must pass each threshold exactly once in (start, end), so a glitch fails the edge.
+    """
+    middle_in = crossing(time, driven, thresholds["input"] * swing, rising_in, after=start, before=end)
+    found = []
+    for name in ("slew_lower", "output", "slew_upper"):
+        level = thresholds[name] * swing
+        times = crossings(time, output, level, rising_out, after=start, before=end)
+        if len(times) != 1:
+            raise MeasureError(f"output edge at {start:.4g} s passes {level:.4g} V {len(times)} times, not once")
+        found.append(times[0])
+    low, middle_out, high = found
+    order = (low, middle_out, high) if rising_out else (high, middle_out, low)
+    if not order[0] <= order[1] <= order[2] or order[0] == order[2]:
         raise MeasureError(f"output edge at {start:.4g} s is not monotonic between the slew thresholds")
+    transition = (high - low) if rising_out else (low - high)
     return middle_out - middle_in, transition / thresholds["slew_derate"]
 
 

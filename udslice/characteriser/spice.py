@@ -48,8 +48,11 @@ def corners(limits):
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
         if missing:
             raise UdsliceError(f"{limits}: corner {entry.get('name', '?')} has no {', '.join(missing)}")
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res", "typ"), entry.get("cap", "typ")))
+        try:
+            vdd, temp = float(entry["vdd"]), float(entry["temp"])
+        except (TypeError, ValueError):
+            raise UdsliceError(f"{limits}: corner {entry['name']} has a vdd or temp that is not a number") from None
+        found.append(Corner(entry["name"], entry["process"], vdd, temp, entry.get("res", "typ"), entry.get("cap", "typ")))
     if not found:
         raise UdsliceError(f"{limits}: no corner")
     return found
@@ -77,10 +80,11 @@ def model_lines(netlist_text, corner):
 
 def ports(netlist_text, cell):
     """Port names of cell's .subckt line, in order."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", netlist_text, re.IGNORECASE | re.MULTILINE)
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined, re.IGNORECASE | re.MULTILINE)
     if not match:
         raise UdsliceError(f"the netlist holds no subcircuit {cell}")
-    return match.group(1).split()
+    return [port for port in match.group(1).split() if "=" not in port]
 
 
 def number(value):

@@ -287,7 +287,7 @@ def test_model_lines_without_kit_device_fail():
 
 
 def test_ramp_text():
-    assert spice.ramp(0, [0, 0, 1.2], [0, 5e-11, 1.5e-10]) == "pwl(0 0 5e-11 0 1.5e-10 1.2)"
+    assert spice.ramp([0, 0, 1.2], [0, 5e-11, 1.5e-10]) == "pwl(0 0 5e-11 0 1.5e-10 1.2)"
 
 
 # Run a stand-in ngspice

@@ -49,7 +49,7 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
         for name in names:
             piece = SLICES[name]()
             if name not in cells:
-                text += liberty.passive_cell(name, piece.netlist().ports, round(piece.width * piece.pitch.height, 4))
+                text += liberty.passive_cell(name, piece.netlist().ports, piece.area)
                 continue
             cell = cells[name]
             grid = {pin: [[[] for _ in LOADS] for _ in SLEWS] for pin in cell.inputs}

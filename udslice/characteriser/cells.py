@@ -84,4 +84,4 @@ def describe(name, netlist):
         if output not in outputs or supply not in order:
             raise UdsliceError(f"{name}: output supply {output} on {supply} names no output or no port")
     return Cell(name, order, inputs, functions, dict(piece.output_supplies),
-                round(piece.width * piece.pitch.height, 4), netlist)
+                piece.area, netlist)

@@ -51,7 +51,10 @@ def _header(job, text):
 
 
 def _instance(job, index, pin, side, load, waveform):
-    """Lines of one instance with its own supplies, driver and loads; VSS is the ground node."""
+    """Lines of one instance with its own supplies, driver and loads; VSS is the ground node.
+
+    With no pin every input is static, and with no load the outputs are left open.
+    """
     cell, vdd = job.cell, job.corner.vdd
     lines, nodes = [], []
     for port in cell.ports:
@@ -65,7 +68,8 @@ def _instance(job, index, pin, side, load, waveform):
             lines.append(f"vin_{index} in_{index} 0 {waveform}")
         elif port in cell.outputs:
             nodes.append(f"{port}_{index}")
-            lines.append(f"cl{port}_{index} {port}_{index} 0 {spice.number(load * 1e-12)}")
+            if load is not None:
+                lines.append(f"cl{port}_{index} {port}_{index} 0 {spice.number(load * 1e-12)}")
         else:
             nodes.append("high" if side[port] else "low")
     lines.insert(0, f"x{index} {' '.join(nodes)} {cell.name}")
@@ -81,13 +85,18 @@ def _saved(job, count):
     return [vector.lower() for vector in vectors]
 
 
+def full_ramp(slew):
+    """Seconds from rail to rail of a straight ramp whose slew, by the library's thresholds, is slew ns."""
+    return slew * 1e-9 * THRESHOLDS["slew_derate"] / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
+
+
 def timing_deck(job, window):
     """A deck that raises each instance's pin at START and lowers it one window later."""
     text = job.cell.netlist.read_text()
-    full = job.slew * 1e-9 * THRESHOLDS["slew_derate"] / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
+    full = full_ramp(job.slew)
     vdd = job.corner.vdd
     times = [0, START, START + full, START + window, START + window + full]
-    waveform = spice.ramp(0, [0, 0, vdd, vdd, 0], times)
+    waveform = spice.ramp([0, 0, vdd, vdd, 0], times)
     lines = _header(job, text)
     for index, (pin, side) in enumerate(job.plan):
         lines += _instance(job, index, pin, side, job.load, waveform)
@@ -102,8 +111,7 @@ def timing_deck(job, window):
 
 
 def _window(job):
-    full = job.slew * 1e-9 / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
-    return full + 0.4e-9 + SETTLE_RESISTANCE * job.load * 1e-12
+    return full_ramp(job.slew) + 0.4e-9 + SETTLE_RESISTANCE * job.load * 1e-12
 
 
 # Measurement of one deck's waves
@@ -167,19 +175,8 @@ def leakage_deck(cell, corner):
     plan = list(states(cell.inputs))
     currents = []
     for index, state in enumerate(plan):
-        nodes = []
-        for port in cell.ports:
-            if port in spice.GROUNDS:
-                nodes.append("0")
-            elif port in spice.SUPPLIES:
-                nodes.append(f"{port}_{index}")
-                lines.append(f"v{port}_{index} {port}_{index} 0 {spice.number(corner.vdd)}")
-                currents.append(f"i(v{port}_{index})".lower())
-            elif port in cell.outputs:
-                nodes.append(f"{port}_{index}")
-            else:
-                nodes.append("high" if state[port] else "low")
-        lines.append(f"x{index} {' '.join(nodes)} {cell.name}")
+        lines += _instance(job, index, None, state, None, None)
+        currents += [f"i(v{port}_{index})".lower() for port in cell.supplies if port not in spice.GROUNDS]
     lines += [".control", "op", f"print {' '.join(currents)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan, currents, job.title
 
@@ -201,7 +198,7 @@ def leakage(cell, corner, folder):
         raise measure.MeasureError(f"{title}: ngspice printed no {', '.join(missing[:3])}")
     found = []
     for index, state in enumerate(plan):
-        power = -sum(corner.vdd * value for name, value in printed.items() if name.endswith(f"_{index})"))
+        power = -sum(corner.vdd * printed[name] for name in currents if name.endswith(f"_{index})"))
         found.append((state, power))
     return found
 

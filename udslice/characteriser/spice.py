@@ -91,7 +91,7 @@ def number(value):
     return f"{value:.6g}"
 
 
-def ramp(start, levels, times):
+def ramp(levels, times):
     """A PWL source text: levels[k] reached at times[k], straight between them."""
     points = " ".join(f"{number(time)} {number(level)}" for time, level in zip(times, levels))
     return f"pwl({points})"

@@ -43,6 +43,10 @@ class Slice:
     def width(self):
         return round(self.units * self.pitch.grid, 4)
 
+    @property
+    def area(self):
+        return round(self.width * self.pitch.height, 4)
+
     def outline(self):
         return pitches.outline(self.width, self.pitch)
 

@@ -22,6 +22,8 @@ The second runs the tests:
 
     make test
 
+It extracts the slices with `signoff extract` first, because some tests simulate the extracted row_drv again and compare it with the committed Liberty.
+
 `make lef` copies the built LEF files to `lef/`, where they are committed. GDS, CDL and everything under `build/` are never committed.
 
 ## Liberty and Verilog

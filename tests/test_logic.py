@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from udslice.errors import UdsliceError
-from udslice.logic import Function, condition, sense, states
+from udslice.logic import Function, condition, states
 
 
 # Evaluate functions over every state
@@ -83,23 +83,6 @@ def test_verilog_agrees(text):
 def test_verilog_text():
     assert Function("!(SEL & PRE)").verilog() == "~((SEL & PRE))"
     assert Function("SEL & !EVAL").verilog() == "(SEL & ~EVAL)"
-
-
-# Find side states and polarity
-def test_sense_of_and():
-    assert sense(Function("A & B"), "A", ["A", "B"]) == [({"B": 1}, True)]
-
-
-def test_sense_of_nand():
-    assert sense(Function("!(SEL & PRE)"), "PRE", ["SEL", "PRE"]) == [({"SEL": 1}, False)]
-
-
-def test_sense_of_xor_gives_both_polarities():
-    assert sense(Function("A ^ B"), "A", ["A", "B"]) == [({"B": 0}, True), ({"B": 1}, False)]
-
-
-def test_sense_of_unused_pin_is_empty():
-    assert sense(Function("A & B"), "C", ["A", "B", "C"]) == []
 
 
 # Write states and conditions

@@ -133,14 +133,3 @@ def states(pins):
 def condition(state):
     """A Liberty when string for a state, such as "!PRE&SEL"."""
     return "&".join(name if value else f"!{name}" for name, value in state.items())
-
-
-def sense(function, pin, inputs):
-    """(side state, rising input moves output up) pairs for every side state where pin moves the output."""
-    found = []
-    others = [name for name in inputs if name != pin]
-    for side in states(others):
-        low, high = function({**side, pin: 0}), function({**side, pin: 1})
-        if low != high:
-            found.append((side, high))
-    return found

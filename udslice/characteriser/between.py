@@ -26,11 +26,9 @@ def library_tables(text, cell_name):
             for table in timing["groups"]:
                 if table["name"] not in TIMING_TABLES:
                     continue
-                values = numpy.array([liberty.numbers(row) for row in table["attrs"]["values"][0]])
-                index_1 = liberty.numbers(table["attrs"]["index_1"][0][0])
-                index_2 = liberty.numbers(table["attrs"]["index_2"][0][0])
+                index_1, index_2, rows = liberty.table(table)
                 key = (timing["attrs"]["related_pin"], pin["args"][0], timing["attrs"].get("when", ""), table["name"])
-                found[key] = (index_1, index_2, values)
+                found[key] = (index_1, index_2, numpy.array(rows))
     if not found:
         raise UdsliceError(f"Liberty cell {cell_name} has no timing table")
     return found

@@ -4,7 +4,7 @@ import dataclasses
 import pathlib
 
 from ..errors import UdsliceError
-from ..logic import Function, sense, states
+from ..logic import Function, states
 from ..slices import SLICES
 from . import spice
 
@@ -36,15 +36,15 @@ class Cell:
 
     def arcs(self, pin):
         """(output, side states, sense) of every output that pin moves; sense is True for positive unate."""
+        moves = [(side, self.toggles(pin, side)) for side in self.side_states(pin)]
         found = []
-        for output, function in self.functions.items():
-            moves = sense(function, pin, self.inputs)
-            if not moves:
-                continue
-            senses = {rising for _, rising in moves}
-            if len(senses) != 1:
+        for output in self.functions:
+            sides = [side for side, moved in moves if output in moved]
+            senses = {moved[output] for _, moved in moves if output in moved}
+            if len(senses) > 1:
                 raise UdsliceError(f"{self.name}: {pin} to {output} is not unate, which the characteriser does not handle")
-            found.append((output, [side for side, _ in moves], senses.pop()))
+            if sides:
+                found.append((output, sides, senses.pop()))
         return found
 
     def side_states(self, pin):
@@ -71,7 +71,7 @@ def describe(name, netlist):
     declared = piece.netlist().ports
     if sorted(order) != sorted(declared):
         raise UdsliceError(f"{netlist}: ports {order} differ from the netlist description's {declared}")
-    functions = {output: Function(text) for output, text in piece.functions.items()}
+    functions = {output: Function(expression) for output, expression in piece.functions.items()}
     outputs = set(functions)
     inputs = [port for port in order if port not in spice.SUPPLIES and port not in outputs]
     for output, function in functions.items():
@@ -83,5 +83,4 @@ def describe(name, netlist):
     for output, supply in piece.output_supplies.items():
         if output not in outputs or supply not in order:
             raise UdsliceError(f"{name}: output supply {output} on {supply} names no output or no port")
-    return Cell(name, order, inputs, functions, dict(piece.output_supplies),
-                piece.area, netlist)
+    return Cell(name, order, inputs, functions, dict(piece.output_supplies), piece.area, netlist)

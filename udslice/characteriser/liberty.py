@@ -211,3 +211,13 @@ def numbers(text):
     if not all(math.isfinite(value) for value in values):
         raise UdsliceError(f"Liberty: {text!r} holds a value that is not finite")
     return values
+
+
+def table(group):
+    """(index_1, index_2, rows) of a two-index table group, checked against each other."""
+    rows = [numbers(row) for row in group["attrs"]["values"][0]]
+    index_1 = numbers(group["attrs"]["index_1"][0][0])
+    index_2 = numbers(group["attrs"]["index_2"][0][0])
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise UdsliceError(f"Liberty: table {group['name']} does not fit its indices")
+    return index_1, index_2, rows

@@ -4,7 +4,6 @@ import numpy
 
 from ..errors import UdsliceError
 from ..logic import condition
-from . import measure
 from .cells import LOADS, SLEWS
 
 

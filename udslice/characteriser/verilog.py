@@ -2,7 +2,7 @@
 
 from ..errors import UdsliceError
 from ..logic import Function
-from . import liberty, measure
+from . import liberty
 from .spice import SUPPLIES
 
 # Table point of the specify delays: slew and load index
@@ -11,11 +11,7 @@ SPECIFY_POINT = (3, 3)
 
 def table_value(group, point=SPECIFY_POINT):
     """The entry of a Liberty table group at point, from its own indices."""
-    rows = [liberty.numbers(row) for row in group["attrs"]["values"][0]]
-    index_1 = liberty.numbers(group["attrs"]["index_1"][0][0])
-    index_2 = liberty.numbers(group["attrs"]["index_2"][0][0])
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise UdsliceError(f"Liberty: table {group['name']} does not fit its indices")
+    index_1, index_2, rows = liberty.table(group)
     return rows[point[0]][point[1]], index_1[point[0]], index_2[point[1]]
 
 
@@ -52,8 +48,7 @@ def module(cell_group, ports, source):
             rise, slew, load = table_value(found["cell_rise"])
             arcs.setdefault(related, []).append((rise, table_value(found["cell_fall"])[0]))
         for related, delays in arcs.items():
-            rise = measure.worst([(value[0],) for value in delays])[0]
-            fall = measure.worst([(value[1],) for value in delays])[0]
+            rise, fall = max(value[0] for value in delays), max(value[1] for value in delays)
             paths.append(f"        ({related} => {port}) = ({rise:.4f}, {fall:.4f});")
     if paths:
         lines += ["    // Delays at input slew {:g} ns and load {:g} pF".format(slew, load), "    specify"] + paths + ["    endspecify"]

@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef extracted models commit-models between test signoff clean
+.PHONY: views lef extracted models commit-models between test bench-route signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
@@ -46,6 +46,10 @@ between: extracted
 # The tests compare the committed Liberty with second simulations of the extracted netlists
 test: extracted
 	$(PYTHON) -m pytest -q tests
+
+# Router benchmark: time and tracks of large channels, written under build/bench
+bench-route: $(VENV)/ready
+	$(PYTHON) benchmarks/route.py
 
 signoff: views
 	signoff run signoff/udslice.toml

@@ -6,7 +6,7 @@ import re
 import sys
 import time
 
-from . import characteriser, lef, pitch
+from . import characteriser, connectivity, lef, pitch, router
 from .characteriser import between as between_check
 from .characteriser import liberty as liberty_files
 from .characteriser import spice
@@ -111,6 +111,23 @@ def between(arguments):
         raise UdsliceError(f"{failed} table values lie outside 5% or 2 ps of ngspice between grid points")
 
 
+def route(arguments):
+    """Route one case, write its GDS, join it again and compare; 1 when a net is a miss or the check fails."""
+    case = router.read_case(arguments.case)
+    started = time.monotonic()
+    result = router.route(case)
+    elapsed = time.monotonic() - started
+    for line in router.report(result):
+        print(line)
+    write_gds([router.draw(result)], arguments.gds)
+    print(f"wrote {arguments.gds} ({elapsed:.2f} s to route)")
+    problems = connectivity.compare(case, arguments.gds, result.misses)
+    for problem in problems:
+        print(f"check: {problem}")
+    print(f"check: {'failed' if problems else 'every routed net joins exactly its pins'}")
+    return 1 if problems or result.misses else 0
+
+
 def parameter(text):
     key, _, value = text.partition("=")
     if not key or not value:
@@ -152,6 +169,9 @@ def main(argv=None):
     study.add_argument("--out", default="build/between", type=pathlib.Path, help="run folders")
     study.add_argument("--report", type=pathlib.Path, help="Markdown table of the result")
     study.add_argument("-j", "--jobs", type=int)
+    channel = commands.add_parser("route", help="route one channel case and write its GDS")
+    channel.add_argument("case", type=pathlib.Path)
+    channel.add_argument("--gds", required=True, type=pathlib.Path)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -162,6 +182,8 @@ def main(argv=None):
             verilog(arguments)
         elif arguments.command == "between":
             between(arguments)
+        elif arguments.command == "route":
+            return route(arguments)
         else:
             part = primitive(arguments.name, **dict(parameter(text) for text in arguments.parameters))
             write_gds([part], arguments.out)

@@ -4,9 +4,9 @@ Channel router
 
 The channel router connects the macro's periphery to its pins. It routes a channel that is given as data: a rectangle with pins on its top and bottom edges. Vertical wires are on Metal2 and horizontal ones on Metal3, with a Via2 wherever they meet, as in the kit's technology LEF. Every column and every track lies on the channel's grid, 0.48 um by default.
 
-The router is a left-edge channel router with doglegs. It splits each net at its pin columns, so that a net of several pins can change track at any of its pins. The pins fix which net must lie above which: where net A has a pin on the top edge and net B one on the bottom edge of the same column, A's track must be above B's. Tracks are filled from the top down, each one with the pieces whose upper neighbours are already placed, taken from left to right. Where these constraints form a cycle, one piece of the cycle is split at a column that holds no pin, and the net changes track there. A cycle that has no such column left gives up the net of the cycle whose name sorts last.
+The router is a left-edge channel router with doglegs. It splits each net at its pin columns, so that a net of several pins can change track at any of its pins. The pins fix which net must lie above which: where net A has a pin on the top edge and net B one on the bottom edge of the same column, A's track must be above B's. Tracks are filled from the top down, each one with the pieces whose upper neighbours are already placed, taken from left to right. The router also fills them from the bottom up, in the same way, and keeps the fill with fewer misses, then fewer tracks. Where these constraints form a cycle, one piece of the cycle is split at a column that holds no pin, and the net changes track there. A cycle that has no such column left gives up the net of the cycle whose name sorts last.
 
-A net that does not fit in the channel is a miss. The router draws nothing of a missed net, not even its pin shapes, and names it in its output. It never drops a net silently.
+A net that does not fit in the channel is a miss. When pieces are left over after the last track, the router gives up one net and fills the tracks again, until the rest fits. It gives up the net of widest span among those that wait for no other left-over net, because a net that waits may fit once the one that blocks it is gone. The router draws nothing of a missed net, not even its pin shapes, and names it in its output. It never drops a net silently.
 
 Rules that set the spacing
 --------------------------
@@ -74,7 +74,7 @@ Route one case and write its GDS with:
 
    python -m udslice route tests/cases/router/cycle.toml --gds build/route/cycle.gds
 
-The command prints one line for each net, with its tracks counted from the top (track 1 is the top one) and any dogleg that it took between pins, then the tracks used against the density. It then reads the GDS back, joins Metal2, Via2 and Metal3 again with klayout.db, and compares the result with the case.
+The command prints one line for each net, with its tracks counted from the top (track 1 is the top one) and any dogleg that it took between pins, or for a miss its reason, then the tracks used against the density. It then reads the GDS back, joins Metal2, Via2 and Metal3 again with klayout.db, and compares the result with the case.
 
 =========  ====================================================================
 Exit       Meaning
@@ -89,9 +89,9 @@ The comparison reports nets that touch, a net whose pins lie on separate pieces 
 Test cases
 ----------
 
-The cases are in ``tests/cases/router``. ``wide64.toml`` is written by ``tests/cases/router/generate.py``: the channel under the sense row of a 64-column macro, where each column's Q drops to its macro pin and PCH_N and SAE reach every column from one pin each. The test of each case routes it, writes GDS, extracts it again and compares. ``tests/test_router.py`` also runs the kit's DRC deck (the back-end rules and the extra rules) on every case that routes completely and requires no marker.
+The cases are in ``tests/cases/router``. ``wide64.toml`` is written by ``tests/cases/router/generate.py``: the channel under the sense row of a 64-column macro, where each column's Q drops to its macro pin and PCH_N and SAE reach every column from one pin each. The test of each case routes it, writes GDS, extracts it again and compares. ``tests/test_router.py`` also runs the kit's DRC deck (the back-end rules and the extra rules) on the routed wires of every case and of 20 random channels, and requires no marker.
 
-The tracks below are those that ``python -m udslice route`` prints for each case. The hand count in ``tests/test_router.py`` gives the same number for every case but wide64.
+The tracks below are those that ``python -m udslice route`` prints for each case. The hand count in ``tests/test_router.py`` gives the same number for every case but wide64, which is checked against its density alone. The same tests route 20 random channels of 64 columns and 12 tracks with fixed seeds, and require each to join again. Six of them have a miss, each from a constraint cycle with no free column left for a dogleg.
 
 ================  ======  =======  =======================================================
 Case              Tracks  Density  Note
@@ -106,9 +106,10 @@ close_pair        2       1        one free column is too little to share a trac
 broadcast         3       2        SAE to six pins, above three crossing nets
 narrow            2       3        C is a miss: the channel is one track too narrow
 cycle_tight       1       2        B is a miss: no free column for a dogleg
+blocked           3       4        X is a miss, and Y, which waits for X, shares R's track
 wide64            3       3        the sense-row channel of a 64-column macro
 ================  ======  =======  =======================================================
 
-narrow and cycle_tight set ``expect_misses``, and their test requires the miss. A miss in any other case is listed in ``signoff/pending`` as ``request:router:CASE`` and does not fail the tests.
+narrow, cycle_tight and blocked set ``expect_misses``, and their test requires the miss. A miss in any other case is listed in ``signoff/pending`` as ``request:router:CASE`` and does not fail the tests.
 
 ``make bench-route`` routes the sense-row channel of a 64-column and of a 512-column macro, and a random channel of 512 grid columns with a fixed seed. It prints the time and the tracks of each, and passes or fails on nothing but a miss or a failed comparison.

@@ -1,6 +1,7 @@
 # Channel router cases
 
 import pathlib
+import random
 import subprocess
 import xml.etree.ElementTree as ElementTree
 
@@ -27,6 +28,7 @@ BY_HAND = {
     "broadcast": 3,       # SAE above each Q, two tracks down
     "narrow": 2,          # C does not fit
     "cycle_tight": 1,     # B is given up, A alone
+    "blocked": 3,         # X is given up, and Y shares R's track
 }
 
 
@@ -53,6 +55,8 @@ def test_case_rejoins_its_netlist(path, tmp_path):
     print("\n".join(router.report(result)))
     assert connectivity.compare(case, gds, result.misses) == []
     assert set(result.routed) | set(result.misses) == set(case.nets())
+    if not result.misses:
+        assert result.tracks_used >= router.density(case)
 
 
 # Every miss is printed by name and listed, unless the case exists to make one
@@ -61,7 +65,7 @@ def test_misses_are_named_and_listed(path, tmp_path):
     case, result, _ = routed(path, tmp_path)
     lines = router.report(result)
     for net in result.misses:
-        assert f"net {net}: miss" in lines
+        assert any(line.startswith(f"net {net}: miss, ") for line in lines)
     key = f"request:router:{case.name}"
     if case.expect_misses:
         assert result.misses, f"{case.name} exists to make a miss, and every net was routed"
@@ -115,16 +119,51 @@ def test_chain_keeps_its_order(tmp_path):
     assert [result.net_tracks(net) for net in "ABCD"] == [[0], [2], [4], [6]]
 
 
+def test_cycle_without_room_names_its_reason(tmp_path):
+    _, result, _ = routed(ROOT / "tests/cases/router/cycle_tight.toml", tmp_path)
+    assert result.reasons == {"B": "a constraint cycle with no free column left for a dogleg"}
+
+
+def test_gives_up_only_the_blocking_net(tmp_path):
+    # Y waits for X, which fits nowhere; giving up both would lose Y for nothing
+    _, result, _ = routed(ROOT / "tests/cases/router/blocked.toml", tmp_path)
+    assert result.misses == ["X"]
+    assert result.net_tracks("Y") == result.net_tracks("R") == [2]
+
+
 def test_narrow_channel_names_its_miss(tmp_path, udslice_cli):
     done = udslice_cli("route", ROOT / "tests/cases/router/narrow.toml", "--gds", tmp_path / "narrow.gds")
     assert done.returncode == 1
-    assert "net C: miss" in done.stdout and "misses: C" in done.stdout
+    assert "net C: miss, no room on any of the 2 tracks" in done.stdout and "misses: C" in done.stdout
 
 
 def test_complete_case_exits_zero(tmp_path, udslice_cli):
     done = udslice_cli("route", ROOT / "tests/cases/router/cycle.toml", "--gds", tmp_path / "cycle.gds")
     assert done.returncode == 0, done.stdout + done.stderr
     assert "every routed net joins exactly its pins" in done.stdout
+
+
+def random_case(seed):
+    """Twenty nets of two to four pins, each within 16 columns, in a channel of 64 columns and 12 tracks."""
+    draw = random.Random(seed)
+    free = {(edge, column) for edge in router.EDGES for column in range(1, 64)}
+    pins = []
+    for index in range(20):
+        start = draw.randrange(1, 48)
+        chosen = draw.sample(sorted(spot for spot in free if start <= spot[1] < start + 16), draw.randint(2, 4))
+        free -= set(chosen)
+        pins += [router.Pin(f"N{index}", edge, round(column * 0.48, 4)) for edge, column in chosen]
+    return router.Case(f"random{seed}", f"random channel, seed {seed}", router.Channel(0.0, 30.72, 0.0, 6.24), pins)
+
+
+# Random channels with fixed seeds, misses allowed, each rejoined
+@pytest.mark.parametrize("seed", range(20))
+def test_random_channel_rejoins(seed, tmp_path):
+    case = random_case(seed)
+    result = router.route(case)
+    gds = write_gds([router.draw(result)], tmp_path / f"random{seed}.gds")
+    print(f"seed {seed}: {result.tracks_used} tracks, density {router.density(case)}, misses {result.misses}")
+    assert connectivity.compare(case, gds, result.misses) == []
 
 
 # Density picks the greatest count, whichever side it lies on
@@ -144,17 +183,14 @@ def test_density_of_straight_nets_is_zero():
     assert router.density(case) == 0
 
 
-# The kit's DRC deck on every routed case, placed side by side in one cell
+# The kit's DRC deck on every routed case and random channel, placed side by side in one cell
 def test_routed_cases_pass_kit_drc(tmp_path):
     if not (KIT_DRC / "ihp-sg13g2.drc").is_file():
         pytest.fail(f"the kit's DRC deck is missing under {KIT_DRC}")
     top = Part("routed")
     offset = 0.0
-    for path in CASES:
-        case = router.read_case(path)
+    for case in [router.read_case(path) for path in CASES] + [random_case(seed) for seed in range(20)]:
         result = router.route(case)
-        if result.misses:
-            continue
         for layer, shape in router.draw(result).shapes:
             top.add(layer, shape.moved(dx=offset))
         offset += case.channel.x1 - case.channel.x0 + 4.8
@@ -174,7 +210,7 @@ def test_routed_cases_pass_kit_drc(tmp_path):
         for item in ElementTree.parse(report).getroot().iter("item"):
             category = item.findtext("category").strip("'")
             counts[category] = counts.get(category, 0) + 1
-    print(f"kit DRC on {len(CASES)} cases: {counts or 'no marker'}")
+    print(f"kit DRC on {len(CASES)} cases and 20 random channels: {counts or 'no marker'}")
     assert counts == {}
 
 

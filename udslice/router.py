@@ -217,6 +217,8 @@ class Result:
     straight: list      # nets joined by one Metal2 wire from edge to edge
     doglegs: dict       # net to the columns where it changes track between pins
     misses: list
+    reasons: dict
+    upward: bool = False
 
     @property
     def routed(self):
@@ -316,24 +318,21 @@ def _assign(subnets, above, tracks, step, gap):
     return placed, waiting
 
 
-def route(case):
-    """Route every net of the case; nets that do not fit are returned as misses, with no wire drawn."""
+def _fill(case, columns):
+    """Subnets, doglegs and tracks from the top down under the constraints of columns, with the nets given up."""
     channel = case.channel
-    columns = _columns(case)
     step, gap = separation(channel.grid, lengthened=True), separation(channel.grid)
     low_column, high_column = channel.column(channel.x0) + 1, channel.column(channel.x1) - 1
     free = [column for column in range(low_column, high_column + 1) if column not in columns]
 
     # Split every net at its pin columns
-    subnets, straight = [], []
+    subnets = []
     for net, pins in sorted(case.nets().items()):
         spots = sorted({channel.column(pin.x) for pin in pins})
-        if len(spots) == 1:
-            straight.append(net)
         subnets += [Subnet(net, left, right) for left, right in zip(spots, spots[1:])]
 
     # Break each constraint cycle with a dogleg at a free column, or give up one of its nets
-    doglegs, misses, used = {}, [], set()
+    doglegs, misses, used, reasons = {}, [], set(), {}
     while True:
         above = _constraints(subnets, columns)
         cycle = _cycle(above)
@@ -355,19 +354,48 @@ def route(case):
         else:
             lost = max(subnets[index].net for index in cycle)
             misses.append(lost)
+            reasons[lost] = "a constraint cycle with no free column left for a dogleg"
             subnets = [subnet for subnet in subnets if subnet.net != lost]
 
-    # Assign tracks, dropping the nets that do not fit until the rest does
+    # Assign tracks, giving up one net at a time until the rest fits
     while True:
         above = _constraints(subnets, columns)
         placed, left_over = _assign(subnets, above, channel.tracks, step, gap)
         if not left_over:
             break
-        lost = sorted({subnets[index].net for index in left_over})
-        misses += lost
-        subnets = [subnet for subnet in subnets if subnet.net not in lost]
+
+        # Give up the widest net that waits for no other one left over, since the others may fit without it
+        waiting = set(left_over)
+        roots = {subnets[index].net for index in left_over if not above[index] & waiting}
+        spans = {net: max(subnet.right for subnet in subnets if subnet.net == net)
+                 - min(subnet.left for subnet in subnets if subnet.net == net) for net in roots}
+        lost = max(roots, key=lambda net: (spans[net], net))
+        misses.append(lost)
+        reasons[lost] = f"no room on any of the {channel.tracks} tracks"
+        subnets = [subnet for subnet in subnets if subnet.net != lost]
     doglegs = {net: sorted(found) for net, found in doglegs.items() if net not in misses}
-    return Result(case, placed, subnets, straight, doglegs, sorted(misses))
+    return placed, subnets, doglegs, sorted(misses), reasons
+
+
+def route(case):
+    """Route every net of the case; nets that do not fit are returned as misses, with no wire drawn."""
+    straight = sorted(net for net, pins in case.nets().items() if len({case.channel.column(pin.x) for pin in pins}) == 1)
+    columns = _columns(case)
+
+    # Fill from the top down, and from the bottom up as the top down fill of the case turned over
+    results = []
+    for upward in (False, True):
+        if upward:
+            columns = {column: {("bottom" if edge == "top" else "top"): net for edge, net in pins.items()}
+                       for column, pins in columns.items()}
+        placed, subnets, doglegs, misses, reasons = _fill(case, columns)
+        if upward and placed:
+            lowest = max(placed.values())
+            placed = {index: lowest - track for index, track in placed.items()}
+        results.append(Result(case, placed, subnets, straight, doglegs, misses, reasons, upward))
+
+    # Keep the fill with fewer misses, then fewer tracks
+    return min(results, key=lambda result: (len(result.misses), result.tracks_used))
 
 
 # Drawing
@@ -431,7 +459,7 @@ def report(result):
              f"{channel.tracks} tracks on a {channel.grid:g} um grid"]
     for net in sorted(case.nets()):
         if net in result.misses:
-            lines.append(f"net {net}: miss")
+            lines.append(f"net {net}: miss, {result.reasons[net]}")
         elif net in result.straight:
             lines.append(f"net {net}: routed straight across on {PIN_LAYER}")
         else:
@@ -439,6 +467,7 @@ def report(result):
             bends = result.doglegs.get(net)
             extra = f", doglegs at x = {', '.join(f'{channel.x_of(column):g}' for column in bends)} um" if bends else ""
             lines.append(f"net {net}: routed on track {tracks}{extra}")
-    lines.append(f"tracks used: {result.tracks_used} of {channel.tracks}; density {density(case)}; "
+    lines.append(f"tracks used: {result.tracks_used} of {channel.tracks}, filled from the {'bottom up' if result.upward else 'top down'}; "
+                 f"density {density(case)}; "
                  f"misses: {', '.join(result.misses) if result.misses else 'none'}")
     return lines

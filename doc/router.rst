@@ -91,7 +91,7 @@ Test cases
 
 The cases are in ``tests/cases/router``. ``wide64.toml`` is written by ``tests/cases/router/generate.py``: the channel under the sense row of a 64-column macro, where each column's Q drops to its macro pin and PCH_N and SAE reach every column from one pin each. The test of each case routes it, writes GDS, extracts it again and compares. ``tests/test_router.py`` also runs the kit's DRC deck (the back-end rules and the extra rules) on the routed wires of every case and of 20 random channels, and requires no marker.
 
-The tracks below are those that ``python -m udslice route`` prints for each case. The hand count in ``tests/test_router.py`` gives the same number for every case but wide64, which is checked against its density alone. The same tests route 20 random channels of 64 columns and 12 tracks with fixed seeds, and require each to join again. Six of them have a miss, each from a constraint cycle with no free column left for a dogleg.
+The tracks below are those that ``python -m udslice route`` prints for each case. The hand count in ``tests/test_router.py`` gives the same number for every case but wide64, which is checked against its density alone. The same tests route 20 random channels of 64 columns and 12 tracks with fixed seeds, and require each to join again. Five of them have misses, six nets in all, each from a constraint cycle with no free column left for a dogleg.
 
 ================  ======  =======  =======================================================
 Case              Tracks  Density  Note

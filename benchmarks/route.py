@@ -5,7 +5,6 @@
 
 import importlib.util
 import pathlib
-import random
 import sys
 import time
 
@@ -22,20 +21,9 @@ spec.loader.exec_module(generate)
 
 
 def random_case(columns, nets, tracks, seed):
-    """Nets of two to four pins within 40 grid columns of each other, on free pin places drawn at random."""
-    draw = random.Random(seed)
-    free = {(edge, column) for edge in router.EDGES for column in range(1, columns)}
-    pins = []
-    for index in range(nets):
-        start = draw.randrange(1, columns - 40)
-        spots = sorted(spot for spot in free if start <= spot[1] < start + 40)
-        chosen = draw.sample(spots, min(len(spots), draw.randint(2, 4)))
-        if len(chosen) < 2:
-            continue
-        free -= set(chosen)
-        pins += [router.Pin(f"N{index}", edge, round(column * router.DEFAULT_GRID, 4)) for edge, column in chosen]
-    channel = router.Channel(0.0, round(columns * router.DEFAULT_GRID, 4), 0.0, round((tracks + 1) * router.DEFAULT_GRID, 4))
-    return router.Case(f"random{columns}", f"random channel of {columns} grid columns, seed {seed}", channel, pins)
+    title, (x0, x1, y0, y1), rows = generate.random_channel(columns, nets, 40, tracks, seed)
+    pins = [router.Pin(net, edge, x) for net, edge, x in rows]
+    return router.Case(f"random{columns}", title, router.Channel(x0, x1, y0, y1), pins)
 
 
 def sense_case(columns):

@@ -1,7 +1,7 @@
 # Channel router cases
 
+import importlib.util
 import pathlib
-import random
 import subprocess
 import xml.etree.ElementTree as ElementTree
 
@@ -15,6 +15,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests/cases/router").glob("*.toml"))
 PENDING = ROOT / "signoff/pending"
 KIT_DRC = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc")
+
+# Load the generator of wide64.toml, which also makes the random channels
+_spec = importlib.util.spec_from_file_location("generate", ROOT / "tests/cases/router/generate.py")
+generate = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(generate)
 
 # Tracks that each case needs, worked out by hand from the constraints and the spacing rule
 BY_HAND = {
@@ -145,15 +150,9 @@ def test_complete_case_exits_zero(tmp_path, udslice_cli):
 
 def random_case(seed):
     """Twenty nets of two to four pins, each within 16 columns, in a channel of 64 columns and 12 tracks."""
-    draw = random.Random(seed)
-    free = {(edge, column) for edge in router.EDGES for column in range(1, 64)}
-    pins = []
-    for index in range(20):
-        start = draw.randrange(1, 48)
-        chosen = draw.sample(sorted(spot for spot in free if start <= spot[1] < start + 16), draw.randint(2, 4))
-        free -= set(chosen)
-        pins += [router.Pin(f"N{index}", edge, round(column * 0.48, 4)) for edge, column in chosen]
-    return router.Case(f"random{seed}", f"random channel, seed {seed}", router.Channel(0.0, 30.72, 0.0, 6.24), pins)
+    title, (x0, x1, y0, y1), rows = generate.random_channel(64, 20, 16, 12, seed)
+    pins = [router.Pin(net, edge, x) for net, edge, x in rows]
+    return router.Case(f"random{seed}", title, router.Channel(x0, x1, y0, y1), pins)
 
 
 # Random channels with fixed seeds, misses allowed, each rejoined
@@ -183,10 +182,29 @@ def test_density_of_straight_nets_is_zero():
     assert router.density(case) == 0
 
 
-# The kit's DRC deck on every routed case and random channel, placed side by side in one cell
-def test_routed_cases_pass_kit_drc(tmp_path):
+def kit_drc(part, folder):
+    """Markers of the kit's back-end and extra rules on one part, run as signoff's drc runs them."""
     if not (KIT_DRC / "ihp-sg13g2.drc").is_file():
         pytest.fail(f"the kit's DRC deck is missing under {KIT_DRC}")
+    gds = write_gds([part], folder / f"{part.name}.gds")
+    counts = {}
+    for name, deck, mode in (("back", KIT_DRC / "ihp-sg13g2.drc", ["-rd", "no_feol=true"]),
+                             ("extra", KIT_DRC / "rule_decks/sg13g2_maximal.drc", [])):
+        report = folder / f"{name}.lyrdb"
+        command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
+                   "-rd", f"topcell={part.name}", "-rd", f"top_cell={part.name}", "-rd", "thr=1", "-rd", "threads=1",
+                   "-rd", "run_mode=flat", "-rd", "log=/dev/null", "-rd", "no_recommended=false", *mode]
+        subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+        if not report.is_file():
+            pytest.fail(f"the kit's {name} deck wrote no report")
+        for item in ElementTree.parse(report).getroot().iter("item"):
+            category = item.findtext("category").strip("'")
+            counts[category] = counts.get(category, 0) + 1
+    return counts
+
+
+# The kit's DRC deck on every routed case and random channel, placed side by side in one cell
+def test_routed_cases_pass_kit_drc(tmp_path):
     top = Part("routed")
     offset = 0.0
     for case in [router.read_case(path) for path in CASES] + [random_case(seed) for seed in range(20)]:
@@ -194,38 +212,19 @@ def test_routed_cases_pass_kit_drc(tmp_path):
         for layer, shape in router.draw(result).shapes:
             top.add(layer, shape.moved(dx=offset))
         offset += case.channel.x1 - case.channel.x0 + 4.8
-    gds = write_gds([top], tmp_path / "routed.gds")
-
-    # Run the back-end and the extra rules, as signoff's drc does, and count the markers
-    counts = {}
-    for name, deck, mode in (("back", KIT_DRC / "ihp-sg13g2.drc", ["-rd", "no_feol=true"]),
-                             ("extra", KIT_DRC / "rule_decks/sg13g2_maximal.drc", [])):
-        report = tmp_path / f"{name}.lyrdb"
-        command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
-                   "-rd", "topcell=routed", "-rd", "top_cell=routed", "-rd", "thr=1", "-rd", "threads=1",
-                   "-rd", "run_mode=flat", "-rd", "log=/dev/null", "-rd", "no_recommended=false", *mode]
-        subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=600)
-        if not report.is_file():
-            pytest.fail(f"the kit's {name} deck wrote no report")
-        for item in ElementTree.parse(report).getroot().iter("item"):
-            category = item.findtext("category").strip("'")
-            counts[category] = counts.get(category, 0) + 1
+    counts = kit_drc(top, tmp_path)
     print(f"kit DRC on {len(CASES)} cases and 20 random channels: {counts or 'no marker'}")
     assert counts == {}
 
 
-def test_routed_cases_fail_kit_drc_when_squeezed(tmp_path):
-    # Prove the deck run above can fail: two Metal2 wires 0.1 um apart
+def test_kit_drc_run_can_fail(tmp_path):
+    # Plant two Metal2 wires 0.1 um apart in the same run as above
     part = Part("routed")
     part.rect("Metal2", 0, 0, 0.2, 2.0)
     part.rect("Metal2", 0.3, 0, 0.5, 2.0)
-    gds = write_gds([part], tmp_path / "routed.gds")
-    report = tmp_path / "back.lyrdb"
-    subprocess.run(["klayout", "-b", "-r", str(KIT_DRC / "ihp-sg13g2.drc"), "-rd", f"input={gds}", "-rd", f"report={report}",
-                    "-rd", "topcell=routed", "-rd", "run_mode=flat", "-rd", "no_feol=true", "-rd", "log=/dev/null"],
-                   cwd=tmp_path, capture_output=True, timeout=600)
-    categories = [item.findtext("category").strip("'") for item in ElementTree.parse(report).getroot().iter("item")]
-    assert "M2.b" in categories
+    counts = kit_drc(part, tmp_path)
+    print(f"kit DRC on two wires 0.1 um apart: {counts}")
+    assert "M2.b" in counts
 
 
 def test_unknown_case_is_refused(tmp_path):

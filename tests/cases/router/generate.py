@@ -1,9 +1,11 @@
 # Generated router cases
 #
-# Writes wide64.toml, the channel under the sense row of a 64 by 64 macro. Run it from the
-# repository's root after changing the pattern below: python tests/cases/router/generate.py
+# Writes wide64.toml, the channel under the sense row of a 64 by 64 macro, from the repository's
+# root: python tests/cases/router/generate.py. The random channels of the tests and the benchmark
+# are made here too, and never written.
 
 import pathlib
+import random
 
 BIT_WIDTH = 3.84
 GRID = 0.48
@@ -30,6 +32,23 @@ def sense_channel(columns):
         pins.append(("SAE", "top", base + 6))
     title = f"sense-row channel of a {columns}-column macro"
     return title, (0.0, width, 0.0, 1.92), [(net, edge, round(step * GRID, 4)) for net, edge, step in pins]
+
+
+def random_channel(columns, nets, window, tracks, seed):
+    """(title, channel, pins) of nets of two to four pins within window columns, on free places drawn with a fixed seed."""
+    draw = random.Random(seed)
+    free = {(edge, column) for edge in ("bottom", "top") for column in range(1, columns)}
+    pins = []
+    for index in range(nets):
+        start = draw.randrange(1, columns - window)
+        spots = sorted(spot for spot in free if start <= spot[1] < start + window)
+        chosen = draw.sample(spots, min(len(spots), draw.randint(2, 4)))
+        if len(chosen) < 2:
+            continue
+        free -= set(chosen)
+        pins += [(f"N{index}", edge, round(column * GRID, 4)) for edge, column in chosen]
+    channel = (0.0, round(columns * GRID, 4), 0.0, round((tracks + 1) * GRID, 4))
+    return f"random channel of {columns} grid columns, seed {seed}", channel, pins
 
 
 def case_text(columns):

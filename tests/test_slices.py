@@ -78,10 +78,16 @@ def test_pins_drawn_and_labelled(name):
 @pytest.mark.parametrize("name", SLICES)
 def test_vddq_strap(name):
     piece = SLICES[name]()
-    straps = [shape for shape in piece.draw().on("Metal3") if shape.x0 == 0 and shape.x1 == piece.width]
+    across = [shape for shape in piece.draw().on("Metal3") if shape.x0 == 0 and shape.x1 == piece.width]
+    straps = [shape for shape in across if shape.cy == pytest.approx(1.92)]
     assert len(straps) == 1
-    assert straps[0].cy == pytest.approx(1.92)
     assert straps[0].height == pytest.approx(0.48)
+
+    # Check that any other Metal3 across the slice is a row line on its track
+    tracks = [y for _, y in piece.pitch.row_tracks]
+    for shape in across:
+        if shape is not straps[0]:
+            assert any(shape.cy == pytest.approx(y) for y in tracks) and shape.height == pytest.approx(piece.pitch.row_width)
 
 
 def test_row_drv_channels():

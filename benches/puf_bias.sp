@@ -24,5 +24,6 @@ Veval EVAL 0 PWL(0 0 1.1n 0 1.15n {vdd})
 .meas tran ones PARAM='q_end > qb_end ? 1 : 0'
 .meas tran dv_100p FIND par('v(xdut.q)-v(xdut.qb)') AT=1.225n
 .meas tran t_split TRIG v(EVAL) VAL={vdd/2} RISE=1 TARG par('abs(v(xdut.q)-v(xdut.qb))') VAL={vdd/2} RISE=1
+.meas tran t_split_ns PARAM='t_split*1e9'
 
 .end

@@ -64,6 +64,8 @@ def verilog(arguments):
             if name not in cells:
                 raise UdsliceError(f"{arguments.lib}: no cell {name}")
             text = verilog_files.module(cells[name], ports, arguments.lib.name)
+        elif SLICES[name].idle:
+            text = verilog_files.bit_module(name, ports, list(SLICES[name].idle))
         else:
             text = verilog_files.passive_module(name, ports)
         path = arguments.out / f"{name}.v"

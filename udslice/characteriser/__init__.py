@@ -7,7 +7,7 @@ import time
 from ..errors import UdsliceError
 from ..logic import condition
 from ..slices import SLICES
-from . import engine, liberty, spice, tables
+from . import bit, engine, liberty, spice, tables
 from .cells import LOADS, SLEWS, describe
 
 LIBRARY = "udslice"
@@ -17,13 +17,15 @@ CAP_SLEW = 3
 
 
 def characterise(names, corners, netlists, out, jobs, generator, work=None):
-    """Write out/udslice_CORNER.lib for every corner; cells with no function enter with their area alone."""
+    """Write out/udslice_CORNER.lib for every corner. A cell with no function but idle levels enters with its pin
+    capacitances and idle leakage, any other cell with no function with its area alone."""
     started = time.monotonic()
     work = pathlib.Path(work or out / "work")
     unknown = [name for name in names if name not in SLICES]
     if unknown:
         raise UdsliceError(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(SLICES)}")
     cells = {name: describe(name, pathlib.Path(netlists) / f"{name}.spice") for name in names if SLICES[name].functions}
+    bits = {name: bit.describe(name, pathlib.Path(netlists) / f"{name}.spice") for name in names if SLICES[name].idle}
 
     # Queue one deck per grid point: every side state that moves an output, at the smallest load a quiet state for
     # hidden energy, and every state at the capacitance point
@@ -38,7 +40,10 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
                     keys.append((corner.name, cell.name, k, j))
             tasks.append((lambda pair, folder: engine.leakage(pair[0], pair[1], folder), (cell, corner)))
             keys.append((corner.name, cell.name, None, None))
-    print(f"characterising {', '.join(cells) or 'no logic cell'} at {', '.join(corner.name for corner in corners)}: "
+        for cell in bits.values():
+            tasks.append((lambda pair, folder: bit.figures(pair[0], pair[1], folder), (cell, corner)))
+            keys.append((corner.name, cell.name, "bit", None))
+    print(f"characterising {', '.join(list(cells) + list(bits)) or 'no cell'} at {', '.join(corner.name for corner in corners)}: "
           f"{len(tasks)} ngspice runs on {jobs} workers", flush=True)
     results = engine.run_all(tasks, work, jobs)
 
@@ -48,6 +53,10 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
         text = liberty.header(f"{LIBRARY}_{corner.name}", corner, generator)
         for name in names:
             piece = SLICES[name]()
+            if name in bits:
+                found = [result for key, result in zip(keys, results) if key[:3] == (corner.name, name, "bit")]
+                text += liberty.bit_cell(bits[name], found[0])
+                continue
             if name not in cells:
                 text += liberty.passive_cell(name, piece.netlist().ports, piece.area)
                 continue

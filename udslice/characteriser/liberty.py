@@ -95,6 +95,26 @@ def passive_cell(name, ports, area):
             f"{_pg_pins(ports, 4)}  }}\n")
 
 
+def bit_cell(cell, figures):
+    """A cell with no logic: its pins with their capacitance and no arc, and its idle leakage."""
+    text = (f"  cell ({cell.name}) {{\n    area : {cell.area:g};\n    dont_touch : true;\n    dont_use : true;\n"
+            f"    cell_leakage_power : {figures['leakage'] * 1e12:.6g};\n{_pg_pins(cell.ports, 4)}")
+    for port in cell.ports:
+        if port in spice.SUPPLIES:
+            continue
+        supply = cell.supplies.get(port, "VDD")
+        if port in cell.inputs:
+            pin = figures["pins"][port]
+            text += (f"    pin ({port}) {{\n      direction : input;\n      related_power_pin : {supply};\n"
+                     f"      related_ground_pin : VSS;\n      capacitance : {pin['capacitance']:.6g};\n"
+                     f"      rise_capacitance : {pin['rise_capacitance']:.6g};\n"
+                     f"      fall_capacitance : {pin['fall_capacitance']:.6g};\n    }}\n")
+        else:
+            text += (f"    pin ({port}) {{\n      direction : output;\n      related_power_pin : {supply};\n"
+                     f"      related_ground_pin : VSS;\n    }}\n")
+    return text + "  }\n"
+
+
 def logic_cell(cell, arcs, pins, leakage):
     """A combinational cell: arcs[pin][output] holds tables, pins[pin] the pin figures, leakage (state, W) pairs."""
     mean = sum(power for _, power in leakage) / len(leakage) * 1e12

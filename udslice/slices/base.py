@@ -36,6 +36,12 @@ class Slice:
     functions = {}
     output_supplies = {}
 
+    # A cell with no function: the level of each input while it is idle, of each port held by its neighbours,
+    # and the supply that drives each input other than VDD
+    idle = {}
+    held = {}
+    input_supplies = {}
+
     def __init__(self, pitch=PITCH):
         self.pitch = pitch
 

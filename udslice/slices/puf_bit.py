@@ -25,6 +25,9 @@ class PufBit(Slice):
     name = "puf_bit"
     units = 8
     lef_class = "CORE"
+    idle = {"PRE_N": 1, "EVAL": 0, "RWL": 0}
+    held = {"RBL": 1}
+    input_supplies = {"PRE_N": "VDDQ"}
 
     # Netlist description
     def netlist(self):
@@ -59,6 +62,8 @@ class PufBit(Slice):
         pad, pad_end = rule("V1.a") / 2 + rule("V1.c"), rule("V1.a") / 2 + rule("V1.c1")
         axis = self.width / 2
         plan = {"axis": axis, "length": length, "head": head}
+        if abs(axis - pitch.column_x) > 1e-9:
+            raise UdsliceError(f"{self.name}: the column line at x = {pitch.column_x:g} um is off the centre line at x = {axis:g} um")
 
         # Gate columns of the left half. The foot is one device on the centre line with a horizontal gate; the EVAL
         # head sits Gat.d beside its Activ and Gat.b beside the latch gate.
@@ -123,6 +128,9 @@ class PufBit(Slice):
         plan["vddq_bar"] = snap(pmos_top + rule("M1.b") + pad)
         if plan["vddq_bar"] + pad + rule("M1.e") > pitch.height - pitch.rail_width / 2 + 1e-9:
             raise UdsliceError(f"{self.name}: the VDDQ bar does not clear the VDD rail")
+        pmos_width = max(SIZES["precharge"], SIZES["inverter_q"]["pmos"], SIZES["inverter_qb"]["pmos"])
+        if plan["pmos_y"] + pmos_width > pitch.well_top + 1e-9:
+            raise UdsliceError(f"{self.name}: the PMOS row reaches above y = {pitch.well_top:g} um")
         return plan
 
     # Pins and obstructions

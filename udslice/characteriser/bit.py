@@ -1,0 +1,143 @@
+# Pin figures of cells with no logic
+
+import dataclasses
+import pathlib
+import re
+
+from ..errors import UdsliceError
+from ..slices import SLICES
+from . import measure, spice
+from .cells import SLEWS
+from .engine import OPTIONS, full_ramp
+
+# Input edge of the capacitance runs, the same as the logic cells' capacitance point, and the edge times
+CAP_SLEW = SLEWS[3]
+RISE_AT, FALL_AT, WINDOW = 1e-9, 4e-9, 2e-9
+
+
+@dataclasses.dataclass
+class BitCell:
+    name: str
+    ports: list
+    inputs: list
+    idle: dict
+    held: dict
+    supplies: dict
+    area: float
+    netlist: pathlib.Path
+
+
+def describe(name, netlist):
+    """A slice with no function but idle levels: ports from the extracted netlist, levels from the slice."""
+    if name not in SLICES:
+        raise UdsliceError(f"unknown cell {name}; the cells are {', '.join(SLICES)}")
+    piece = SLICES[name]()
+    if piece.functions or not piece.idle:
+        raise UdsliceError(f"{name} is a logic cell or has no idle levels")
+    netlist = pathlib.Path(netlist)
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise UdsliceError(f"{netlist}: {error.strerror}") from None
+    order = spice.ports(text, name)
+    if sorted(order) != sorted(piece.netlist().ports):
+        raise UdsliceError(f"{netlist}: ports {order} differ from the netlist description's {piece.netlist().ports}")
+    signals = [port for port in order if port not in spice.SUPPLIES]
+    unset = [port for port in signals if port not in piece.idle and port not in piece.held]
+    if unset:
+        raise UdsliceError(f"{name}: no idle level or held level for {', '.join(unset)}")
+    inputs = [port for port in signals if port in piece.idle]
+    return BitCell(name, order, inputs, dict(piece.idle), dict(piece.held), dict(piece.input_supplies), piece.area, netlist)
+
+
+# Deck
+def _level(cell, corner, port):
+    return corner.vdd if (cell.idle.get(port) or cell.held.get(port)) else 0.0
+
+
+def capacitance_deck(cell, corner):
+    """One instance for each input, each with its own sources; that input rises and falls, the rest stay idle."""
+    text = cell.netlist.read_text()
+    lines = [f"* udslice pin capacitance of {cell.name} at {corner.name}"] + spice.model_lines(text, corner)
+    lines += [f".include {cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS]
+    measures = []
+    for index, pin in enumerate(cell.inputs):
+        nodes = []
+        for port in cell.ports:
+            node = f"{port}_{index}"
+            if port in spice.GROUNDS:
+                nodes.append("0")
+                continue
+            nodes.append(node)
+            if port == pin:
+                start, end = (0.0, corner.vdd) if not cell.idle[pin] else (corner.vdd, 0.0)
+                edge = full_ramp(CAP_SLEW)
+                waveform = spice.ramp([start, start, end, end, start, start], [0, RISE_AT, RISE_AT + edge, FALL_AT, FALL_AT + edge, 8e-9])
+                lines.append(f"v{node} {node} 0 {waveform}")
+            else:
+                level = corner.vdd if port in spice.SUPPLIES else _level(cell, corner, port)
+                lines.append(f"v{node} {node} 0 {spice.number(level)}")
+        lines.insert(4 + index, f"x{index} {' '.join(nodes)} {cell.name}")
+        for edge, at in (("first", RISE_AT), ("second", FALL_AT)):
+            name = f"q_{edge}_{index}"
+            lines.append(f".meas tran {name} INTEG i(v{pin}_{index}) FROM={spice.number(at - 0.1e-9)} TO={spice.number(at + WINDOW)}")
+            measures.append((pin, edge, name))
+    lines += [".tran 1p 8n", ".end"]
+    return "\n".join(lines) + "\n", measures
+
+
+def figures(cell, corner, folder):
+    """Capacitance of each input from its source's charge over each edge, in pF, and the idle leakage in W."""
+    deck, measures = capacitance_deck(cell, corner)
+    title = f"{cell.name} {corner.name} pin capacitance"
+    log = spice.run(deck, folder, title)
+    printed = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(q_\w+)\s*=\s*(\S+).*", line)
+        if match:
+            try:
+                printed[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"{title}: garbled value in {line.strip()!r}") from None
+    pins = {}
+    for pin, edge, name in measures:
+        if name not in printed:
+            raise measure.MeasureError(f"{title}: ngspice printed no {name}")
+        # Take the edge that raises the pin as rise_capacitance, whatever the idle level is
+        rising = (edge == "first") != bool(cell.idle[pin])
+        key = "rise_capacitance" if rising else "fall_capacitance"
+        pins.setdefault(pin, {})[key] = abs(printed[name]) / corner.vdd * 1e12
+    for pin, values in pins.items():
+        values["capacitance"] = (values["rise_capacitance"] + values["fall_capacitance"]) / 2
+    return {"pins": pins, "leakage": idle_leakage(cell, corner, folder)}
+
+
+def idle_leakage(cell, corner, folder):
+    """Power drawn from the supplies with every input idle and every held port at its level, in W."""
+    text = cell.netlist.read_text()
+    title = f"{cell.name} {corner.name} idle leakage"
+    nodes, lines = [], [f"* udslice idle leakage of {cell.name} at {corner.name}"] + spice.model_lines(text, corner)
+    lines += [f".include {cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS]
+    supplies = [port for port in cell.ports if port in spice.SUPPLIES and port not in spice.GROUNDS]
+    for port in cell.ports:
+        if port in spice.GROUNDS:
+            nodes.append("0")
+            continue
+        nodes.append(port)
+        level = corner.vdd if port in spice.SUPPLIES else _level(cell, corner, port)
+        lines.append(f"v{port} {port} 0 {spice.number(level)}")
+    lines.insert(4, f"x0 {' '.join(nodes)} {cell.name}")
+    lines += [".control", "op", f"print {' '.join(f'i(v{port})' for port in supplies)}", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, title)
+    printed = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*i\(v(\w+)\)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                printed[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"{title}: garbled value in {line.strip()!r}") from None
+    missing = [port for port in supplies if port.lower() not in printed]
+    if missing:
+        raise measure.MeasureError(f"{title}: ngspice printed no current of {', '.join(missing)}")
+    return -sum(corner.vdd * printed[port.lower()] for port in supplies)

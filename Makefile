@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef extracted models commit-models between test bench-route signoff clean
+.PHONY: views lef extracted models commit-models between puf-study test bench-route signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
@@ -42,6 +42,10 @@ between: extracted
 		$(PYTHON) -m udslice between row_drv --lib lib/udslice_$$corner.lib --corner $$corner \
 			--netlists $(BUILD)/extracted --out $(BUILD)/between --report reports/between_$$corner.md || exit 1; \
 	done
+
+# Offset, idle and power-up currents of the extracted puf_bit, written to reports/
+puf-study: extracted
+	$(PYTHON) -m udslice puf-study --netlists $(BUILD)/extracted --out $(BUILD)/puf_study --report reports/puf_bit.md
 
 # The tests compare the committed Liberty with second simulations of the extracted netlists
 test: extracted

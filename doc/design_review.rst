@@ -19,7 +19,7 @@ First review
      - A read stack on Q alone loads Q more than QB, so Q falls more slowly during evaluation and wins. The balance point moved to +50 to +90 mV against a mismatch sigma of 20 to 30 mV, and 20 of 20 mismatch samples resolved alike, so puf_bias would fail on a clean puf_bit and the widened-inverter fault could never turn a pass into a fail.
      - high
      - A dummy read stack of the same size on QB, drain tied off, and a layout mirror-symmetric about the slice's vertical centre line, RWL and RBL coupling included. trng_bit takes the same fix.
-     - spec row puf_bias and the fault puf_wide_inverter. Pending: puf_bit is not drawn (``udslice:spec:puf_bias``, ``request:fault:puf_wide_inverter``).
+     - spec row puf_bias and the fault puf_wide_inverter, both in the CI run of signoff. Measured on the extracted puf_bit: 0.535 ones over 200 mismatch samples at tt, 0.07 with the fault, and a built-in offset of -0.514 mV on N1's gate at tt (``make puf-study``). The layout is mirror-symmetric except at the crossing of Q and QB, the RBL via and the EVAL via stack (the specification, section "puf_bit").
    * - 2
      - Precharging every row at once set the peak current: 1.70 mA at 4 by 8 during precharge against 0.16 to 0.24 mA per row evaluation, with 56 mV of VDDQ droop.
      - high
@@ -44,7 +44,7 @@ First review
      - With PRE_N driven only to VDD and VDDQ 0.5 V above VDD at ss and 125 C, every bit drew 3.7 uA, and at power-up with VDDQ first every precharge PMOS was on.
      - medium
      - VDDQ never exceeds VDD, VDD rises first, the PRE_N_R stage of row_drv runs from VDDQ, and the rsil link from VDD exists only when VDDQ is internal.
-     - row_drv's PRE_N_R pull-ups have their sources on VDDQ and bodies on VDD, which signoff's lvs check matches in the CI run and a netlist test asserts. The idle and power-up currents come with puf_bit (``udslice:spec:puf_bias``).
+     - row_drv's PRE_N_R pull-ups have their sources on VDDQ and bodies on VDD, which signoff's lvs check matches in the CI run and a netlist test asserts. With VDDQ equal to VDD, an idle bit draws 32.7 pA from VDDQ and 1.51 pA from VDD at ss and 125 C, and at power-up with VDD first its VDDQ current peaks at 9.05 nA (``make puf-study``). With VDDQ first, the PMOS junctions to the VDD well are forward-biased and only the supplies limit the current.
    * - 7
      - The kit's LVS deck extracts a tap only where a tie text marks it and a via array yields no device, so the peer comparison compared empty lists and would pass a swapped or wrong-layer cell.
      - medium

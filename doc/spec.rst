@@ -22,7 +22,7 @@ All slice edges lie on a 0.48 um grid in x and y. Rows alternate between orienta
      - eight grid units hold three gate tracks between the device rows (row_drv)
    * - Bit slice width (puf_bit, trng_bit, col_sense, col_mux, mesh_seg)
      - 3.84 um
-     - as planned, to be confirmed by puf_bit
+     - puf_bit's 11 transistors, its poly heads and four Metal2 jumpers on each side of RBL fit in eight grid units
    * - guard_tap and end_cap width
      - 0.96 um
      - both pass DRC alone and in every abutted pair at this width, so guard_tap does not grow
@@ -91,6 +91,11 @@ The areas below are those of signoff's lvs check (figure ``CELL.area_um2``) in t
      - 6.72 by 3.84
      - 25.80
      - VDD VSS VDDQ SEL PRE EVAL RD PRE_N_R EVAL_R RWL
+   * - puf_bit
+     - CORE
+     - 3.84 by 3.84
+     - 14.75
+     - VDD VSS VDDQ PRE_N EVAL RWL RBL
 
 guard_tap holds a ptap1 of 0.48 by 1.14 um (3 rows, 1 column of contacts) tied to VSS, centred in the room below the well that NW.f leaves, and an ntap1 of the same size tied to VDD, centred in the well. end_cap carries the rails, the strap, the NWell and the pSD band, so that a row ends 0.96 um beyond its last device slice.
 
@@ -130,6 +135,122 @@ row_drv gates the global phase signals with its row's SEL. Every transistor is 0
 
 The PRE_N_R stage is a NAND2 whose PMOS sources sit on VDDQ while their bodies are in the VDD well. An idle row therefore holds PRE_N_R at VDDQ, and every precharge PMOS of the row sees zero gate-source voltage. VDDQ must never exceed VDD, at power-up too: VDD rises first.
 
+puf_bit
+-------
+
+puf_bit holds one physically unclonable bit. Its latch is cross-coupled on VDDQ, precharged to VDDQ while PRE_N is low, and released into one foot switch when EVAL rises, so that the mismatch of its transistors decides the bit. A read stack pulls RBL low while RWL is high and Q is 1, and a dummy stack of the same size loads QB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - PRE_N
+     - input
+     - Metal3, PRE_N track, edge to edge
+     - precharge while low, driven from VDDQ by row_drv
+   * - EVAL
+     - input
+     - Metal3, EVAL track, edge to edge
+     - foot switch, the latch resolves when it rises
+   * - RWL
+     - input
+     - Metal3, RWL track, edge to edge
+     - read word line
+   * - RBL
+     - output
+     - Metal2, column line at x = 1.92 um, bottom to top edge
+     - pulled low while RWL is high and Q is 1, precharged by col_sense
+   * - VDD, VSS, VDDQ
+     - supply
+     - Metal1 rails, Metal3 strap
+     - VDDQ feeds the latch and the precharge PMOS, whose bodies are in the VDD well
+
+The sizing table ``SIZES`` in ``udslice/slices/puf_bit.py`` is read by both the drawing and the netlist description. Every length is 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Devices
+     - Width (um)
+   * - inverter_q
+     - N1 and P1, drains on Q, gates on QB
+     - 0.30 and 0.30
+   * - inverter_qb
+     - N2 and P2, drains on QB, gates on Q
+     - 0.30 and 0.30
+   * - precharge
+     - PQ and PQB, gates on PRE_N
+     - 0.30
+   * - foot
+     - F, from the latch NMOS sources to VSS, gate on EVAL
+     - 0.30
+   * - read
+     - R1 and R2 (RBL, RWL, r1; r1, Q, VSS), D1 and D2 (VSS, RWL, d1; d1, QB, VSS)
+     - 0.30
+
+The latch has one foot switch under both latch NMOS. With a foot for each side, each side's current is set by its own foot, and the latch pair hardly decides the bit. ``tests/test_puf_foot.py`` shows it on the netlist description with inverter_q 1.5 times as wide as its twin: the bit balances at -31.1 mV on N1's gate with one foot and at -3.6 mV with a foot for each side (``pytest -s`` prints both).
+
+Layout
+~~~~~~
+
+The cell has a read row next to the VSS rail, a latch row above it, and a PMOS row in the well. Each half holds one inverter of the latch in a column: its drain line on Metal1 and its gate line in poly, which runs unbroken from the read row through the latch row to the PMOS row. The left half holds the inverter on Q and the dummy stack, and the right half is its mirror image with the inverter on QB and the read stack. The gate line of each half is also the gate of that half's read or dummy transistor, so the loads on Q and QB are drawn alike. The foot switch stands on the centre line: its Activ joins the latch row's shared source to the read row's VSS, under the EVAL poly bridge that joins both EVAL heads.
+
+The layout is mirror-symmetric about its vertical centre line but for these pieces:
+
+- The crossing of Q and QB. Each node runs on an upper Metal1 bar over its own half and on a lower bar over the other half, and they change places on the centre line: Q in Metal1 and QB in a poly jumper. Exact mirror symmetry cannot hold there, because any wire of Q that crosses the centre line has its mirror image, a wire of QB, at the same place.
+- RBL's Via1 and its Metal2 tab to the column line, against the dummy drain's Metal1 tie to the VSS rail.
+- EVAL's Via1, Metal2 jumper and Via2 on the left only. The poly bridge carries EVAL to the right half.
+
+EVAL and PRE_N switch while the latch resolves, so their coupling to Q and QB must match most closely. In the netlist of ``signoff extract``, Q and QB have 62.0 and 62.6 aF of coupling to EVAL and 94.4 and 94.3 aF to PRE_N. A crossing whose two bars each carry one node across the whole cell cannot match them, because only one bar can lie next to the latch row with its EVAL poly.
+
+Bench and rows
+~~~~~~~~~~~~~~
+
+The bench ``benches/puf_bias.sp`` precharges until 1.0 ns, raises PRE_N by 1.05 ns and EVAL from 1.10 to 1.15 ns, and reads the latch at 2.4 ns with RBL held at vdd and RWL low. It prints ``ones`` (1 when Q ends above QB), the differential voltage 100 ps into the evaluation (``dv_100p``), and the time from EVAL at vdd/2 until Q and QB are vdd/2 apart (``t_split_ns``).
+
+Besides the locked row puf_bias, the project has its own row ``puf_split`` in ``signoff/udslice.toml``: at tt and ss, every one of 200 mismatch samples must split within 1.0 ns, well before the bench reads the bit 1.275 ns after EVAL. It also gives signoff's logic check a binding row at a typical and a slow corner for the bench that stands in for puf_bit's logic.
+
+The fault ``tests/faults/puf_wide_inverter.patch`` widens inverter_q to 0.45 um in the sizing table. Its layout still passes the kit's DRC, because the latch row has room for a 0.45 um NMOS under y = 1.61 um.
+
+``make puf-study`` measures the extracted cell without mismatch and writes ``reports/puf_bit.md``. It finds the built-in offset by sweeping a source in series with N1's gate, and the idle and power-up currents of one bit driven by one row_drv, each with its own supply sources.
+
+Results
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Ones fraction, 200 mismatch samples at tt
+     - 0.535 (row puf_bias, 0.40 to 0.60)
+     - ``signoff run``, spec check
+   * - Split time, worst of 200 mismatch samples at tt and ss
+     - 0.767 ns at ss (row puf_split, at most 1.0 ns)
+     - ``signoff run``, spec check
+   * - Ones fraction with the fault puf_wide_inverter
+     - 0.07
+     - ``signoff run``, faults check
+   * - Built-in offset, the series voltage on N1's gate at which the bit changes
+     - -0.514 mV at tt, -0.475 mV at ss
+     - ``make puf-study``
+   * - Idle current per bit at ss and 125 C, VDDQ equal to VDD
+     - 32.7 pA from VDDQ, 1.51 pA from VDD, 34.5 pA from RBL
+     - ``make puf-study``
+   * - Power-up with VDD first, peak current per bit at ss
+     - 9.05 nA from VDDQ, 2.45 nA from VDD
+     - ``make puf-study``
+   * - Area
+     - 14.75 um2, 0.48 times sg13g2_dlhq_1 (30.84 um2)
+     - ``signoff run``, lvs check
+
+With VDDQ first, the PMOS sources on VDDQ forward-bias their junctions to the VDD well, and the current is limited only by the supplies (37.7 mA a bit at ss in the study, with ideal sources). VDD must rise first.
+
 Liberty and Verilog
 -------------------
 
@@ -168,6 +289,8 @@ Every logic cell is characterised with these conventions.
      - ``max_transition`` and ``max_capacitance`` are the last index values
 
 VDDQ is set to the corner's VDD in every run. The output stage of PRE_N_R is on VDDQ, so its ``related_power_pin`` and the ``related_pg_pin`` of its energy are VDDQ. Each run ends with every output within 0.2% of its rail, and a window that leaves more is doubled, at most three times, before the run fails. ngspice runs with the Gear method, ``reltol=1e-4`` and ``trtol=0.1``. With the default trtol, output slews at slow input edges came out 5% to 7% slower than with a 0.5 ps step limit, and trapezoidal steps rang in the supply current that the energy reads.
+
+puf_bit has no logic function. Its Liberty entry has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. Its Verilog module has ports with their directions and drives nothing.
 
 The Verilog model of a logic cell has the Liberty function of each output and a specify block. Each path delay is the greatest ``cell_rise`` and ``cell_fall`` over the arc's side states at slew index 3 and load index 3 (0.1 ns, 0.006 pF). guard_tap and end_cap have modules with supply ports only, and enter Liberty with their area alone.
 
@@ -286,6 +409,20 @@ The limits below are locked in ``signoff/udslice.limits.toml``. The corners are 
    * - droop_ratio, peak_ratio
      - droop.droop_ratio, droop.peak_ratio
      - at most 1.0 (0.5 as a stretch goal)
+     - tt, ss
+
+The project adds one row of its own in ``signoff/udslice.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - puf_split
+     - puf_bias.t_split_ns, every one of 200 mismatch samples
+     - at most 1.0 ns
      - tt, ss
 
 Rules for parts not yet built

@@ -98,7 +98,7 @@ def resolve(text, corner, folder, volts=0.0):
     lines += [instance("xdut", text, "puf_bit", nets), f"vvdd vdd 0 {spice.number(vdd)}",
               f"vpre pre_n 0 {spice.ramp([0, 0, vdd], [0, PRE_RISE, PRE_RISE + EDGE])}",
               f"veval eval 0 {spice.ramp([0, 0, vdd], [0, EVAL_RISE, EVAL_RISE + EDGE])}",
-              f".tran 1p {spice.number(STOP)}",
+              f".tran 5p {spice.number(STOP)}",
               f".meas tran q_end FIND v(xdut.q) AT={spice.number(READ_AT)}",
               f".meas tran qb_end FIND v(xdut.qb) AT={spice.number(READ_AT)}", ".end"]
     log = spice.run("\n".join(lines) + "\n", pathlib.Path(folder), title)

@@ -237,7 +237,7 @@ Results
      - 0.07
      - ``signoff run``, faults check
    * - Built-in offset, the series voltage on N1's gate at which the bit changes
-     - -0.514 mV at tt, -0.475 mV at ss
+     - -0.514 mV at tt, -0.471 mV at ss
      - ``make puf-study``
    * - Idle current per bit at ss and 125 C, VDDQ equal to VDD
      - 32.7 pA from VDDQ, 1.51 pA from VDD, 34.5 pA from RBL

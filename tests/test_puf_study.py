@@ -10,6 +10,7 @@ from udslice.errors import UdsliceError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
+N2 = "X0 qb q f VSS sg13_lv_nmos ad=0.102p pd=1.28u as=0.147p ps=1.18u w=0.3u l=0.13u pre_layout=0"
 N1 = "X10 f qb q VSS sg13_lv_nmos ad=0.147p pd=1.18u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0"
 PLANTED = 0.010
 LOAD = "rtest bit_vddq 0 1meg"
@@ -37,16 +38,11 @@ def row_drv():
 @pytest.fixture(scope="module")
 def planted(bit):
     """The extracted bit with +10 mV in series with N2's gate (gate on Q, drain on QB)."""
-    text = puf_study.gate_source(bit, PLANTED, drain="qb", gate="q")
-
-    # Rename the planted source, because resolve adds its own vswept and ngspice refuses a second one
-    assert text.count("vswept q_swept q ") == 1
-    return text.replace("vswept q_swept q ", "vplanted q_swept q ")
+    # Plant the source by hand rather than with gate_source, so that a wrong sense in gate_source cannot cancel out
+    assert bit.count(N2 + "\n") == 1
+    return bit.replace(N2 + "\n", N2.replace(" q f ", " q_planted f ") + f"\nvplanted q_planted q {PLANTED}\n")
 
 
-# Bisection results shared by the sense check and the bound check. The planted search within 12 mV stands in for
-# a second search within 30 mV to save nine runs; its width of 0.19 mV and the 0.23 mV of the other leave room
-# inside the 0.5 mV tolerance.
 @pytest.fixture(scope="module")
 def balance(bit, tt, tmp_path_factory):
     found = puf_study.offset(bit, tt, tmp_path_factory.mktemp("offset_extracted"), bound=0.03, steps=8)
@@ -54,6 +50,8 @@ def balance(bit, tt, tmp_path_factory):
     return found
 
 
+# Search the planted bit within 12 mV rather than 30 mV to save three runs. Both searches end within 0.12 mV of
+# their balance, which leaves room inside the 0.5 mV tolerance of the sense check.
 @pytest.fixture(scope="module")
 def planted_balance(planted, tt, tmp_path_factory):
     found = puf_study.offset(planted, tt, tmp_path_factory.mktemp("offset_planted"), bound=0.012, steps=7)
@@ -126,8 +124,8 @@ def test_offset_follows_planted_source(balance, planted_balance):
     assert shift == pytest.approx(PLANTED, abs=0.5e-3)
 
 
-# Refuse a bound just short of the planted balance
-def test_offset_bound_just_short_fails(planted, planted_balance, tt, tmp_path):
+# Find the planted balance within 12 mV and refuse a bound of 9 mV
+def test_offset_bound_around_planted_balance(planted, planted_balance, tt, tmp_path):
     assert 0.009 < planted_balance < 0.012
     with pytest.raises(UdsliceError, match="no balance point"):
         puf_study.offset(planted, tt, tmp_path / "bound_009", bound=0.009, steps=0)

@@ -8,7 +8,7 @@ A source in series with the gate of N1 (gate on QB, drain on Q) is swept by bise
 
 | Figure | tt | ss |
 |---|---|---|
-| Balance voltage on N1's gate | -0.514 mV | -0.475 mV |
+| Balance voltage on N1's gate | -0.514 mV | -0.471 mV |
 
 ## Idle currents per bit
 
@@ -16,7 +16,7 @@ One row_drv with SEL low drives the bit; VDDQ equals VDD and RBL is held at VDD.
 
 | Figure | tt | ss |
 |---|---|---|
-| VDD | 0.000557 pA | 1.51 pA |
+| VDD | 0.557 fA | 1.51 pA |
 | VDDQ | 13.4 pA | 32.7 pA |
 | RBL | 5.03 pA | 34.5 pA |
 
@@ -28,7 +28,7 @@ Each supply ramps in 1 us, the second 1 us after the first has arrived. VDD firs
 |---|---|---|
 | VDD first, VDD peak | 2.71 nA | 2.45 nA |
 | VDD first, VDDQ peak | 11.4 nA | 9.05 nA |
-| VDD first, VDD final | -0.595 pA | 11.4 pA |
+| VDD first, VDD final | -595 fA | 11.4 pA |
 | VDD first, VDDQ final | 14.7 pA | 54.7 pA |
 | VDDQ first, VDD peak | 66.3 mA | 37.7 mA |
 | VDDQ first, VDDQ peak | 66.3 mA | 37.7 mA |

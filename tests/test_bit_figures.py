@@ -70,7 +70,7 @@ def test_input_capacitance_range(cell, found):
 
 
 # Compare RWL's rise capacitance with a 1 uA charge from 0 V
-def test_rwl_capacitance_from_current_charge(cell, tt, found, tmp_path):
+def test_rwl_capacitance_from_current_charge(tt, found, tmp_path):
     vdd, current = tt.vdd, 1e-6
     text = NETLIST.read_text()
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PRE_N": "vdd", "EVAL": "0", "RWL": "rwl", "RBL": "vdd"}
@@ -145,11 +145,11 @@ def test_bit_cell_liberty(cell):
     assert not any("capacitance" in name for name in pins["RBL"])
 
 
-# Refuse figures without a pin; bit_cell raises a bare KeyError here, not UdsliceError
+# Refuse figures without a pin
 def test_bit_cell_without_pin_fails(cell):
     figures = {"pins": {"PRE_N": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}},
                "leakage": 1e-11}
-    with pytest.raises(KeyError, match="EVAL"):
+    with pytest.raises(UdsliceError, match="no capacitance of input EVAL"):
         liberty.bit_cell(cell, figures)
 
 

@@ -1,6 +1,7 @@
-# puf_bit study
+# puf_bit study tests
 
 import pathlib
+import re
 
 import pytest
 
@@ -10,8 +11,6 @@ from udslice.errors import UdsliceError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
-N2 = "X0 qb q f VSS sg13_lv_nmos ad=0.102p pd=1.28u as=0.147p ps=1.18u w=0.3u l=0.13u pre_layout=0"
-N1 = "X10 f qb q VSS sg13_lv_nmos ad=0.147p pd=1.18u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0"
 PLANTED = 0.010
 LOAD = "rtest bit_vddq 0 1meg"
 
@@ -35,12 +34,24 @@ def row_drv():
     return puf_study.read_netlist(path, "row_drv")
 
 
+def latch_nmos(text, gate, drain):
+    """The one sg13_lv_nmos line with its gate on gate and its drain or source on drain."""
+    (line,) = [line for line in text.splitlines() if "sg13_lv_nmos" in line.split()
+               and line.split()[2] == gate and drain in line.split()[1:4:2]]
+    return line
+
+
+def moved(line, gate):
+    fields = line.split()
+    return " ".join(fields[:2] + [gate] + fields[3:])
+
+
 @pytest.fixture(scope="module")
 def planted(bit):
     """The extracted bit with +10 mV in series with N2's gate (gate on Q, drain on QB)."""
     # Plant the source by hand rather than with gate_source, so that a wrong sense in gate_source cannot cancel out
-    assert bit.count(N2 + "\n") == 1
-    return bit.replace(N2 + "\n", N2.replace(" q f ", " q_planted f ") + f"\nvplanted q_planted q {PLANTED}\n")
+    n2 = latch_nmos(bit, "q", "qb")
+    return bit.replace(n2 + "\n", f"{moved(n2, 'q_planted')}\nvplanted q_planted q {PLANTED}\n")
 
 
 @pytest.fixture(scope="module")
@@ -50,11 +61,9 @@ def balance(bit, tt, tmp_path_factory):
     return found
 
 
-# Search the planted bit within 12 mV rather than 30 mV to save three runs. Both searches end within 0.12 mV of
-# their balance, which leaves room inside the 0.5 mV tolerance of the sense check.
 @pytest.fixture(scope="module")
 def planted_balance(planted, tt, tmp_path_factory):
-    found = puf_study.offset(planted, tt, tmp_path_factory.mktemp("offset_planted"), bound=0.012, steps=7)
+    found = puf_study.offset(planted, tt, tmp_path_factory.mktemp("offset_planted"), bound=0.03, steps=8)
     print(f"puf_bit with {PLANTED * 1e3:g} mV on N2's gate balances at {found * 1e3:+.3f} mV on N1's gate")
     return found
 
@@ -72,9 +81,10 @@ def without(text, line):
 # Move only N1's gate and add the source after it
 def test_gate_source_moves_n1_only(bit):
     lines = bit.splitlines()
-    index = lines.index(N1)
+    n1 = latch_nmos(bit, "qb", "q")
+    index = lines.index(n1)
     edited = puf_study.gate_source(bit, 0.0125).splitlines()
-    expected = lines[:index] + [N1.replace(" qb q ", " qb_swept q "), "vswept qb_swept qb 0.0125"] + lines[index + 1:]
+    expected = lines[:index] + [moved(n1, "qb_swept"), "vswept qb_swept qb 0.0125"] + lines[index + 1:]
     assert edited == expected
     print(f"gate_source edits line {index + 1} of {len(lines)}")
 
@@ -82,21 +92,21 @@ def test_gate_source_moves_n1_only(bit):
 # Refuse a netlist with no N1
 def test_gate_source_without_device_fails(bit):
     with pytest.raises(UdsliceError, match="holds 0 sg13_lv_nmos"):
-        puf_study.gate_source(without(bit, N1), 0.01)
+        puf_study.gate_source(without(bit, latch_nmos(bit, "qb", "q")), 0.01)
 
 
 # Refuse a netlist with two devices in N1's place
 def test_gate_source_with_two_devices_fails(bit):
-    doubled = bit.replace(N1 + "\n", N1 + "\n" + N1.replace("X10 ", "X11 ") + "\n")
+    n1 = latch_nmos(bit, "qb", "q")
+    doubled = bit.replace(n1 + "\n", f"{n1}\nXtwin{n1[n1.index(' '):]}\n")
     with pytest.raises(UdsliceError, match="holds 2 sg13_lv_nmos"):
         puf_study.gate_source(doubled, 0.01)
 
 
 # Refuse N1 continued on a + line
-@pytest.mark.xfail(strict=True, reason="_devices returns the index of the last + line, so gate_source misses the "
-                                       "continuation and writes N1 twice instead of refusing it")
 def test_gate_source_with_continued_device_fails(bit):
-    continued = bit.replace(N1, N1.replace(" ad=", "\n+ ad="))
+    n1 = latch_nmos(bit, "qb", "q")
+    continued = bit.replace(n1, n1.replace(" sg13_lv_nmos ", " sg13_lv_nmos\n+ "))
     with pytest.raises(UdsliceError, match="continued on a \\+ line"):
         puf_study.gate_source(continued, 0.01)
 
@@ -117,18 +127,25 @@ def test_instance_without_port_fails(bit):
 
 
 # Check the sense and scale of the offset against a planted source on N2's gate. A higher gate on N2 pulls QB down
-# harder, so Q tends to 1, and N1 needs 10 mV more on its own gate to balance it: the shift is +10 mV, not -10 mV.
+# harder and Q tends to 1, so N1 needs 10 mV more on its own gate to balance it. The shift is +10 mV, not -10 mV.
+# Each search ends within 60 mV / 2**9 of its balance, well inside the 0.5 mV tolerance.
 def test_offset_follows_planted_source(balance, planted_balance):
     shift = planted_balance - balance
     print(f"planted {PLANTED * 1e3:g} mV moves the balance by {shift * 1e3:+.3f} mV")
     assert shift == pytest.approx(PLANTED, abs=0.5e-3)
 
 
-# Find the planted balance within 12 mV and refuse a bound of 9 mV
-def test_offset_bound_around_planted_balance(planted, planted_balance, tt, tmp_path):
+# Refuse a bound of 9 mV just short of the planted balance
+def test_offset_bound_short_of_planted_balance(planted, planted_balance, tt, tmp_path):
     assert 0.009 < planted_balance < 0.012
     with pytest.raises(UdsliceError, match="no balance point"):
         puf_study.offset(planted, tt, tmp_path / "bound_009", bound=0.009, steps=0)
+
+
+# Find the planted balance within a bound of 12 mV
+def test_offset_bound_past_planted_balance(planted, planted_balance, tt, tmp_path):
+    found = puf_study.offset(planted, tt, tmp_path / "bound_012", bound=0.012, steps=3)
+    assert found == pytest.approx(planted_balance, abs=0.024 / 2**4 + 0.03 / 2**9)
 
 
 # Find the balance in either sense of the bit
@@ -207,7 +224,7 @@ def test_read_missing_netlist_fails(tmp_path):
 def test_read_netlist_without_cell_fails(tmp_path):
     path = tmp_path / "row_drv.spice"
     path.write_text((EXTRACTED / "row_drv.spice").read_text())
-    with pytest.raises(UdsliceError, match="no subcircuit puf_bit"):
+    with pytest.raises(UdsliceError, match=re.escape(str(path)) + ".*no subcircuit puf_bit"):
         puf_study.read_netlist(path, "puf_bit")
 
 

@@ -20,7 +20,10 @@ def read_netlist(path, cell):
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise UdsliceError(f"{path}: {error.strerror}") from None
-    spice.ports(text, cell)
+    try:
+        spice.ports(text, cell)
+    except UdsliceError as error:
+        raise UdsliceError(f"{path}: {error}") from None
     return text
 
 
@@ -30,9 +33,10 @@ def _devices(text):
     found = []
     for index, line in enumerate(lines):
         fields = line.split()
-        while index + 1 < len(lines) and lines[index + 1].startswith("+"):
-            index += 1
-            fields += lines[index][1:].split()
+        following = index
+        while following + 1 < len(lines) and lines[following + 1].startswith("+"):
+            following += 1
+            fields += lines[following][1:].split()
         if fields and fields[0][0] in "XxMm":
             found.append((index, fields))
     return found

@@ -104,6 +104,8 @@ def bit_cell(cell, figures):
             continue
         supply = cell.supplies.get(port, "VDD")
         if port in cell.inputs:
+            if port not in figures["pins"]:
+                raise UdsliceError(f"{cell.name}: no capacitance of input {port} to write")
             pin = figures["pins"][port]
             text += (f"    pin ({port}) {{\n      direction : input;\n      related_power_pin : {supply};\n"
                      f"      related_ground_pin : VSS;\n      capacitance : {pin['capacitance']:.6g};\n"

@@ -160,7 +160,7 @@ class PufBit(Slice):
         p = self._plan()
         pitch = self.pitch
         length, contact, head = p["length"], rule("Cnt.a"), p["head"]
-        enc, to_gate, end, gate_end = rule("Cnt.c"), rule("Cnt.f"), rule("M1.c1"), rule("Gat.c")
+        enc, end, gate_end = rule("Cnt.c"), rule("M1.c1"), rule("Gat.c")
         half_c, half_h = contact / 2, head / 2
         axis, jump = p["axis"], p["jumpers"]
         shapes = []

@@ -87,7 +87,7 @@ Second review
      - puf_bias resolves each sample once without noise. With 25 mV sigma and 1.4 mV noise two reads of one bit differ with probability of about 2.5 %, so a 32-bit response reads the same twice only about 44 % of the time, and nothing reports it.
      - high
      - A bench that reads each mismatch sample again with noise and at both corners, a flip rate in the datasheet, and a limit on it that the project's check enforces.
-     - Pending: puf_bit and the bench (``review:flip_rate``).
+     - Pending: the bench that reads each sample again with noise (``review:flip_rate``). puf_bit is drawn, and its bench puf_bias resolves each sample once without noise.
    * - 13
      - If the latch is not fully equalised, the last bit leaves a residue comparable to the noise, so the next bit repeats it with a probability of about 0.78. The ones fraction stays at 0.50 and the stream is not constant, so both TRNG rows pass at about 0.36 bit of min-entropy per bit.
      - high

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from udslice import puf_study
-from udslice.characteriser import spice
+from udslice.characteriser import measure, spice
 from udslice.errors import UdsliceError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -231,10 +231,10 @@ def test_read_netlist_without_cell_fails(tmp_path):
 # Refuse a garbled printed value
 def test_printed_garbled_value_fails():
     with pytest.raises(UdsliceError, match="garbled value"):
-        puf_study._printed("q_end = 1.2\nqb_end = 1.2e-0x\n", ["q_end", "qb_end"], "resolve")
+        measure.printed("q_end = 1.2\nqb_end = 1.2e-0x\n", ["q_end", "qb_end"], "resolve")
 
 
 # Refuse a missing printed value
 def test_printed_missing_value_fails():
     with pytest.raises(UdsliceError, match="printed no qb_end"):
-        puf_study._printed("q_end = 1.2\n", ["q_end", "qb_end"], "resolve")
+        measure.printed("q_end = 1.2\n", ["q_end", "qb_end"], "resolve")

@@ -1,9 +1,8 @@
 # puf_bit study
 
 import pathlib
-import re
 
-from .characteriser import spice
+from .characteriser import measure, spice
 from .characteriser.engine import OPTIONS
 from .errors import UdsliceError
 
@@ -77,21 +76,6 @@ def instance(name, text, cell, nets):
     return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def _printed(log, names, title):
-    found = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*([\w()]+)\s*=\s*(\S+).*", line)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise UdsliceError(f"{title}: garbled value in {line.strip()!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise UdsliceError(f"{title}: ngspice printed no {', '.join(missing)}")
-    return found
-
-
 # Offset
 def resolve(text, corner, folder, volts=0.0):
     """1 when the bit resolves to Q high with volts in series with N1's gate, else 0."""
@@ -106,7 +90,7 @@ def resolve(text, corner, folder, volts=0.0):
               f".meas tran q_end FIND v(xdut.q) AT={spice.number(READ_AT)}",
               f".meas tran qb_end FIND v(xdut.qb) AT={spice.number(READ_AT)}", ".end"]
     log = spice.run("\n".join(lines) + "\n", pathlib.Path(folder), title)
-    found = _printed(log, ["q_end", "qb_end"], title)
+    found = measure.printed(log, ["q_end", "qb_end"], title)
     if abs(found["q_end"] - found["qb_end"]) < RESOLVED * vdd:
         raise UdsliceError(f"{title}: Q and QB are only {abs(found['q_end'] - found['qb_end']):.3f} V apart when read")
     return int(found["q_end"] > found["qb_end"])
@@ -149,7 +133,7 @@ def idle_currents(bit, row_drv, corner, folder, extra=()):
     lines = _row(bit, row_drv, corner, folder, title, supplies, extra)
     lines += [".control", "op", "print i(vbit_vdd) i(vbit_vddq) i(vrbl)", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", pathlib.Path(folder), title)
-    found = _printed(log, ["i(vbit_vdd)", "i(vbit_vddq)", "i(vrbl)"], title)
+    found = measure.printed(log, ["i(vbit_vdd)", "i(vbit_vddq)", "i(vrbl)"], title)
     return {"VDD": -found["i(vbit_vdd)"], "VDDQ": -found["i(vbit_vddq)"], "RBL": -found["i(vrbl)"]}
 
 
@@ -177,7 +161,7 @@ def power_up(bit, row_drv, corner, folder, vddq_first=False, ramp=1e-6, extra=()
         lines.append(f".meas tran end_{source} FIND i(v{source}) AT={spice.number(stop)}")
     lines.append(".end")
     log = spice.run("\n".join(lines) + "\n", pathlib.Path(folder), title)
-    found = _printed(log, names, title)
+    found = measure.printed(log, names, title)
 
     # Take the largest current in either sense, since a source that sinks current reads negative
     result = {}

@@ -2,12 +2,11 @@
 
 import dataclasses
 import pathlib
-import re
 
 from ..errors import UdsliceError
 from ..slices import SLICES
 from . import measure, spice
-from .cells import SLEWS
+from .cells import SLEWS, extracted_ports
 from .engine import OPTIONS, full_ramp
 
 # Input edge of the capacitance runs, the same as the logic cells' capacitance point, and the edge times
@@ -29,19 +28,9 @@ class BitCell:
 
 def describe(name, netlist):
     """A slice with no function but idle levels: ports from the extracted netlist, levels from the slice."""
-    if name not in SLICES:
-        raise UdsliceError(f"unknown cell {name}; the cells are {', '.join(SLICES)}")
-    piece = SLICES[name]()
-    if piece.functions or not piece.idle:
+    if name in SLICES and (SLICES[name].functions or not SLICES[name].idle):
         raise UdsliceError(f"{name} is a logic cell or has no idle levels")
-    netlist = pathlib.Path(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise UdsliceError(f"{netlist}: {error.strerror}") from None
-    order = spice.ports(text, name)
-    if sorted(order) != sorted(piece.netlist().ports):
-        raise UdsliceError(f"{netlist}: ports {order} differ from the netlist description's {piece.netlist().ports}")
+    piece, order, netlist = extracted_ports(name, netlist)
     signals = [port for port in order if port not in spice.SUPPLIES]
     unset = [port for port in signals if port not in piece.idle and port not in piece.held]
     if unset:
@@ -90,19 +79,9 @@ def figures(cell, corner, folder):
     """Capacitance of each input from its source's charge over each edge, in pF, and the idle leakage in W."""
     deck, measures = capacitance_deck(cell, corner)
     title = f"{cell.name} {corner.name} pin capacitance"
-    log = spice.run(deck, folder, title)
-    printed = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(q_\w+)\s*=\s*(\S+).*", line)
-        if match:
-            try:
-                printed[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise measure.MeasureError(f"{title}: garbled value in {line.strip()!r}") from None
+    printed = measure.printed(spice.run(deck, folder, title), [name for _, _, name in measures], title)
     pins = {}
     for pin, edge, name in measures:
-        if name not in printed:
-            raise measure.MeasureError(f"{title}: ngspice printed no {name}")
         # Take the edge that raises the pin as rise_capacitance, whatever the idle level is
         rising = (edge == "first") != bool(cell.idle[pin])
         key = "rise_capacitance" if rising else "fall_capacitance"
@@ -128,16 +107,6 @@ def idle_leakage(cell, corner, folder):
         lines.append(f"v{port} {port} 0 {spice.number(level)}")
     lines.insert(4, f"x0 {' '.join(nodes)} {cell.name}")
     lines += [".control", "op", f"print {' '.join(f'i(v{port})' for port in supplies)}", ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, title)
-    printed = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*i\(v(\w+)\)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                printed[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise measure.MeasureError(f"{title}: garbled value in {line.strip()!r}") from None
-    missing = [port for port in supplies if port.lower() not in printed]
-    if missing:
-        raise measure.MeasureError(f"{title}: ngspice printed no current of {', '.join(missing)}")
-    return -sum(corner.vdd * printed[port.lower()] for port in supplies)
+    currents = [f"i(v{port})".lower() for port in supplies]
+    printed = measure.printed(spice.run("\n".join(lines) + "\n", folder, title), currents, title)
+    return -sum(corner.vdd * printed[name] for name in currents)

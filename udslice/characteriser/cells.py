@@ -57,8 +57,8 @@ class Cell:
                 if function({**side, pin: 0}) != function({**side, pin: 1})}
 
 
-def describe(name, netlist):
-    """The characteriser's view of a slice: ports from the extracted netlist, functions from the slice."""
+def extracted_ports(name, netlist):
+    """The slice and the port order of its extracted netlist, which must hold the description's ports."""
     if name not in SLICES:
         raise UdsliceError(f"unknown cell {name}; the cells are {', '.join(SLICES)}")
     piece = SLICES[name]()
@@ -71,6 +71,12 @@ def describe(name, netlist):
     declared = piece.netlist().ports
     if sorted(order) != sorted(declared):
         raise UdsliceError(f"{netlist}: ports {order} differ from the netlist description's {declared}")
+    return piece, order, netlist
+
+
+def describe(name, netlist):
+    """The characteriser's view of a slice: ports from the extracted netlist, functions from the slice."""
+    piece, order, netlist = extracted_ports(name, netlist)
     functions = {output: Function(expression) for output, expression in piece.functions.items()}
     outputs = set(functions)
     inputs = [port for port in order if port not in spice.SUPPLIES and port not in outputs]

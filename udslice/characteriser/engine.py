@@ -3,7 +3,6 @@
 import concurrent.futures
 import dataclasses
 import queue
-import re
 
 import numpy
 
@@ -184,18 +183,7 @@ def leakage_deck(cell, corner):
 def leakage(cell, corner, folder):
     """Static power from the supplies in every input state, in W, as (state, power) pairs."""
     deck, plan, currents, title = leakage_deck(cell, corner)
-    log = spice.run(deck, folder, title)
-    printed = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(i\([\w.]+\))\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                printed[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise measure.MeasureError(f"{title}: garbled value in {line.strip()!r}") from None
-    missing = [name for name in currents if name not in printed]
-    if missing:
-        raise measure.MeasureError(f"{title}: ngspice printed no {', '.join(missing[:3])}")
+    printed = measure.printed(spice.run(deck, folder, title), currents, title)
     found = []
     for index, state in enumerate(plan):
         power = -sum(corner.vdd * printed[name] for name in currents if name.endswith(f"_{index})"))

@@ -1,5 +1,7 @@
 # Waveform measurements
 
+import re
+
 import numpy
 
 from ..errors import UdsliceError
@@ -7,6 +9,23 @@ from ..errors import UdsliceError
 
 class MeasureError(UdsliceError):
     """A waveform that does not give the asked figure: no crossing, no settling, or a bad table."""
+
+
+def printed(log, names, title):
+    """The values that an ngspice log prints as 'name = value' for each of names, keyed by lower-case name."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([\w().]+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in wanted:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{title}: garbled value in {line.strip()!r}") from None
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise MeasureError(f"{title}: ngspice printed no {', '.join(missing[:3])}")
+    return found
 
 
 def read_wrdata(path):

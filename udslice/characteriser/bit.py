@@ -51,7 +51,7 @@ def capacitance_deck(cell, corner):
     lines += [f".include {cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS]
     measures = []
     for index, pin in enumerate(cell.inputs):
-        nodes = []
+        nodes, sources = [], []
         for port in cell.ports:
             node = f"{port}_{index}"
             if port in spice.GROUNDS:
@@ -62,11 +62,11 @@ def capacitance_deck(cell, corner):
                 start, end = (0.0, corner.vdd) if not cell.idle[pin] else (corner.vdd, 0.0)
                 edge = full_ramp(CAP_SLEW)
                 waveform = spice.ramp([start, start, end, end, start, start], [0, RISE_AT, RISE_AT + edge, FALL_AT, FALL_AT + edge, 8e-9])
-                lines.append(f"v{node} {node} 0 {waveform}")
+                sources.append(f"v{node} {node} 0 {waveform}")
             else:
                 level = corner.vdd if port in spice.SUPPLIES else _level(cell, corner, port)
-                lines.append(f"v{node} {node} 0 {spice.number(level)}")
-        lines.insert(4 + index, f"x{index} {' '.join(nodes)} {cell.name}")
+                sources.append(f"v{node} {node} 0 {spice.number(level)}")
+        lines += [f"x{index} {' '.join(nodes)} {cell.name}"] + sources
         for edge, at in (("first", RISE_AT), ("second", FALL_AT)):
             name = f"q_{edge}_{index}"
             lines.append(f".meas tran {name} INTEG i(v{pin}_{index}) FROM={spice.number(at - 0.1e-9)} TO={spice.number(at + WINDOW)}")
@@ -98,14 +98,15 @@ def idle_leakage(cell, corner, folder):
     nodes, lines = [], [f"* udslice idle leakage of {cell.name} at {corner.name}"] + spice.model_lines(text, corner)
     lines += [f".include {cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS]
     supplies = [port for port in cell.ports if port in spice.SUPPLIES and port not in spice.GROUNDS]
+    sources = []
     for port in cell.ports:
         if port in spice.GROUNDS:
             nodes.append("0")
             continue
         nodes.append(port)
         level = corner.vdd if port in spice.SUPPLIES else _level(cell, corner, port)
-        lines.append(f"v{port} {port} 0 {spice.number(level)}")
-    lines.insert(4, f"x0 {' '.join(nodes)} {cell.name}")
+        sources.append(f"v{port} {port} 0 {spice.number(level)}")
+    lines += [f"x0 {' '.join(nodes)} {cell.name}"] + sources
     lines += [".control", "op", f"print {' '.join(f'i(v{port})' for port in supplies)}", ".endc", ".end"]
     currents = [f"i(v{port})".lower() for port in supplies]
     printed = measure.printed(spice.run("\n".join(lines) + "\n", folder, title), currents, title)

@@ -30,3 +30,11 @@ def built(tmp_path_factory):
     result = _run("build", "--out", out, cwd=out)
     assert result.returncode == 0, result.stderr
     return out, result
+
+
+@pytest.fixture(scope="session")
+def tt():
+    """The typical corner of the limits file."""
+    from udslice.characteriser import spice
+
+    return [corner for corner in spice.corners(ROOT / "signoff" / "udslice.limits.toml") if corner.name == "tt"][0]

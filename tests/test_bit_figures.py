@@ -16,11 +16,6 @@ PORTS = "VDD VSS VDDQ PRE_N EVAL RWL RBL"
 
 
 @pytest.fixture(scope="module")
-def tt():
-    return spice.corners(ROOT / "signoff" / "udslice.limits.toml")[0]
-
-
-@pytest.fixture(scope="module")
 def cell():
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
     return bit.describe("puf_bit", NETLIST)

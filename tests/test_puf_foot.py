@@ -5,11 +5,7 @@ import re
 import pytest
 
 from udslice import puf_study
-from udslice.characteriser import spice
 from udslice.slices.puf_bit import SIZES, PufBit
-
-TT = [corner for corner in spice.corners("signoff/udslice.limits.toml") if corner.name == "tt"][0]
-
 
 def schematic(split):
     """The netlist description as an ngspice subcircuit, with one foot or with a foot for each side."""
@@ -24,13 +20,13 @@ def schematic(split):
 
 
 # Compare the offset of a 1.5 times inverter on Q with one foot and with a foot for each side
-def test_one_foot_makes_the_inverters_decide(monkeypatch, tmp_path):
+def test_one_foot_makes_the_inverters_decide(monkeypatch, tmp_path, tt):
     monkeypatch.setitem(SIZES, "inverter_q", {"nmos": 0.45, "pmos": 0.45})
     found = {}
     for split in (False, True):
         text = schematic(split)
         assert text.count("XF") == (2 if split else 1)
-        found[split] = puf_study.offset(text, TT, tmp_path / f"split{split}", bound=0.06, steps=9)
+        found[split] = puf_study.offset(text, tt, tmp_path / f"split{split}", bound=0.06, steps=9)
         print(f"{'a foot for each side' if split else 'one foot'}: balance at {found[split] * 1e3:.1f} mV on N1's gate")
 
     # Expect the wide inverter on Q to pull Q low, so N1 needs a lower gate to balance
@@ -39,8 +35,8 @@ def test_one_foot_makes_the_inverters_decide(monkeypatch, tmp_path):
 
 
 # Check that the symmetric schematic balances within the sweep's resolution
-def test_symmetric_schematic_balances(tmp_path):
+def test_symmetric_schematic_balances(tmp_path, tt):
     bound, steps = 0.02, 8
-    found = puf_study.offset(schematic(False), TT, tmp_path, bound=bound, steps=steps)
+    found = puf_study.offset(schematic(False), tt, tmp_path, bound=bound, steps=steps)
     print(f"symmetric schematic: balance at {found * 1e3:.3f} mV")
     assert found == pytest.approx(0.0, abs=2 * bound / 2 ** steps)

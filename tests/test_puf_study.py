@@ -16,11 +16,6 @@ LOAD = "rtest bit_vddq 0 1meg"
 
 
 @pytest.fixture(scope="module")
-def tt():
-    return spice.corners(ROOT / "signoff" / "udslice.limits.toml")[0]
-
-
-@pytest.fixture(scope="module")
 def bit():
     path = EXTRACTED / "puf_bit.spice"
     assert path.is_file(), f"{path} is missing: run make extracted first"

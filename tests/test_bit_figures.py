@@ -28,7 +28,7 @@ def found(cell, tt, tmp_path_factory):
 
 def stub_run(charges):
     """A stand-in for spice.run that prints charges[edge] for every capacitance measure of the deck."""
-    def run(deck, folder, title):
+    def run(deck, folder, title, usage=None):
         names = re.findall(r"^\.meas tran (q_(first|second)_\d+) ", deck, re.MULTILINE)
         return "\n".join(f"{name} = {charges[edge]}" for name, edge in names) + "\n"
     return run
@@ -99,7 +99,7 @@ def test_pre_n_source_starts_high(cell, tt):
 # Take the rising edge as rise_capacitance whatever the idle level
 def test_rise_capacitance_follows_idle_level(cell, tt, tmp_path, monkeypatch):
     monkeypatch.setattr(bit.spice, "run", stub_run({"first": -1.2e-15, "second": 2.4e-15}))
-    monkeypatch.setattr(bit, "idle_leakage", lambda cell, corner, folder: 0.0)
+    monkeypatch.setattr(bit, "idle_leakage", lambda cell, corner, folder, usage=None: 0.0)
     pins = bit.figures(cell, tt, tmp_path)["pins"]
     assert pins["PRE_N"]["rise_capacitance"] == pytest.approx(0.002)
     assert pins["PRE_N"]["fall_capacitance"] == pytest.approx(0.001)

@@ -416,20 +416,24 @@ def test_non_unate_arc_fails(row_drv, monkeypatch):
 
 # Build decks and run tasks
 def test_timing_deck(row_drv):
-    job = engine.Job(row_drv, TT, 0.1, 0.006, [("SEL", {"PRE": 1, "EVAL": 0, "RD": 0})])
-    deck, marks, saved = engine.timing_deck(job, 1e-9)
+    job = engine.Job(row_drv, TT, [("SEL", {"PRE": 1, "EVAL": 0, "RD": 0})], [(0.1, 0.006)])
+    deck, marks, saved = engine.timing_deck(job, [1e-9])
     lines = deck.splitlines()
     assert lines[0] == "* udslice characterisation: row_drv tt grid slew 0.1 ns load 0.006 pF"
     assert ".lib cornerMOSlv.lib mos_tt" in lines
     assert "x0 VDD_0 0 VDDQ_0 in_0 high low low PRE_N_R_0 EVAL_R_0 RWL_0 row_drv" in lines
-    assert marks == pytest.approx((engine.START, engine.START + 1e-9, engine.START + 2e-9))
+    assert marks == [pytest.approx((engine.START, engine.START + 1e-9, engine.START + 2e-9))]
     assert saved[0] == "v(in_0)" and "i(vvddq_0)" in saved
+    assert not any(line.startswith("alter") for line in lines)
 
 
 def test_run_all_keeps_task_order(tmp_path):
-    results = engine.run_all([(lambda value, folder: (value, folder.name), value) for value in range(6)], tmp_path, 2)
+    ended = []
+    tasks = [(lambda value, folder, usage: (value, folder.name), value) for value in range(6)]
+    results = engine.run_all(tasks, tmp_path, 2, lambda index, usage: ended.append(index))
     assert [value for value, _ in results] == list(range(6))
     assert {folder for _, folder in results} <= {"worker0", "worker1"}
+    assert sorted(ended) == list(range(6))
 
 
 # Subtract leakage from edge energy

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from udslice.characteriser import liberty, measure, verilog
+from udslice.characteriser import cells, engine, liberty, measure, verilog
 from udslice.characteriser.between import library_tables
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -127,6 +127,73 @@ def test_energy_of_one_edge(tmp_path, cell, rising):
     print(f"RD to RWL {'rise' if rising else 'fall'} energy {value * 1e3:.3f} fJ in Liberty, {measured * 1e3:.3f} fJ from the supply integral")
     assert abs(value - measured) <= 0.1 * abs(measured)
     assert abs(other - measured) > 0.2 * abs(measured), "rise and fall energy are too alike to catch a swapped edge"
+
+
+# Compare a state that takes its leader's run with its own run, away from the check point
+@pytest.mark.parametrize("rising", [True, False])
+def test_state_without_own_run(tmp_path, cell, rising):
+    slew, load, stop = 0.8, 0.06, 6.1
+    states = {"SEL&EVAL&RD": (VDD, VDD), "SEL&!EVAL&!RD": (0, 0)}
+    found = {}
+    for when, (evaluate, read) in states.items():
+        body = (f"vsel SEL 0 {VDD}\nvpre PRE 0 {ramp(slew, 0.1, not rising)}\nveval EVAL 0 {evaluate}\nvrd RD 0 {read}\n"
+                f"x1 {PORTS} row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
+        edge = "rise" if rising else "fall"
+        other = "fall" if rising else "rise"
+        control = (f"tran 1p {stop}n 0 1p\nlet supply = -(i(vvdd) + i(vvddq)) * {VDD}\n"
+                   f"meas tran energy integ supply from=0.1n to={stop}n\n"
+                   f"meas tran delay trig v(PRE) val={VDD / 2} {other}=1 targ v(PRE_N_R) val={VDD / 2} {edge}=1")
+        folder = tmp_path / when.replace("&", "_").replace("!", "n")
+        folder.mkdir()
+        values = simulate(folder, body, control)
+
+        # Subtract the mean leakage of the states before and after the edge, and the load's charge on a rising output
+        before, after = (f"SEL&!PRE&{when[4:]}", f"SEL&PRE&{when[4:]}") if not rising else (f"SEL&PRE&{when[4:]}", f"SEL&!PRE&{when[4:]}")
+        static = sum(float(item["attrs"]["value"]) for item in cell["groups"] if item["name"] == "leakage_power"
+                     and _state(item["attrs"]["when"]) in (_state(before), _state(after))) / 2 * 1e-12
+        energy = (values["energy"] - static * (stop - 0.1) * 1e-9 - (load * 1e-12 * VDD ** 2 if rising else 0)) * 1e12
+        output = next(item for item in cell["groups"] if item["name"] == "pin" and item["args"][0] == "PRE_N_R")
+        power = next(item for item in output["groups"] if item["name"] == "internal_power"
+                     and item["attrs"]["related_pin"] == "PRE" and item["attrs"]["when"] == when)
+        timing = next(item for item in output["groups"] if item["name"] == "timing"
+                      and item["attrs"]["related_pin"] == "PRE" and item["attrs"]["when"] == when)
+        powers = {table["name"]: table for table in power["groups"]}
+        delays = {table["name"]: table for table in timing["groups"]}
+        found[when] = {"energy": (verilog.table_value(powers[f"{edge}_power"], (6, 6))[0], energy),
+                       "delay": (verilog.table_value(delays[f"cell_{edge}"], (6, 6))[0], values["delay"] * 1e9)}
+        print(f"PRE to PRE_N_R {edge} when {when} at {slew} ns, {load} pF: energy {found[when]['energy'][0] * 1e3:.3f} fJ "
+              f"in Liberty, {energy * 1e3:.3f} fJ in ngspice; delay {found[when]['delay'][0] * 1e3:.1f} ps in Liberty, "
+              f"{values['delay'] * 1e12:.1f} ps in ngspice")
+
+    for when, figures in found.items():
+        assert measure.within(*figures["delay"], 3, 2)
+        assert abs(figures["energy"][0] - figures["energy"][1]) <= 0.1 * abs(figures["energy"][1])
+
+    # Check the shift between the two states, which is far larger than its error, so a wrong sign shows
+    member, leader = found["SEL&EVAL&RD"]["energy"], found["SEL&!EVAL&!RD"]["energy"]
+    assert abs((member[0] - leader[0]) - (member[1] - leader[1])) <= 0.1e-3
+    assert abs(member[1] - leader[1]) > 1e-3
+
+
+def _state(when):
+    return frozenset(when.split("&"))
+
+
+# Compare two points of one run with each point run alone
+def test_points_of_one_run_equal_runs_alone(tmp_path, tt):
+    cell = cells.describe("row_drv", NETLIST)
+    plan = [("RD", {"SEL": 1, "PRE": 0, "EVAL": 0})]
+    points = [(0.1, 0.006), (0.8, 0.06)]
+    together = engine.simulate(engine.Job(cell, tt, plan, points), tmp_path / "together")
+    for number, point in enumerate(points):
+        alone = engine.simulate(engine.Job(cell, tt, plan, [point]), tmp_path / f"alone{number}")[0][0]
+        for rising_in, edge in alone["edges"].items():
+            shared = together[number][0]["edges"][rising_in]
+            print(f"RD {'rise' if rising_in else 'fall'} at {point}: delay {edge['outputs']['RWL']['delay'] * 1e12:.3f} ps alone, "
+                  f"{shared['outputs']['RWL']['delay'] * 1e12:.3f} ps in one run with another point")
+            assert shared["outputs"]["RWL"] == pytest.approx(edge["outputs"]["RWL"], rel=1e-9)
+            assert shared["energy"] == pytest.approx(edge["energy"], rel=1e-9)
+            assert shared["capacitance"] == pytest.approx(edge["capacitance"], rel=1e-9)
 
 
 # Check each specify delay is the greatest table entry at the stated point

@@ -20,7 +20,7 @@ module row_drv (
         (SEL => PRE_N_R) = (0.0951, 0.0905);
         (PRE => PRE_N_R) = (0.0988, 0.0927);
         (SEL => EVAL_R) = (0.1319, 0.1148);
-        (EVAL => EVAL_R) = (0.1286, 0.1177);
+        (EVAL => EVAL_R) = (0.1286, 0.1176);
         (SEL => RWL) = (0.1224, 0.1086);
         (RD => RWL) = (0.1233, 0.1138);
     endspecify

@@ -1,5 +1,8 @@
 # Characteriser
 
+import collections
+import dataclasses
+import functools
 import os
 import pathlib
 import time
@@ -8,12 +11,71 @@ from ..errors import UdsliceError
 from ..logic import condition
 from ..slices import SLICES
 from . import bit, engine, liberty, spice, tables
-from .cells import LOADS, SLEWS, describe
+from .cells import CHECK, LOADS, SLEWS, describe
 
 LIBRARY = "udslice"
 
-# Slew index of the capacitance runs, near the middle of the grid
-CAP_SLEW = 3
+# Bound on the gap between equal states at the check point
+EQUAL_PERCENT = 1.0
+EQUAL_PICOSECONDS = 0.5
+
+
+@dataclasses.dataclass
+class Task:
+    cell: str
+    corner: str
+    kind: str
+    call: object
+    weight: int
+    job: object = None
+
+
+def _decks(cell, corner):
+    """Tasks of one logic cell at one corner: a timing deck for each slew, the check deck and the quiet deck."""
+    leaders = [(pin, members[0]) for pin in cell.inputs for members in cell.classes(pin)]
+    found = []
+    for k, slew in enumerate(SLEWS):
+        points = [(slew, load) for j, load in enumerate(LOADS) if (k, j) != CHECK]
+        found.append(("timing", engine.Job(cell, corner, leaders, points)))
+    every = [(pin, side) for pin in cell.inputs for side in cell.side_states(pin)]
+    found.append(("check", engine.Job(cell, corner, every, [(SLEWS[CHECK[0]], LOADS[CHECK[1]])], "check")))
+    quiet = [(pin, tables.quiet_side(cell, pin)) for pin in cell.inputs if tables.quiet_side(cell, pin) is not None]
+    if quiet:
+        points = [(slew, LOADS[0]) for k, slew in enumerate(SLEWS) if k != CHECK[0]]
+        found.append(("quiet", engine.Job(cell, corner, quiet, points, "quiet")))
+    return [Task(cell.name, corner.name, kind, functools.partial(engine.simulate, job), len(job.plan) * len(job.points), job)
+            for kind, job in found]
+
+
+def _progress(tasks, started):
+    """A done callback for engine.run_all that prints a line as each cell and corner finishes."""
+    left = collections.Counter((task.cell, task.corner) for task in tasks)
+    runs = collections.Counter()
+    finished = [0]
+
+    def done(index, usage):
+        task = tasks[index]
+        group = (task.cell, task.corner)
+        left[group] -= 1
+        runs[group] += usage.runs
+        finished[0] += 1
+        if not left[group]:
+            print(f"{task.cell} at {task.corner}: {runs[group]} ngspice runs; {finished[0]} of {len(tasks)} decks done, "
+                  f"{len(tasks) - finished[0]} left, {time.monotonic() - started:.0f} s", flush=True)
+    return done
+
+
+def _account(tasks, usages):
+    """Print runs, CPU seconds and transient points for each kind of deck."""
+    kinds = {}
+    for task, usage in zip(tasks, usages):
+        kinds.setdefault(task.kind, spice.Usage()).add(usage)
+    total = sum(usage.seconds for usage in kinds.values()) or 1.0
+    print("deck kind  runs  transients   CPU s  CPU s a run  points a transient  share", flush=True)
+    for kind, usage in kinds.items():
+        points = f"{usage.points / usage.transients:.0f}" if usage.transients else "-"
+        print(f"{kind:9s} {usage.runs:5d} {usage.transients:11d} {usage.seconds:7.1f} {usage.seconds / max(usage.runs, 1):12.2f} "
+              f"{points:>19s} {100 * usage.seconds / total:5.1f}%", flush=True)
 
 
 def characterise(names, corners, netlists, out, jobs, generator, work=None):
@@ -27,25 +89,27 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
     cells = {name: describe(name, pathlib.Path(netlists) / f"{name}.spice") for name in names if SLICES[name].functions}
     bits = {name: bit.describe(name, pathlib.Path(netlists) / f"{name}.spice") for name in names if SLICES[name].idle}
 
-    # Queue one deck per grid point: every side state that moves an output, at the smallest load a quiet state for
-    # hidden energy, and every state at the capacitance point
-    tasks, keys = [], []
+    # Queue each corner's decks the heaviest first, so that every corner finishes on short decks
+    tasks = []
     for corner in corners:
         for cell in cells.values():
-            for k, slew in enumerate(SLEWS):
-                for j, load in enumerate(LOADS):
-                    plan = [(pin, side) for pin in cell.inputs for side in cell.side_states(pin)
-                            if cell.toggles(pin, side) or (j == 0 and (k == CAP_SLEW or side == tables.quiet_side(cell, pin)))]
-                    tasks.append((engine.simulate, engine.Job(cell, corner, slew, load, plan)))
-                    keys.append((corner.name, cell.name, k, j))
-            tasks.append((lambda pair, folder: engine.leakage(pair[0], pair[1], folder), (cell, corner)))
-            keys.append((corner.name, cell.name, None, None))
+            tasks += _decks(cell, corner)
+            tasks.append(Task(cell.name, corner.name, "leakage", functools.partial(engine.leakage, cell, corner), 1))
         for cell in bits.values():
-            tasks.append((lambda pair, folder: bit.figures(pair[0], pair[1], folder), (cell, corner)))
-            keys.append((corner.name, cell.name, "bit", None))
+            tasks.append(Task(cell.name, corner.name, "bit", functools.partial(bit.figures, cell, corner), 1))
+    order = [corner.name for corner in corners]
+    tasks.sort(key=lambda task: (order.index(task.corner), -task.weight))
     print(f"characterising {', '.join(list(cells) + list(bits)) or 'no cell'} at {', '.join(corner.name for corner in corners)}: "
-          f"{len(tasks)} ngspice runs on {jobs} workers", flush=True)
-    results = engine.run_all(tasks, work, jobs)
+          f"{len(tasks)} decks on {jobs} workers", flush=True)
+    usages = [None] * len(tasks)
+    report = _progress(tasks, started)
+
+    def done(index, usage):
+        usages[index] = usage
+        report(index, usage)
+
+    results = engine.run_all([(_call, task.call) for task in tasks], work, jobs, done)
+    _account(tasks, usages)
 
     # Gather tables and write one library per corner
     written = []
@@ -53,28 +117,14 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
         text = liberty.header(f"{LIBRARY}_{corner.name}", corner, generator)
         for name in names:
             piece = SLICES[name]()
+            mine = [(task, result) for task, result in zip(tasks, results) if (task.cell, task.corner) == (name, corner.name)]
             if name in bits:
-                found = [result for key, result in zip(keys, results) if key[:3] == (corner.name, name, "bit")]
-                text += liberty.bit_cell(bits[name], found[0])
+                text += liberty.bit_cell(bits[name], mine[0][1])
                 continue
             if name not in cells:
                 text += liberty.passive_cell(name, piece.netlist().ports, piece.area)
                 continue
-            cell = cells[name]
-            grid = {pin: [[[] for _ in LOADS] for _ in SLEWS] for pin in cell.inputs}
-            leak = None
-            for key, result in zip(keys, results):
-                if key[:2] != (corner.name, name):
-                    continue
-                if key[2] is None:
-                    leak = result
-                    continue
-                for entry in result:
-                    grid[entry["pin"]][key[2]][key[3]].append(entry)
-            static = {condition(state): power for state, power in leak}
-            arcs = {pin: tables.arc_tables(cell, pin, grid[pin], static) for pin in cell.inputs}
-            pins = {pin: tables.pin_figures(cell, pin, grid[pin], CAP_SLEW, static) for pin in cell.inputs}
-            text += liberty.logic_cell(cell, arcs, pins, leak)
+            text += _logic_cell(cells[name], corner, mine)
         text += "}\n"
         path = pathlib.Path(out) / f"{LIBRARY}_{corner.name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -82,6 +132,30 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
         written.append(path)
     print(f"characterisation took {time.monotonic() - started:.1f} s", flush=True)
     return written
+
+
+def _call(call, folder, usage):
+    return call(folder, usage)
+
+
+def _logic_cell(cell, corner, mine):
+    """Liberty text of a logic cell from its tasks and their results at one corner."""
+    grid = {pin: [[[] for _ in LOADS] for _ in SLEWS] for pin in cell.inputs}
+    leak = None
+    for task, result in mine:
+        if task.kind == "leakage":
+            leak = result
+            continue
+        for (slew, load), entries in zip(task.job.points, result):
+            for entry in entries:
+                grid[entry["pin"]][SLEWS.index(slew)][LOADS.index(load)].append(entry)
+    static = {condition(state): power for state, power in leak}
+    gap = max(tables.check_classes(cell, pin, grid[pin][CHECK[0]][CHECK[1]], EQUAL_PERCENT, EQUAL_PICOSECONDS)
+              for pin in cell.inputs)
+    print(f"{cell.name} at {corner.name}: equal side states within {gap:.3f} ps of their leaders at the check point", flush=True)
+    arcs = {pin: tables.arc_tables(cell, pin, grid[pin], static, CHECK) for pin in cell.inputs}
+    pins = {pin: tables.pin_figures(cell, pin, grid[pin], CHECK[0], static) for pin in cell.inputs}
+    return liberty.logic_cell(cell, arcs, pins, leak)
 
 
 def default_jobs():

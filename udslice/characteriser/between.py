@@ -55,13 +55,15 @@ def compare(found, entries, slew, load, percent, picoseconds):
 
 def check(cell, corner, text, work, jobs, points=None, percent=5.0, picoseconds=2.0):
     """Simulate at the midpoints of the grid and compare with the interpolated tables; returns all rows."""
-    found = library_tables(text, cell.name)
+    tables = library_tables(text, cell.name)
     grid = [(slew, load) for slew in midpoints(SLEWS) for load in midpoints(LOADS)]
     if points is not None:
         grid = [grid[index] for index in points]
     plan = [(pin, side) for pin in cell.inputs for side in cell.side_states(pin) if cell.toggles(pin, side)]
-    tasks = [(engine.simulate, engine.Job(cell, corner, slew, load, plan, "between")) for slew, load in grid]
+    decks = [engine.Job(cell, corner, plan, [point for point in grid if point[0] == slew], "between")
+             for slew in sorted({slew for slew, _ in grid})]
     rows = []
-    for (slew, load), entries in zip(grid, engine.run_all(tasks, work, jobs)):
-        rows += [(slew, load, *row) for row in compare(found, entries, slew, load, percent, picoseconds)]
+    for job, results in zip(decks, engine.run_all([(engine.simulate, job) for job in decks], work, jobs)):
+        for (slew, load), entries in zip(job.points, results):
+            rows += [(slew, load, *row) for row in compare(tables, entries, slew, load, percent, picoseconds)]
     return rows

@@ -6,12 +6,15 @@ import pathlib
 from ..errors import UdsliceError
 from ..slices import SLICES
 from . import measure, spice
-from .cells import SLEWS, extracted_ports
+from .cells import CHECK, SLEWS, extracted_ports
 from .engine import OPTIONS, full_ramp
 
 # Input edge of the capacitance runs, the same as the logic cells' capacitance point, and the edge times
-CAP_SLEW = SLEWS[3]
+CAP_SLEW = SLEWS[CHECK[0]]
 RISE_AT, FALL_AT, WINDOW = 1e-9, 4e-9, 2e-9
+
+# Longest time step; Gear's error control shortens it at the edges, and 20 ps gives the charges of a 1 ps step within 0.2%
+STEP = 20e-12
 
 
 @dataclasses.dataclass
@@ -71,15 +74,15 @@ def capacitance_deck(cell, corner):
             name = f"q_{edge}_{index}"
             lines.append(f".meas tran {name} INTEG i(v{pin}_{index}) FROM={spice.number(at - 0.1e-9)} TO={spice.number(at + WINDOW)}")
             measures.append((pin, edge, name))
-    lines += [".tran 1p 8n", ".end"]
+    lines += [f".tran {spice.number(STEP)} 8n", ".end"]
     return "\n".join(lines) + "\n", measures
 
 
-def figures(cell, corner, folder):
+def figures(cell, corner, folder, usage=None):
     """Capacitance of each input from its source's charge over each edge, in pF, and the idle leakage in W."""
     deck, measures = capacitance_deck(cell, corner)
     title = f"{cell.name} {corner.name} pin capacitance"
-    printed = measure.printed(spice.run(deck, folder, title), [name for _, _, name in measures], title)
+    printed = measure.printed(spice.run(deck, folder, title, usage), [name for _, _, name in measures], title)
     pins = {}
     for pin, edge, name in measures:
         # Take the edge that raises the pin as rise_capacitance, whatever the idle level is
@@ -88,10 +91,10 @@ def figures(cell, corner, folder):
         pins.setdefault(pin, {})[key] = abs(printed[name]) / corner.vdd * 1e12
     for pin, values in pins.items():
         values["capacitance"] = (values["rise_capacitance"] + values["fall_capacitance"]) / 2
-    return {"pins": pins, "leakage": idle_leakage(cell, corner, folder)}
+    return {"pins": pins, "leakage": idle_leakage(cell, corner, folder, usage)}
 
 
-def idle_leakage(cell, corner, folder):
+def idle_leakage(cell, corner, folder, usage=None):
     """Power drawn from the supplies with every input idle and every held port at its level, in W."""
     text = cell.netlist.read_text()
     title = f"{cell.name} {corner.name} idle leakage"
@@ -109,5 +112,5 @@ def idle_leakage(cell, corner, folder):
     lines += [f"x0 {' '.join(nodes)} {cell.name}"] + sources
     lines += [".control", "op", f"print {' '.join(f'i(v{port})' for port in supplies)}", ".endc", ".end"]
     currents = [f"i(v{port})".lower() for port in supplies]
-    printed = measure.printed(spice.run("\n".join(lines) + "\n", folder, title), currents, title)
+    printed = measure.printed(spice.run("\n".join(lines) + "\n", folder, title, usage), currents, title)
     return -sum(corner.vdd * printed[name] for name in currents)

@@ -12,6 +12,10 @@ from . import spice
 SLEWS = (0.01, 0.022, 0.045, 0.1, 0.2, 0.4, 0.8, 1.6)
 LOADS = (0.0005, 0.0012, 0.0027, 0.006, 0.013, 0.028, 0.06, 0.13)
 
+# Grid point (slew index, load index) of the capacitance runs, near the middle slew at the smallest load; every
+# side state runs there, which also checks the classes of equal states
+CHECK = (3, 0)
+
 # Library thresholds, in shares of the swing
 THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8, "slew_derate": 1.0}
 
@@ -46,6 +50,22 @@ class Cell:
             if sides:
                 found.append((output, sides, senses.pop()))
         return found
+
+    def classes(self, pin):
+        """The side states in which pin moves an output, grouped where the function makes them equal.
+
+        Two states are equal when pin moves the same outputs in the same sense and the states differ only in
+        inputs that none of those outputs depends on. Each class lists its states in order; the first leads it.
+        """
+        found = {}
+        for side in self.side_states(pin):
+            moved = self.toggles(pin, side)
+            if not moved:
+                continue
+            support = sorted({name for output in moved for name in self.functions[output].inputs} - {pin})
+            key = (tuple(sorted(moved.items())), tuple(side[name] for name in support))
+            found.setdefault(key, []).append(side)
+        return list(found.values())
 
     def side_states(self, pin):
         return list(states([name for name in self.inputs if name != pin]))

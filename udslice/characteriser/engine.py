@@ -3,10 +3,10 @@
 import concurrent.futures
 import dataclasses
 import queue
+import threading
 
 import numpy
 
-from ..errors import UdsliceError
 from ..logic import states
 from . import measure, spice
 from .cells import THRESHOLDS
@@ -26,17 +26,28 @@ OPTIONS = ".options method=gear reltol=1e-4 trtol=0.1"
 
 @dataclasses.dataclass
 class Job:
-    """One deck at one slew and load: an instance for each (switching pin, side state) of plan."""
+    """One deck: an instance for each (switching pin, side state) of plan, and one transient for each (slew, load)
+    of points, with the input edges and loads altered between transients so that the models load once."""
     cell: object
     corner: object
-    slew: float
-    load: float
     plan: list
+    points: list
     kind: str = "grid"
 
     @property
     def title(self):
-        return f"{self.cell.name} {self.corner.name} {self.kind} slew {self.slew:g} ns load {self.load:g} pF"
+        slews = sorted({slew for slew, _ in self.points})
+        loads = sorted({load for _, load in self.points})
+        if not self.points:
+            return f"{self.cell.name} {self.corner.name} {self.kind}"
+        return f"{self.cell.name} {self.corner.name} {self.kind} slew {_span(slews)} ns load {_span(loads)} pF"
+
+    def label(self, point):
+        return f"{self.cell.name} {self.corner.name} {self.kind} slew {point[0]:g} ns load {point[1]:g} pF"
+
+
+def _span(values):
+    return f"{values[0]:g}" if len(values) == 1 else f"{values[0]:g} to {values[-1]:g}"
 
 
 # Deck text
@@ -89,42 +100,64 @@ def full_ramp(slew):
     return slew * 1e-9 * THRESHOLDS["slew_derate"] / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
 
 
-def timing_deck(job, window):
-    """A deck that raises each instance's pin at START and lowers it one window later."""
+def _edges(slew, window, vdd):
+    """Levels and times of an input that rises at START and falls one window later."""
+    full = full_ramp(slew)
+    return [0, 0, vdd, vdd, 0], [0, START, START + full, START + window, START + window + full]
+
+
+def _alter(job, slew, load, window):
+    """Control lines that move every instance to the next point's input edges and load."""
+    levels, times = _edges(slew, window, job.corner.vdd)
+    vector = " ".join(f"{spice.number(time)} {spice.number(level)}" for time, level in zip(times, levels))
+    lines = []
+    for index in range(len(job.plan)):
+        lines.append(f"alter @vin_{index}[pwl] = [ {vector} ]")
+        lines += [f"alter cl{output}_{index} = {spice.number(load * 1e-12)}".lower() for output in job.cell.outputs]
+    return lines
+
+
+def timing_deck(job, windows):
+    """A deck with one transient for each point of job: each instance's pin rises at START and falls one window
+    later. Returns the deck, the (rise, fall, stop) marks of each point and the saved vectors; the transient of
+    point n is written to wavesN.txt."""
     text = job.cell.netlist.read_text()
-    full = full_ramp(job.slew)
     vdd = job.corner.vdd
-    times = [0, START, START + full, START + window, START + window + full]
-    waveform = spice.ramp([0, 0, vdd, vdd, 0], times)
+    first_slew, first_load = job.points[0]
+    waveform = spice.ramp(*_edges(first_slew, windows[0], vdd))
     lines = _header(job, text)
     for index, (pin, side) in enumerate(job.plan):
-        lines += _instance(job, index, pin, side, job.load, waveform)
-    stop = START + 2 * window
-    step = window / STEPS
+        lines += _instance(job, index, pin, side, first_load, waveform)
     saved = _saved(job, len(job.plan))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"save {' '.join(saved)}",
-              f"tran {spice.number(step)} {spice.number(stop)}",
-              f"wrdata waves.txt {' '.join(saved)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", (START, START + window, stop), saved
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"save {' '.join(saved)}"]
+    marks = []
+    for number, ((slew, load), window) in enumerate(zip(job.points, windows)):
+        if number:
+            lines += _alter(job, slew, load, window)
+        stop = START + 2 * window
+        lines += [f"tran {spice.number(window / STEPS)} {spice.number(stop)}",
+                  f"wrdata waves{number}.txt {' '.join(saved)}", "destroy all"]
+        marks.append((START, START + window, stop))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", marks, saved
 
 
-def _window(job):
-    return full_ramp(job.slew) + 0.4e-9 + SETTLE_RESISTANCE * job.load * 1e-12
+def _window(slew, load):
+    return full_ramp(slew) + 0.4e-9 + SETTLE_RESISTANCE * load * 1e-12
 
 
-# Measurement of one deck's waves
-def _measure(job, waves, marks, saved):
+# Measurement of one transient's waves
+def _measure(job, point, waves, marks, saved):
     cell, vdd = job.cell, job.corner.vdd
     time = waves["time"]
     columns = [name for name in waves if name != "time"]
     if len(columns) != len(saved):
-        raise measure.MeasureError(f"{job.title}: {len(columns)} waveforms where {len(saved)} were saved")
+        raise measure.MeasureError(f"{len(columns)} waveforms where {len(saved)} were saved")
     wave = dict(zip(saved, (waves[name] for name in columns)))
     driven = wave["v(in_0)"]
     rise_at, fall_at, stop = marks
     results = []
-    load = job.load
+    load = point[1]
     for index, (pin, side) in enumerate(job.plan):
         moved = cell.toggles(pin, side)
         entry = {"pin": pin, "side": side, "load": load, "moved": moved, "edges": {}}
@@ -151,24 +184,41 @@ def _measure(job, waves, marks, saved):
     return results
 
 
-def simulate(job, folder):
-    """Run a timing job, widening its window up to RETRIES times until every output settles."""
-    window = _window(job)
+def simulate(job, folder, usage=None):
+    """Measure every point of a timing job, as a list of entries for each point.
+
+    Points whose outputs have not settled run again in a further deck with twice their window, up to RETRIES
+    times in all.
+    """
+    windows = [_window(slew, load) for slew, load in job.points]
+    found = [None] * len(job.points)
+    pending = list(range(len(job.points)))
     for attempt in range(RETRIES):
-        deck, marks, saved = timing_deck(job, window)
-        spice.run(deck, folder, job.title)
-        waves = measure.read_wrdata(folder / "waves.txt")
-        try:
-            return _measure(job, waves, marks, saved)
-        except measure.MeasureError as error:
-            if "has not settled" not in str(error) or attempt == RETRIES - 1:
-                raise measure.MeasureError(f"{job.title}: {error}") from None
-            window *= 2
+        batch = dataclasses.replace(job, points=[job.points[n] for n in pending])
+        deck, marks, saved = timing_deck(batch, [windows[n] for n in pending])
+        spice.run(deck, folder, batch.title, usage)
+        unsettled = []
+        for number, n in enumerate(pending):
+            try:
+                waves = measure.read_wrdata(folder / f"waves{number}.txt")
+                if usage is not None:
+                    usage.transients += 1
+                    usage.points += len(waves["time"])
+                found[n] = _measure(job, job.points[n], waves, marks[number], saved)
+            except measure.MeasureError as error:
+                if "has not settled" not in str(error) or attempt == RETRIES - 1:
+                    raise measure.MeasureError(f"{job.label(job.points[n])}: {error}") from None
+                windows[n] *= 2
+                unsettled.append(n)
+        pending = unsettled
+        if not pending:
+            break
+    return found
 
 
 # Leakage
 def leakage_deck(cell, corner):
-    job = Job(cell, corner, 0.0, 0.0, [], "leakage")
+    job = Job(cell, corner, [], [], "leakage")
     text = cell.netlist.read_text()
     lines = _header(job, text)
     plan = list(states(cell.inputs))
@@ -180,10 +230,10 @@ def leakage_deck(cell, corner):
     return "\n".join(lines) + "\n", plan, currents, job.title
 
 
-def leakage(cell, corner, folder):
+def leakage(cell, corner, folder, usage=None):
     """Static power from the supplies in every input state, in W, as (state, power) pairs."""
     deck, plan, currents, title = leakage_deck(cell, corner)
-    printed = measure.printed(spice.run(deck, folder, title), currents, title)
+    printed = measure.printed(spice.run(deck, folder, title, usage), currents, title)
     found = []
     for index, state in enumerate(plan):
         power = -sum(corner.vdd * printed[name] for name in currents if name.endswith(f"_{index})"))
@@ -192,19 +242,42 @@ def leakage(cell, corner, folder):
 
 
 # Pool of workers, one run folder each
-def run_all(tasks, work, jobs):
-    """Run (function, argument) tasks on jobs workers, each in its own folder; results in task order."""
+def run_all(tasks, work, jobs, done=None):
+    """Run (function, argument) tasks on jobs workers, each in its own folder; results in task order.
+
+    Each function is called as function(argument, folder, usage) with a fresh spice.Usage, and done(index, usage),
+    where given, as each task ends. The first failure cancels the tasks that have not started and is raised.
+    """
     folders = queue.Queue()
     for worker in range(jobs):
         folders.put(work / f"worker{worker}")
+    failed = threading.Event()
 
+    # Skip every task that a worker takes after a failure, because the pool hands one on before it can be cancelled
     def one(task):
+        if failed.is_set():
+            return None, None
         function, argument = task
         folder = folders.get()
+        usage = spice.Usage()
         try:
-            return function(argument, folder)
+            return function(argument, folder, usage), usage
+        except BaseException:
+            failed.set()
+            raise
         finally:
             folders.put(folder)
 
+    results = [None] * len(tasks)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, tasks))
+        futures = {pool.submit(one, task): index for index, task in enumerate(tasks)}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                index = futures[future]
+                results[index], usage = future.result()
+                if done is not None and usage is not None:
+                    done(index, usage)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return results

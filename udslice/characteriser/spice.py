@@ -23,6 +23,21 @@ MODEL_FILES = (
 )
 
 
+@dataclasses.dataclass
+class Usage:
+    """ngspice runs, their CPU seconds, and the transients read from them with the time points they accepted."""
+    runs: int = 0
+    seconds: float = 0.0
+    transients: int = 0
+    points: int = 0
+
+    def add(self, other):
+        self.runs += other.runs
+        self.seconds += other.seconds
+        self.transients += other.transients
+        self.points += other.points
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
@@ -97,8 +112,11 @@ def ramp(levels, times):
     return f"pwl({points})"
 
 
-def run(deck, folder, title):
-    """Run one deck in folder with one thread; raise with the log's tail on any failure."""
+def run(deck, folder, title, usage=None):
+    """Run one deck in folder with one thread; raise with the log's tail on any failure.
+
+    The run and its CPU seconds are added to usage where one is given.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     models = kit_models()
     init = (models / ".spiceinit").read_text()
@@ -109,13 +127,20 @@ def run(deck, folder, title):
     if shutil.which("ngspice") is None:
         raise UdsliceError("ngspice is not on PATH")
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+
+    # Wait with wait4, which gives this run's own CPU time where threads run others beside it
+    with open(folder / "run.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
+        _, status, resources = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage.runs += 1
+        usage.seconds += resources.ru_utime + resources.ru_stime
+    log = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in log.splitlines()
               if re.search(r"\berror\b|fatal|singular matrix|timestep too small", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
+    if process.returncode != 0 or errors:
         tail = "\n".join((errors or log.splitlines())[-5:])
-        raise UdsliceError(f"{title}: ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
+        raise UdsliceError(f"{title}: ngspice failed in {folder} (exit {process.returncode}):\n{tail}")
     return log

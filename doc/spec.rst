@@ -288,15 +288,50 @@ Every logic cell is characterised with these conventions.
    * - limits
      - ``max_transition`` and ``max_capacitance`` are the last index values
 
-VDDQ is set to the corner's VDD in every run. The output stage of PRE_N_R is on VDDQ, so its ``related_power_pin`` and the ``related_pg_pin`` of its energy are VDDQ. Each run ends with every output within 0.2% of its rail, and a window that leaves more is doubled, at most three times, before the run fails. ngspice runs with the Gear method, ``reltol=1e-4`` and ``trtol=0.1``. With the default trtol, output slews at slow input edges came out 5% to 7% slower than with a 0.5 ps step limit, and trapezoidal steps rang in the supply current that the energy reads.
+VDDQ is set to the corner's VDD in every run. The output stage of PRE_N_R is on VDDQ, so its ``related_power_pin`` and the ``related_pg_pin`` of its energy are VDDQ. Each transient ends with every output within 0.2% of its rail, and a point that leaves more runs again in a further deck with twice the window, at most three times in all, before the characterisation fails. ngspice runs with the Gear method, ``reltol=1e-4`` and ``trtol=0.1``. With the default trtol, output slews at slow input edges came out 5% to 7% slower than with a 0.5 ps step limit, and trapezoidal steps rang in the supply current that the energy reads.
 
-puf_bit has no logic function. Its Liberty entry has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. Its Verilog module has ports with their directions and drives nothing.
+Equal side states
+~~~~~~~~~~~~~~~~~
+
+Two side states of an input are equal when the input moves the same outputs in the same sense in both, and the states differ only in inputs on which none of those outputs depends. For row_drv, PRE moves PRE_N_R alone whenever SEL is high, so its four side states (EVAL and RD at any level) form one class. SEL moves a different set of outputs in each of its seven side states, so each of them is a class of its own. The first state of a class in binary order leads it. row_drv has 10 leading states against 19 side states that move an output.
+
+Only the leading states run at most grid points. At the check point (slew 0.1 ns, load 0.0005 pF) every side state runs, and the characterisation fails unless each state's delays and transitions lie within 1% or 0.5 ps of its leader's. The check point also gives the pin capacitance and the exact figures of every state there. Elsewhere a state takes its leader's delay and transition. Its energy is the leader's plus the difference between the two states at the check point, because the states differ in energy by the charge that moves between the supplies through the static nodes, which does not depend on slew or load. For PRE at tt, the states SEL&EVAL&RD and SEL&!EVAL&!RD differ by 1.20 fJ on each edge in ``lib/udslice_tt.lib`` at 0.8 ns and 0.06 pF, and the second simulation of ``tests/test_models.py`` (``test_state_without_own_run``) finds the same difference within 0.01 fJ there.
+
+Each timing group and internal_power group still names one side state. A state that takes its leader's tables is held to them by the check point, and ``make between`` simulates every side state of its own, so it compares these states with their tables at every midpoint.
+
+Runs
+~~~~
+
+One ngspice run loads the kit's models once and runs a transient for each of its grid points, with ``alter`` moving the input edges and loads between them. Each transient starts from its own operating point, so its results equal those of a run that holds that point alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Instances
+     - Transients
+   * - timing, one for each slew
+     - every leading state
+     - one for each load, but the check point
+   * - check
+     - every side state of every input
+     - the check point
+   * - quiet
+     - the first state of each input that moves no output
+     - each slew but the check point's, at the smallest load
+   * - leakage
+     - every input state
+     - none (an operating point)
+
+Each corner's decks are queued with the largest first, so that every corner ends on short decks. ``make models`` prints a line as each cell and corner finishes, with the decks done and left, and then the runs, transients, CPU seconds and time points of each kind of deck.
+
+puf_bit has no logic function. Its Liberty entry has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. The transient's step is at most 20 ps, which gives every charge within 0.2% of a run with a 1 ps step. Its Verilog module has ports with their directions and drives nothing.
 
 The Verilog model of a logic cell has the Liberty function of each output and a specify block. Each path delay is the greatest ``cell_rise`` and ``cell_fall`` over the arc's side states at slew index 3 and load index 3 (0.1 ns, 0.006 pF). guard_tap and end_cap have modules with supply ports only, and enter Liberty with their area alone.
 
 The grid was chosen with ``make between``, which simulates the midpoint of every grid cell and compares it with the table interpolated bilinearly. The result is in ``reports/between_tt.md`` and ``reports/between_ss.md``.
 
-.. list-table:: Worst error between grid points, row_drv (``make between`` on the Liberty of commit 0dabab5)
+.. list-table:: Worst error between grid points, row_drv (``make between`` on the Liberty of commit c0570b5, every side state simulated at 49 midpoints)
    :header-rows: 1
 
    * - Table
@@ -306,16 +341,16 @@ The grid was chosen with ``make between``, which simulates the midpoint of every
      - 3.26%
      - 3.09%
    * - rise_transition
-     - 2.89%
+     - 2.86%
      - 2.75%
    * - cell_fall
      - 3.23%
      - 3.09%
    * - fall_transition
-     - 2.70%
-     - 2.85%
+     - 2.73%
+     - 2.86%
 
-At tt, 0.1 ns input slew and 0.006 pF load, row_drv compares with the kit's cells of nearest drive as follows. The row_drv figures are from ``lib/udslice_tt.lib`` and the kit's from its own typical Liberty at 1.20 V and 25 C, both interpolated at that point.
+At tt, 0.1 ns input slew and 0.006 pF load, row_drv compares with the kit's cells of nearest drive as follows. The row_drv figures are from ``lib/udslice_tt.lib`` of commit c0570b5 and the kit's from its own typical Liberty at 1.20 V and 25 C, both interpolated at that point.
 
 .. list-table::
    :header-rows: 1

@@ -38,3 +38,29 @@ def tt():
     from udslice.characteriser import spice
 
     return [corner for corner in spice.corners(ROOT / "signoff" / "udslice.limits.toml") if corner.name == "tt"][0]
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    """A kit folder holding only ngspice's .spiceinit, named by PDK_ROOT."""
+    from udslice.characteriser import spice
+
+    models = tmp_path / "pdk" / spice.KIT / "libs.tech" / "ngspice"
+    models.mkdir(parents=True)
+    (models / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return models
+
+
+@pytest.fixture
+def ngspice(tmp_path, monkeypatch):
+    """Place a shell script named ngspice first on PATH, with the given body."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
+
+    def place(body):
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\n{body}\n")
+        script.chmod(0o755)
+    return place

@@ -1,6 +1,5 @@
 # Characteriser
 
-import os
 import pathlib
 import re
 import tomllib
@@ -291,29 +290,6 @@ def test_ramp_text():
 
 
 # Run a stand-in ngspice
-@pytest.fixture
-def kit(tmp_path, monkeypatch):
-    models = tmp_path / "pdk" / spice.KIT / "libs.tech" / "ngspice"
-    models.mkdir(parents=True)
-    (models / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return models
-
-
-@pytest.fixture
-def ngspice(tmp_path, monkeypatch):
-    """Place a shell script named ngspice first on PATH, with the given body."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
-
-    def place(body):
-        script = folder / "ngspice"
-        script.write_text(f"#!/bin/sh\n{body}\n")
-        script.chmod(0o755)
-    return place
-
-
 TITLE = "inv tt grid slew 0.1 ns load 0.006 pF"
 
 

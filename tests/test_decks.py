@@ -1,6 +1,5 @@
 # Deck engine and equal side states
 
-import os
 import re
 import time
 
@@ -455,30 +454,12 @@ def test_account_rows(capsys):
     assert table["check"] == ["1", "1", "1.0", "1.00", "90", "10.0%"]
 
 
-# Stand in for ngspice with a shell script
-@pytest.fixture
-def ngspice_script(tmp_path, monkeypatch):
-    models = tmp_path / "pdk" / spice.KIT / "libs.tech" / "ngspice"
-    models.mkdir(parents=True)
-    (models / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
-
-    def place(body):
-        script = folder / "ngspice"
-        script.write_text(f"#!/bin/sh\n{body}\n")
-        script.chmod(0o755)
-    return place
-
-
 TITLE = "gate tt grid slew 0.1 ns load 0.006 pF"
 
 
 # Count one run and its CPU time
-def test_run_counts_usage(ngspice_script, tmp_path):
-    ngspice_script('i=0; while [ "$i" -lt 20000 ]; do i=$((i + 1)); done; echo "Circuit: gate"')
+def test_run_counts_usage(kit, ngspice, tmp_path):
+    ngspice('i=0; while [ "$i" -lt 20000 ]; do i=$((i + 1)); done; echo "Circuit: gate"')
     usage = spice.Usage(transients=2, points=30)
     assert "Circuit: gate" in spice.run("* gate deck\n.end\n", tmp_path / "run", TITLE, usage)
     assert (usage.runs, usage.transients, usage.points) == (1, 2, 30)
@@ -486,8 +467,8 @@ def test_run_counts_usage(ngspice_script, tmp_path):
 
 
 # Raise with the title on a failing run
-def test_failing_run_names_title(ngspice_script, tmp_path):
-    ngspice_script('echo "Error: unknown subckt: gate"; exit 1')
+def test_failing_run_names_title(kit, ngspice, tmp_path):
+    ngspice('echo "Error: unknown subckt: gate"; exit 1')
     usage = spice.Usage()
     with pytest.raises(UdsliceError, match=re.escape(TITLE)):
         spice.run("* gate deck\n.end\n", tmp_path / "run", TITLE, usage)
@@ -495,6 +476,6 @@ def test_failing_run_names_title(ngspice_script, tmp_path):
 
 
 # Run without a usage record
-def test_run_without_usage(ngspice_script, tmp_path):
-    ngspice_script('echo "Circuit: gate"')
+def test_run_without_usage(kit, ngspice, tmp_path):
+    ngspice('echo "Circuit: gate"')
     assert "Circuit: gate" in spice.run("* gate deck\n.end\n", tmp_path / "run", TITLE)

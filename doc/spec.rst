@@ -325,7 +325,7 @@ One ngspice run loads the kit's models once and runs a transient for each of its
 
 Each corner's decks are queued with the largest first, so that every corner ends on short decks. ``make models`` prints a line as each cell and corner finishes, with the decks done and left, and then the runs, transients, CPU seconds and time points of each kind of deck.
 
-puf_bit has no logic function. Its Liberty entry has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. The transient's step is at most 20 ps, which gives every charge within 0.2% of a run with a 1 ps step. Its Verilog module has ports with their directions and drives nothing.
+puf_bit has no logic function. Its Liberty entry has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. The transient's step is at most 20 ps. At tt every charge lies within 0.12% of a run with a 1 ps step (``test_step_against_fine_step`` in ``tests/test_bit_figures.py``). Its Verilog module has ports with their directions and drives nothing.
 
 The Verilog model of a logic cell has the Liberty function of each output and a specify block. Each path delay is the greatest ``cell_rise`` and ``cell_fall`` over the arc's side states at slew index 3 and load index 3 (0.1 ns, 0.006 pF). guard_tap and end_cap have modules with supply ports only, and enter Liberty with their area alone.
 

@@ -85,6 +85,16 @@ def test_rwl_capacitance_from_current_charge(tt, found, tmp_path):
     assert figure == pytest.approx(measured, rel=0.15)
 
 
+# Compare the charges of the 20 ps step with a 1 ps step
+def test_step_against_fine_step(cell, tt, found, tmp_path, monkeypatch):
+    monkeypatch.setattr(bit, "STEP", 1e-12)
+    fine = bit.figures(cell, tt, tmp_path)["pins"]
+    for pin, values in found["pins"].items():
+        for name in ("rise_capacitance", "fall_capacitance"):
+            print(f"{pin} {name}: {values[name] * 1e3:.4f} fF at a 20 ps step, {fine[pin][name] * 1e3:.4f} fF at 1 ps")
+            assert values[name] == pytest.approx(fine[pin][name], rel=0.002)
+
+
 # Start PRE_N's source at vdd, so its first edge falls
 def test_pre_n_source_starts_high(cell, tt):
     deck, measures = bit.capacitance_deck(cell, tt)

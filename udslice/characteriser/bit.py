@@ -13,7 +13,8 @@ from .engine import OPTIONS, full_ramp
 CAP_SLEW = SLEWS[CHECK[0]]
 RISE_AT, FALL_AT, WINDOW = 1e-9, 4e-9, 2e-9
 
-# Longest time step; Gear's error control shortens it at the edges, and 20 ps gives the charges of a 1 ps step within 0.2%
+# Longest time step; Gear's error control shortens it at the edges, and tests/test_bit_figures.py holds the charges
+# within 0.2% of a 1 ps step
 STEP = 20e-12
 
 

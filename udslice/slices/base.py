@@ -36,6 +36,10 @@ class Slice:
     functions = {}
     output_supplies = {}
 
+    # A latch: the enable and data input of each output, and the input that precharges a data input
+    latch = {}
+    precharge = {}
+
     # A cell with no function: the level of each input while it is idle, of each port held by its neighbours,
     # and the supply that drives each input other than VDD
     idle = {}

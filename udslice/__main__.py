@@ -60,7 +60,11 @@ def verilog(arguments):
         if name not in SLICES:
             raise UdsliceError(f"unknown slice {name}")
         ports = SLICES[name]().netlist().ports
-        if SLICES[name].functions:
+        if SLICES[name].latch:
+            if name not in cells:
+                raise UdsliceError(f"{arguments.lib}: no cell {name}")
+            text = verilog_files.latch_module(cells[name], ports, arguments.lib.name)
+        elif SLICES[name].functions:
             if name not in cells:
                 raise UdsliceError(f"{arguments.lib}: no cell {name}")
             text = verilog_files.module(cells[name], ports, arguments.lib.name)

@@ -10,7 +10,7 @@ import time
 from ..errors import UdsliceError
 from ..logic import condition
 from ..slices import SLICES
-from . import bit, engine, liberty, spice, tables
+from . import bit, engine, latch, liberty, spice, tables
 from .cells import CHECK, LOADS, SLEWS, describe
 
 LIBRARY = "udslice"
@@ -47,6 +47,18 @@ def _decks(cell, corner):
             for kind, job in found]
 
 
+def _latch_decks(cell, corner):
+    """Tasks of one latch at one corner: a timing deck for each slew, the setup and hold search, the pulse width
+    search and the leakage of its states."""
+    searches = len(latch.CONSTRAINT_SLEWS) * (latch.ROUNDS + 1)
+    found = [("latch", slew, functools.partial(latch.timing, cell, corner, slew), 4 * len(latch.DELAY_LOADS))
+             for slew in latch.DELAY_SLEWS]
+    found.append(("setuphold", None, functools.partial(latch.setup_hold, cell, corner), 12 * searches))
+    found.append(("pulse", None, functools.partial(latch.pulse, cell, corner), 4 * searches))
+    found.append(("latchleak", None, functools.partial(latch.leakage, cell, corner), 1))
+    return [Task(cell.name, corner.name, kind, call, weight, slew) for kind, slew, call, weight in found]
+
+
 def _progress(tasks, started):
     """A done callback for engine.run_all that prints a line as each cell and corner finishes."""
     left = collections.Counter((task.cell, task.corner) for task in tasks)
@@ -80,7 +92,8 @@ def _account(tasks, usages):
 
 def characterise(names, corners, netlists, out, jobs, generator, work=None):
     """Write out/udslice_CORNER.lib for every corner. A cell with no function but idle levels enters with its pin
-    capacitances and idle leakage, any other cell with no function with its area alone."""
+    capacitances and idle leakage, a latch with its own decks and tables, any other cell with no function with its
+    area alone."""
     started = time.monotonic()
     work = pathlib.Path(work or out / "work")
     unknown = [name for name in names if name not in SLICES]
@@ -88,6 +101,8 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
         raise UdsliceError(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(SLICES)}")
     cells = {name: describe(name, pathlib.Path(netlists) / f"{name}.spice") for name in names if SLICES[name].functions}
     bits = {name: bit.describe(name, pathlib.Path(netlists) / f"{name}.spice") for name in names if SLICES[name].idle}
+    latches = {name: latch.describe(name, pathlib.Path(netlists) / f"{name}.spice")
+               for name in names if SLICES[name].latch}
 
     # Queue each corner's decks the heaviest first, so that every corner finishes on short decks
     tasks = []
@@ -97,9 +112,11 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
             tasks.append(Task(cell.name, corner.name, "leakage", functools.partial(engine.leakage, cell, corner), 1))
         for cell in bits.values():
             tasks.append(Task(cell.name, corner.name, "bit", functools.partial(bit.figures, cell, corner), 1))
+        for cell in latches.values():
+            tasks += _latch_decks(cell, corner)
     order = [corner.name for corner in corners]
     tasks.sort(key=lambda task: (order.index(task.corner), -task.weight))
-    print(f"characterising {', '.join(list(cells) + list(bits)) or 'no cell'} at {', '.join(corner.name for corner in corners)}: "
+    print(f"characterising {', '.join(list(cells) + list(bits) + list(latches)) or 'no cell'} at {', '.join(corner.name for corner in corners)}: "
           f"{len(tasks)} decks on {jobs} workers", flush=True)
     usages = [None] * len(tasks)
     report = _progress(tasks, started)
@@ -114,12 +131,15 @@ def characterise(names, corners, netlists, out, jobs, generator, work=None):
     # Gather tables and write one library per corner
     written = []
     for corner in corners:
-        text = liberty.header(f"{LIBRARY}_{corner.name}", corner, generator)
+        text = liberty.header(f"{LIBRARY}_{corner.name}", corner, generator, bool(latches))
         for name in names:
             piece = SLICES[name]()
             mine = [(task, result) for task, result in zip(tasks, results) if (task.cell, task.corner) == (name, corner.name)]
             if name in bits:
                 text += liberty.bit_cell(bits[name], mine[0][1])
+                continue
+            if name in latches:
+                text += _latch_cell(latches[name], corner, mine)
                 continue
             if name not in cells:
                 text += liberty.passive_cell(name, piece.netlist().ports, piece.area)
@@ -156,6 +176,27 @@ def _logic_cell(cell, corner, mine):
     arcs = {pin: tables.arc_tables(cell, pin, grid[pin], static, CHECK) for pin in cell.inputs}
     pins = {pin: tables.pin_figures(cell, pin, grid[pin], CHECK[0], static) for pin in cell.inputs}
     return liberty.logic_cell(cell, arcs, pins, leak)
+
+
+def _latch_cell(cell, corner, mine):
+    """Liberty text of a latch from its tasks and their results at one corner."""
+    found = {"latch": {}, "setuphold": None, "pulse": None, "latchleak": None}
+    for task, result in mine:
+        if task.kind == "latch":
+            found["latch"][task.job] = result
+        else:
+            found[task.kind] = result
+    static = {latch.state_key(cell, state): power for state, power in found["latchleak"]}
+    arcs = latch.arc_tables(cell, found["latch"], static)
+    pins = latch.pin_tables(cell, found["latch"], static)
+    constraints = latch.constraint_tables(cell, found["setuphold"], found["pulse"])
+    for kind in ("setup", "hold"):
+        print(f"{cell.name} at {corner.name}: {kind} of {cell.data} from {constraints[kind, True].min():.4f} to "
+              f"{constraints[kind, True].max():.4f} ns rising, {constraints[kind, False].min():.4f} to "
+              f"{constraints[kind, False].max():.4f} ns falling", flush=True)
+    print(f"{cell.name} at {corner.name}: least pulse width of {cell.enable} "
+          f"{', '.join(f'{value:.4f}' for value in constraints['pulse'])} ns", flush=True)
+    return liberty.latch_cell(cell, arcs, pins, constraints, found["latchleak"])
 
 
 def default_jobs():

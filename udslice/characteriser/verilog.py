@@ -3,10 +3,14 @@
 from ..errors import UdsliceError
 from ..logic import Function
 from . import liberty
+from .cells import LOADS, SLEWS
 from .spice import SUPPLIES
 
 # Table point of the specify delays: slew and load index
 SPECIFY_POINT = (3, 3)
+
+# Latch tables are read at the same slew and load by value, and their constraints at this slew of both pins
+CONSTRAINT_SLEW = 0.1
 
 
 def table_value(group, point=SPECIFY_POINT):
@@ -55,6 +59,93 @@ def module(cell_group, ports, source):
     elif any(pins[port]["attrs"].get("direction") == "output" for port in pins):
         raise UdsliceError(f"{name}: outputs but no timing arc")
     lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def value_at(group, first, second=None):
+    """The entry of a Liberty table group at the given index values, which the table must hold."""
+    index_1 = liberty.numbers(group["attrs"]["index_1"][0][0])
+    rows = [liberty.numbers(row) for row in group["attrs"]["values"][0]]
+    if second is None:
+        if len(rows) != 1 or len(rows[0]) != len(index_1):
+            raise UdsliceError(f"Liberty: table {group['name']} does not fit its index")
+        columns, row = index_1, rows[0]
+        if first not in columns:
+            raise UdsliceError(f"Liberty: table {group['name']} has no index value {first:g}")
+        return row[columns.index(first)]
+    index_1, index_2, rows = liberty.table(group)
+    if first not in index_1 or second not in index_2:
+        raise UdsliceError(f"Liberty: table {group['name']} has no point at {first:g} and {second:g}")
+    return rows[index_1.index(first)][index_2.index(second)]
+
+
+def _timings(pin, kind):
+    return [group for group in pin["groups"] if group["name"] == "timing" and group["attrs"].get("timing_type") == kind]
+
+
+def _tables(name, timing, names):
+    found = {group["name"]: group for group in timing["groups"]}
+    missing = [table for table in names if table not in found]
+    if missing:
+        raise UdsliceError(f"{name}: {timing['attrs'].get('timing_type')} of {timing['attrs'].get('related_pin')} "
+                           f"lacks {', '.join(missing)}")
+    return [found[table] for table in names]
+
+
+def latch_module(cell_group, ports, source):
+    """Verilog text of a latch: the output follows the data pin while the enable is high, with path delays at
+    the specify point and setup, hold and width at CONSTRAINT_SLEW; setup and hold are the greater of the two
+    data edges, in one $setuphold, which allows a negative limit."""
+    name = cell_group["args"][0]
+    pins = {group["args"][0]: group for group in cell_group["groups"] if group["name"] == "pin"}
+    latches = [group for group in cell_group["groups"] if group["name"] == "latch"]
+    missing = [port for port in ports if port not in SUPPLIES and port not in pins]
+    if missing:
+        raise UdsliceError(f"{name}: Liberty has no pin {', '.join(missing)}")
+    if len(latches) != 1:
+        raise UdsliceError(f"{name}: Liberty has {len(latches)} latch groups, not one")
+    state = latches[0]["args"][0]
+    enable, data = latches[0]["attrs"].get("enable"), latches[0]["attrs"].get("data_in")
+    outputs = [port for port in ports if port in pins and pins[port]["attrs"].get("direction") == "output"]
+    if not enable or not data or enable not in pins or data not in pins:
+        raise UdsliceError(f"{name}: the latch group names no enable or data_in pin of the cell")
+    if len(outputs) != 1 or pins[outputs[0]]["attrs"].get("function") != state:
+        raise UdsliceError(f"{name}: the latch needs one output whose function is {state}")
+    output = outputs[0]
+    slew, load = SLEWS[SPECIFY_POINT[0]], LOADS[SPECIFY_POINT[1]]
+
+    # Read the path delays at the specify point
+    paths = []
+    for related, kind in ((data, "combinational"), (enable, "rising_edge")):
+        timings = [timing for timing in _timings(pins[output], kind) if timing["attrs"].get("related_pin") == related]
+        if len(timings) != 1:
+            raise UdsliceError(f"{name}: {len(timings)} {kind} arcs of {related} to {output}, not one")
+        rise, fall = (value_at(table, slew, load) for table in _tables(name, timings[0], ("cell_rise", "cell_fall")))
+        paths.append(f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+
+    # Take the greater limit of the two data edges
+    limits = {}
+    for kind in ("setup", "hold"):
+        timings = [timing for timing in _timings(pins[data], f"{kind}_falling") if timing["attrs"].get("related_pin") == enable]
+        if len(timings) != 1:
+            raise UdsliceError(f"{name}: {len(timings)} {kind}_falling arcs of {data} to {enable}, not one")
+        values = [value_at(table, CONSTRAINT_SLEW, CONSTRAINT_SLEW)
+                  for table in _tables(name, timings[0], ("rise_constraint", "fall_constraint"))]
+        limits[kind] = max(values)
+    widths = _timings(pins[enable], "min_pulse_width")
+    if len(widths) != 1:
+        raise UdsliceError(f"{name}: {len(widths)} min_pulse_width arcs of {enable}, not one")
+    width = value_at(_tables(name, widths[0], ("rise_constraint",))[0], CONSTRAINT_SLEW)
+
+    declarations = ",\n".join(f"    inout {port}" if port in SUPPLIES else f"    {pins[port]['attrs']['direction']} {port}"
+                               for port in ports)
+    lines = [f"// {name}: generated by python -m udslice verilog from {source}; do not edit", "`timescale 1ns/1ps",
+             f"module {name} (", declarations, ");", f"    reg {state};", f"    always @({enable} or {data})",
+             f"        if ({enable})", f"            {state} <= {data};", f"    assign {output} = {state};",
+             f"    // Delays at input slew {slew:g} ns and load {load:g} pF, limits at slew {CONSTRAINT_SLEW:g} ns of both pins",
+             "    specify"] + paths
+    lines += [f"        $setuphold(negedge {enable}, {data}, {limits['setup']:.4f}, {limits['hold']:.4f});",
+              f"        $width(posedge {enable}, {width:.4f});", "    endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 
 

@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef extracted models commit-models between puf-study test bench-route signoff clean
+.PHONY: views lef extracted models commit-models between puf-study read-bench test bench-route signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
@@ -46,6 +46,10 @@ between: extracted
 # Offset, idle and power-up currents of the extracted puf_bit, written to reports/
 puf-study: extracted
 	$(PYTHON) -m udslice puf-study --netlists $(BUILD)/extracted --out $(BUILD)/puf_study --report reports/puf_bit.md
+
+# A puf_bit read through col_sense at every corner, written to reports/
+read-bench: extracted
+	$(PYTHON) -m udslice read-bench --netlists $(BUILD)/extracted --out $(BUILD)/read_bench --report reports/read_bench.md
 
 # The tests compare the committed Liberty with second simulations of the extracted netlists
 test: extracted

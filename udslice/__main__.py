@@ -6,7 +6,7 @@ import re
 import sys
 import time
 
-from . import characteriser, connectivity, lef, pitch, puf_study, router
+from . import characteriser, connectivity, lef, pitch, puf_study, read_bench, router
 from .characteriser import between as between_check
 from .characteriser import liberty as liberty_files
 from .characteriser import spice
@@ -187,6 +187,25 @@ def puf_report(arguments):
     print(f"puf-study took {time.monotonic() - started:.1f} s")
 
 
+def read_report(arguments):
+    """A puf_bit read through col_sense at every corner, as a Markdown report; 1 when a read fails."""
+    started = time.monotonic()
+    corners = spice.corners(arguments.limits)
+    jobs = arguments.jobs or characteriser.default_jobs()
+    rows = read_bench.run(arguments.netlists, corners, arguments.out, jobs)
+    report = read_bench.report(rows, corners)
+    print(report)
+    if arguments.report:
+        arguments.report.parent.mkdir(parents=True, exist_ok=True)
+        arguments.report.write_text(report)
+        print(f"wrote {arguments.report}")
+    print(f"read-bench took {time.monotonic() - started:.1f} s")
+    failed = [row for row in rows if not row.passed]
+    for row in failed:
+        print(f"failed: {row.corner} bit {row.bit}: {', '.join(row.failures)}")
+    return 1 if failed else 0
+
+
 def parameter(text):
     key, _, value = text.partition("=")
     if not key or not value:
@@ -236,6 +255,12 @@ def main(argv=None):
     bits.add_argument("--limits", default="signoff/udslice.limits.toml", type=pathlib.Path)
     bits.add_argument("--out", default="build/puf_study", type=pathlib.Path, help="run folder")
     bits.add_argument("--report", type=pathlib.Path, help="Markdown report")
+    reads = commands.add_parser("read-bench", help="read a puf_bit through col_sense at every corner")
+    reads.add_argument("--netlists", default="build/extracted", type=pathlib.Path)
+    reads.add_argument("--limits", default="signoff/udslice.limits.toml", type=pathlib.Path)
+    reads.add_argument("--out", default="build/read_bench", type=pathlib.Path, help="run folders")
+    reads.add_argument("--report", type=pathlib.Path, help="Markdown report")
+    reads.add_argument("-j", "--jobs", type=int)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -250,6 +275,8 @@ def main(argv=None):
             return route(arguments)
         elif arguments.command == "puf-study":
             puf_report(arguments)
+        elif arguments.command == "read-bench":
+            return read_report(arguments)
         else:
             part = primitive(arguments.name, **dict(parameter(text) for text in arguments.parameters))
             write_gds([part], arguments.out)

@@ -96,6 +96,11 @@ The areas below are those of signoff's lvs check (figure ``CELL.area_um2``) in t
      - 3.84 by 3.84
      - 14.75
      - VDD VSS VDDQ PRE_N EVAL RWL RBL
+   * - col_sense
+     - CORE
+     - 3.84 by 3.84
+     - 14.75
+     - VDD VSS VDDQ RBL PCH_N SAE Q
 
 guard_tap holds a ptap1 of 0.48 by 1.14 um (3 rows, 1 column of contacts) tied to VSS, centred in the room below the well that NW.f leaves, and an ntap1 of the same size tied to VDD, centred in the well. end_cap carries the rails, the strap, the NWell and the pSD band, so that a row ends 0.96 um beyond its last device slice.
 
@@ -251,6 +256,115 @@ Results
 
 With VDDQ first, the PMOS sources on VDDQ forward-bias their junctions to the VDD well, and the current is limited only by the supplies (37.7 mA a bit at ss in the study, with ideal sources). VDD must rise first.
 
+col_sense
+---------
+
+col_sense is the column's read latch. It precharges RBL to VDD while PCH_N is low. While SAE is high, Q follows RBL, and when SAE falls, Q holds the level that RBL had. It stands under each bit column in the sense row, at the width of puf_bit, so that RBL runs straight down the column line into it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - RBL
+     - input
+     - Metal2, column line at x = 1.92 um from the top edge, with a branch to the precharge drain
+     - read bit line of the column above, pulled up while PCH_N is low
+   * - PCH_N
+     - input
+     - Metal3, RWL track, edge to edge
+     - precharge of RBL while low
+   * - SAE
+     - input
+     - Metal3, EVAL track, edge to edge
+     - latch enable, transparent while high, holding while low
+   * - Q
+     - output
+     - Metal2 at x = 0.48 um, from the bottom edge to y = 1.825 um
+     - the captured level of RBL
+   * - VDD, VSS, VDDQ
+     - supply
+     - Metal1 rails, Metal3 strap
+     - VDDQ only passes over the cell
+
+The latch is static. A clocked inverter drives the inner node xn from RBL while SAE is high, a second clocked inverter drives xn from Q while SAE is low, and an inverter drives Q from xn. An inverter on SAE gives the inner clock saeb. RBL meets only the gates of the input stage, so the latch never discharges a floating bit line.
+
+The sizing table ``SIZES`` in ``udslice/slices/col_sense.py`` is read by both the drawing and the netlist description. Every length is 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Devices
+     - Width (um)
+   * - nmos
+     - NI (SAE inverter), NIN and NIE (xn, RBL, c; c, SAE, VSS), NFB and NFE (VSS, Q, d; d, saeb, xn), NO
+     - 0.40
+   * - pmos
+     - PIN and PIE (xn, RBL, a; a, saeb, VDD), PFB and PFE (VDD, Q, b; b, SAE, xn), PO, PP (precharge)
+     - 0.50
+   * - inverter_pmos
+     - PI, the SAE inverter's PMOS
+     - 0.30
+
+Layout
+~~~~~~
+
+One NMOS island next to the VSS rail and one PMOS island under the VDD rail hold six gate columns each. From the left they are xn, Q, the feedback clock, RBL, the input clock, and the SAE inverter in the NMOS island or the precharge in the PMOS island. The two clocked stages put their series devices at the least poly space, without a contact between them. The RBL column sits under the column line, so that RBL comes straight down from the bit row above to its gate head.
+
+A seventh PMOS does not fit the width, because every PFET gate must lie 0.30 um inside the pSD band (pSD.i) and the band ends at the slice's sides. PI therefore stands at the bottom of the PMOS band on the right, under the precharge. Its gate column runs down into a poly bridge over the NMOS island that joins the two NMOS gates on SAE, so SAE needs only one gate head on Metal1 for these three gates. The clocks of the two clocked stages change places between NMOS and PMOS: each split column has a head for its NMOS part and one for its PMOS part, and saeb and SAE reach them at different heights.
+
+xn joins its NMOS and PMOS drains through Metal2, so that Metal1 stays free for the clocks between the islands. RBL's branch to the precharge drain runs over the VDD rail, and every Metal2 shape but the column line keeps 0.21 um (Mn.b) from the top side, where a cell of the row above may end its own column line.
+
+Read bench
+~~~~~~~~~~
+
+The read bench reads a puf_bit through col_sense on the netlists of ``signoff extract``, at every corner of the limits file. You run it with ``make read-bench``, which calls ``python -m udslice read-bench`` and writes ``reports/read_bench.md``. Each corner is one ngspice transient with two columns of the 4 by 8 macro, one for each bit value. A column holds four puf_bit on one RBL and one col_sense. Every row of a column holds the column's bit, which a 20 mV source in series with N1's gate sets (negative for 1, positive for 0), and row 0 is read while rows 1 to 3 sit at puf_bit's idle levels. The phase sources are ideal, at the corner's vdd, with 50 ps edges. Row 0 precharges until 1.0 ns and evaluates at 1.10 ns as in puf_bias. PCH_N rises at 2.2 ns, RWL and SAE rise at 2.3 ns, SAE falls at 3.3 ns, RWL falls at 3.5 ns and PCH_N falls again at 3.6 ns. Q of col_sense starts at the level opposite to the one it must capture, so col_sense must switch during every read. The read port pulls RBL low when Q of puf_bit is 1, so Q of col_sense must equal the level of QB.
+
+A read passes when RBL lies on the bit's side of vdd/2 as SAE falls, Q ends within 0.1 vdd of its expected rail at 4.5 ns, and row 0 still holds its bit. A failed read is a failed row of the report, and the command exits non-zero. A failed ngspice run, a missing or garbled waveform, and a latch that has not resolved by the time RWL rises stop the bench with an error. The report has one row for each corner and bit value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - Bit
+     - Q of row 0 after evaluation
+   * - Expected Q
+     - the level that Q of col_sense must capture, the QB level of row 0
+   * - RBL at SAE fall
+     - RBL when SAE falls through vdd/2
+   * - Q at end
+     - Q of col_sense at 4.5 ns, after PCH_N has precharged RBL again
+   * - RBL discharge
+     - bit 1 only, from RWL at vdd/2 to RBL at vdd/2
+   * - RBL droop
+     - bit 0 only, vdd less the lowest RBL from PCH_N at vdd/2 until SAE falls through vdd/2, negative when RBL stays above vdd
+   * - Latch split
+     - from EVAL at vdd/2 until Q and QB of row 0 are vdd/2 apart
+
+``tests/test_read_bench.py`` runs the bench at tt and ss and compares each discharge with C_RBL (vdd/2) / I_read. C_RBL is measured from the charge that moves RBL of one column from vdd to vdd/2, and I_read from a DC sweep of one read stack. The simulated time must lie between 0.9 and 1.6 times that figure. It comes out longer because PCH_N and RWL lift RBL above vdd before it falls.
+
+The committed ``reports/read_bench.md`` holds the bench's table. Every read passes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - RBL discharge, bit 1
+     - 118.3 ps
+     - 195.6 ps
+   * - RBL droop, bit 0
+     - 19.9 mV
+     - 15.2 mV
+   * - Latch split, bit 0 and bit 1
+     - 167 and 175 ps
+     - 281 and 297 ps
+
 Liberty and Verilog
 -------------------
 
@@ -385,6 +499,159 @@ At tt, 0.1 ns input slew and 0.006 pF load, row_drv compares with the kit's cell
      - 2.54 fF
 
 row_drv's RWL stage has a 0.70 um PMOS, and its rising edge is slower than that of sg13g2_and2_1.
+
+Latch cells
+~~~~~~~~~~~
+
+col_sense is a static latch on the read bit line. Q follows RBL while SAE is high and holds while SAE is low, and a PMOS pulls RBL up to VDD while PCH_N is low. Its Liberty entry has the form of the kit's sg13g2_dlhq_1. It holds a ``latch (IQ, IQN)`` group with ``enable : "SAE"`` and ``data_in : "RBL"``, pin Q has the function ``IQ``, and SAE is marked ``clock : true``. PCH_N has no arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Pins
+     - Content
+   * - combinational, positive_unate
+     - RBL to Q
+     - the transparent path, with SAE high
+   * - rising_edge
+     - SAE to Q
+     - the level of RBL loaded as SAE rises
+   * - setup_falling and hold_falling
+     - RBL against SAE
+     - ``rise_constraint`` for RBL rising and ``fall_constraint`` for RBL falling, over the slew of RBL (index_1) and of SAE (index_2)
+   * - min_pulse_width
+     - SAE
+     - ``rise_constraint``, the high pulse, the greater of the widths that load either level
+   * - capacitance
+     - RBL, PCH_N, SAE
+     - the mean charge over swing of the pin's edges in the timing run at 0.1 ns and 0.0005 pF, rise and fall apart, with PCH_N high
+   * - internal_power
+     - Q from RBL (when PCH_N) and from SAE, and on the input pins RBL (when PCH_N&!SAE), PCH_N (when RBL) and SAE
+     - the energy beyond leakage, as for the logic cells
+   * - leakage_power
+     - the 12 states of RBL, PCH_N, SAE and Q that the latch can hold
+     - static power from VDD and VDDQ at an operating point, with Q steered by a nodeset
+
+With PCH_N and RBL low, the supplies pass the precharge current into the driver of RBL. The three states in which this happens are written as the supplies give them (127 uW at tt in ``lib/udslice_tt.lib``), and ``cell_leakage_power`` is the mean of the six states with PCH_N high, because that current is no leakage of the cell. For the same reason the energy of an RBL edge is given for PCH_N high only, and that of a PCH_N edge for RBL high.
+
+Tables and grids
+''''''''''''''''
+
+The delay, transition and energy tables of col_sense have their own 7 by 5 grid, made of points of the library's grid: slews of 0.01, 0.045, 0.1, 0.2, 0.4, 0.8 and 1.6 ns and loads of 0.0005, 0.0027, 0.006, 0.028 and 0.13 pF. The setup, hold and pulse width tables use slews of 0.01, 0.1 and 1.6 ns for both pins.
+
+The grid was chosen with a one-off study on a schematic netlist of col_sense (the script is not in the repository), which ran the characteriser's timing deck at every point and midpoint of several candidate grids and compared the midpoints with bilinear interpolation. On the 7 by 5 grid every delay and transition lies within 2.98% of ngspice at tt and 2.30% at ss. Without 0.2 ns the worst midpoint came to 4.43% at tt. A 5 by 5 grid with slews of 0.01, 0.045, 0.1, 0.4 and 1.6 ns failed signoff's arcs check at ss, where the SAE to Q rise delay at 1.0 ns and 1.6 fF was 5.8% short of ngspice.
+
+Constraints
+'''''''''''
+
+Each constraint is the least value with which the latch works by a pass criterion, and each criterion is decided from one transient. The trials run with Q loaded by 0.0005 pF and PCH_N high. Every edge is a straight ramp as for the delays, and every time is taken between 50% points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Trial
+     - Passes when
+   * - setup
+     - RBL moves to the new level that long before SAE falls
+     - Q ends within 10% of the swing of the new level, and its last crossing of 50% comes no more than 10% of the reference delay later than with RBL far early
+   * - hold
+     - RBL moves that long after SAE falls
+     - Q never leaves the captured level by more than 10% of the swing
+   * - pulse width
+     - SAE rises with RBL at the new level and falls that long later
+     - Q ends within 10% of the swing of the new level, and its delay from the rise of SAE is no more than 10% longer than with the longest pulse
+
+The reference delay of setup is that from RBL to Q with RBL half of both ramps and 0.5 ns ahead of SAE, and that of pulse width is the one from SAE to Q with the longest pulse. Q must cross 50% before SAE starts to fall in these reference runs, or the characterisation stops.
+
+Each constraint is found by bisection. The first run tries both ends of its interval. For setup and hold the ends place RBL half of both ramps and 0.5 ns before and after the fall of SAE, and for pulse width they are 0 and the ramp of SAE plus 0.5 ns. The low end must fail and the high end must pass, or the characterisation stops and names the search. Eight more runs halve the interval, and the table takes the shortest value that passed. A table value therefore lies at most 1/256 of its interval above the edge of the criterion: 4.0 ps at slews of 0.01 ns, 5.2 ps at 0.1 ns and 24.7 ps at 1.6 ns for setup and hold.
+
+All the searches of one corner share one ngspice run in each round, and every trial is a transient of its own. ngspice steps every instance of a deck together, so candidates placed side by side as instances cost more. On that schematic netlist at tt, eight setup candidates took 0.8 CPU s as eight transients and 1.8 to 2.0 CPU s as eight instances of one transient.
+
+signoff's arcs check requires the latch to work at each constraint and to be disturbed 30% short of it, so a table that is too cautious fails that check as surely as one that is too bold.
+
+Runs
+''''
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Instances
+     - Transients
+   * - latch, one for each slew
+     - one instance through a sequence of edges
+     - one for each load
+   * - setuphold, one for each corner
+     - one
+     - one for each trial, in each of nine runs
+   * - pulse, one for each corner
+     - two, which start with Q low and with Q high (``.ic``)
+     - one for each slew, in each of nine runs
+   * - latchleak
+     - every state
+     - none (an operating point)
+
+With the netlists of ``signoff extract`` on 2 cores (``taskset -c 0,1``), the col_sense decks took 104.9 CPU s at tt and ss together: 48.4 for setuphold, 35.4 for latch, 19.4 for pulse and 1.7 for latchleak. The characterisation step then took 224.1 s, against 175.1 s for the same step without col_sense, run just before it on the same cores.
+
+The sequence of a timing transient starts with SAE high and RBL low. RBL rises and falls with SAE high, and for each level SAE falls, RBL moves while SAE is low and SAE rises to load it. At the smallest load PCH_N also falls and rises with RBL high, and SAE rises and falls once with RBL equal to Q. Every edge has the slew of the grid point. An edge that moves Q has the logic cells' window, and every transient ends with Q within 0.2% of its rail or runs again with twice the window. An edge that should leave Q where it is fails the run if Q moves by more than 10% of the swing.
+
+Verilog
+'''''''
+
+The Verilog model of col_sense holds Q in a ``reg`` that an ``always`` block loads from RBL while SAE is high. Its path delays are the ``cell_rise`` and ``cell_fall`` at 0.1 ns and 0.006 pF, as for the logic cells. Setup and hold are written in one ``$setuphold`` on the falling edge of SAE, because the hold is negative and only ``$setuphold`` allows a negative limit. Each is the greater of its two tables at 0.1 ns on both pins, and ``$width`` holds the pulse width at 0.1 ns. Note that Yosys rejects ``$width`` under ``read_verilog -specify``, while a plain ``read_verilog`` skips the specify block.
+
+Results
+'''''''
+
+The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 ns on both pins. The col_sense figures are interpolated in the committed ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` (``make models`` on the netlist of ``signoff extract``), and the sg13g2_dlhq_1 figures in the kit's typical (1.20 V, 25 C) and slow (1.08 V, 125 C) Liberty, whose constraint index has 0.0186 and 0.516 ns around that point. col_sense has 14.75 um2 of area against 30.84 um2 for sg13g2_dlhq_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - col_sense tt
+     - sg13g2_dlhq_1 tt
+     - col_sense ss
+     - sg13g2_dlhq_1 ss
+   * - enable to Q rise
+     - 161.7 ps
+     - 200.1 ps
+     - 245.2 ps
+     - 297.9 ps
+   * - enable to Q fall
+     - 203.9 ps
+     - 208.5 ps
+     - 314.2 ps
+     - 314.2 ps
+   * - setup, data rising
+     - 135.4 ps
+     - 118.3 ps
+     - 171.9 ps
+     - 179.8 ps
+   * - setup, data falling
+     - 83.3 ps
+     - 44.7 ps
+     - 130.2 ps
+     - 74.2 ps
+   * - hold, data rising
+     - -99.0 ps
+     - -108.6 ps
+     - -130.2 ps
+     - -164.7 ps
+   * - hold, data falling
+     - -36.5 ps
+     - -35.6 ps
+     - -62.5 ps
+     - -60.2 ps
+   * - least high pulse of the enable
+     - 130.2 ps
+     - 206.1 ps
+     - 184.9 ps
+     - 240.9 ps
+
+``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 135.4 ps and keeps the old one with 94.8 ps.
 
 Primitives
 ----------

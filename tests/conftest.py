@@ -64,3 +64,26 @@ def ngspice(tmp_path, monkeypatch):
         script.write_text(f"#!/bin/sh\n{body}\n")
         script.chmod(0o755)
     return place
+
+
+@pytest.fixture
+def plain_deck():
+    """Run a deck at tt around one extracted cell with trapezoidal steps, apart from the characteriser's settings.
+
+    Called as run(folder, title, netlist, supplies, body, control); returns every printed name = value.
+    """
+    import re
+    import shutil
+
+    def run(folder, title, netlist, supplies, body, control):
+        kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+        deck = (f"* {title}\n.lib cornerMOSlv.lib mos_tt\n.include {netlist}\n.temp 25\n{supplies}\n{body}\n"
+                f".control\n{control}\n.endc\n.end\n")
+        (folder / "deck.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+        return {name: float(value) for name, value in values.items()}
+    return run

@@ -1,9 +1,6 @@
 # Latch characterisation
 
-import os
 import pathlib
-import shutil
-import subprocess
 
 import numpy
 import pytest
@@ -18,9 +15,9 @@ TT = spice.Corner("tt", "tt", 1.2, 25.0)
 VDD = 1.2
 PORTS = "VDD VSS VDDQ RBL PCH_N SAE Q"
 
-# Liberty and netlist of the second simulation; before the layout exists, point these at a stand-in
-LIBRARY = pathlib.Path(os.environ.get("UDSLICE_LATCH_LIB", ROOT / "lib" / "udslice_tt.lib"))
-NETLIST = pathlib.Path(os.environ.get("UDSLICE_LATCH_NETLIST", ROOT / "build" / "extracted" / "col_sense.spice"))
+# Liberty and netlist of the second simulation
+LIBRARY = ROOT / "lib" / "udslice_tt.lib"
+NETLIST = ROOT / "build" / "extracted" / "col_sense.spice"
 
 
 # Build netlists, cells and measured runs
@@ -633,29 +630,18 @@ def test_search_run_with_missing_waves_fails(cell, kit, ngspice, tmp_path):
 
 
 # Second simulation of a setup from the Liberty, on the real netlist at tt
-def simulate(folder, body, control):
-    """Run a plain deck at tt with trapezoidal steps of at most 1 ps, apart from the characteriser's settings."""
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    deck = (f"* col_sense second simulation\n.lib cornerMOSlv.lib mos_tt\n.include {NETLIST}\n.temp 25\n"
-            f"vvdd VDD 0 {VDD}\nvvddq VDDQ 0 {VDD}\nvpch PCH_N 0 {VDD}\n{body}\n.control\n{control}\n.endc\n.end\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        if value and name.strip().isidentifier():
-            values[name.strip()] = float(value.split()[0])
-    return values
+@pytest.fixture
+def simulate(plain_deck):
+    """Run a deck of col_sense at tt with trapezoidal steps of at most 1 ps, apart from the characteriser's settings."""
+    supplies = f"vvdd VDD 0 {VDD}\nvvddq VDDQ 0 {VDD}\nvpch PCH_N 0 {VDD}"
+    return lambda folder, body, control: plain_deck(folder, "col_sense second simulation", NETLIST, supplies, body, control)
 
 
-def test_setup_from_liberty_captures_and_short_one_does_not(tmp_path):
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first, or set UDSLICE_LATCH_NETLIST"
+def test_setup_from_liberty_captures_and_short_one_does_not(tmp_path, simulate):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
     library = liberty.read(LIBRARY.read_text())
     found = [group for group in library["groups"] if group["name"] == "cell" and group["args"][0] == "col_sense"]
-    assert found, f"{LIBRARY} holds no col_sense: run make commit-models first, or set UDSLICE_LATCH_LIB"
+    assert found, f"{LIBRARY} holds no col_sense: run make commit-models first"
     setup = next(timing for timing in children(child(found[0], "pin", "RBL"), "timing")
                  if timing["attrs"]["timing_type"] == "setup_falling")
     slew = 0.1

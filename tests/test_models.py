@@ -1,10 +1,7 @@
 # Liberty against second simulations
 
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -30,18 +27,11 @@ def cell():
     return next(group for group in library["groups"] if group["name"] == "cell" and group["args"][0] == "row_drv")
 
 
-def simulate(folder, body, control):
-    """Run a plain deck at tt with trapezoidal steps of at most 1 ps, apart from the characteriser's settings."""
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    deck = (f"* row_drv second simulation\n.lib cornerMOSlv.lib mos_tt\n.include {NETLIST}\n.temp 25\n"
-            f"vvdd VDD 0 {VDD}\nvvddq VDDQ 0 {VDD}\nvvss VSS 0 0\n{body}\n.control\n{control}\n.endc\n.end\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
-    return {name: float(value) for name, value in values.items()}
+@pytest.fixture
+def simulate(plain_deck):
+    """Run a deck of row_drv at tt with trapezoidal steps of at most 1 ps, apart from the characteriser's settings."""
+    supplies = f"vvdd VDD 0 {VDD}\nvvddq VDDQ 0 {VDD}\nvvss VSS 0 0"
+    return lambda folder, body, control: plain_deck(folder, "row_drv second simulation", NETLIST, supplies, body, control)
 
 
 def ramp(slew, start, rising):
@@ -52,7 +42,7 @@ def ramp(slew, start, rising):
 
 # Compare delay and transition between grid points
 @pytest.mark.parametrize("rising", [True, False])
-def test_delay_and_transition_between_points(tmp_path, tables, rising):
+def test_delay_and_transition_between_points(tmp_path, simulate, tables, rising):
     slew, load = 0.3, 0.04
     body = (f"vsel SEL 0 {VDD}\nvpre PRE 0 0\nveval EVAL 0 {VDD}\nvrd RD 0 {ramp(slew, 0.1, rising)}\n"
             f"x1 {PORTS} row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
@@ -74,7 +64,7 @@ def test_delay_and_transition_between_points(tmp_path, tables, rising):
 # Compare input capacitance with a slow charge from a current source
 @pytest.mark.parametrize("pin, side", [("PRE", "vsel SEL 0 1.2\nveval EVAL 0 0\nvrd RD 0 0"),
                                        ("RD", "vsel SEL 0 1.2\nvpre PRE 0 0\nveval EVAL 0 0")])
-def test_capacitance_from_current_charge(tmp_path, cell, pin, side):
+def test_capacitance_from_current_charge(tmp_path, simulate, cell, pin, side):
     current = 1e-6
     body = (f"{side}\niin 0 {pin} pwl(0 0 10p {current})\n.ic v({pin})=0\nx1 {PORTS} row_drv\n"
             f"cl1 PRE_N_R 0 6f\ncl2 EVAL_R 0 6f\ncl3 RWL 0 6f")
@@ -90,7 +80,7 @@ def test_capacitance_from_current_charge(tmp_path, cell, pin, side):
 
 
 # Compare leakage with a separate operating point
-def test_leakage_state(tmp_path, cell):
+def test_leakage_state(tmp_path, simulate, cell):
     body = f"vsel SEL 0 0\nvpre PRE 0 0\nveval EVAL 0 0\nvrd RD 0 0\nx1 {PORTS} row_drv"
     values = simulate(tmp_path, body, "op\nlet total = -(i(vvdd) + i(vvddq)) * 1.2\nprint total")
     measured = values["total"] * 1e12
@@ -108,7 +98,7 @@ def test_leakage_state(tmp_path, cell):
 
 # Compare switching energy with an integral of the supply current
 @pytest.mark.parametrize("rising", [True, False])
-def test_energy_of_one_edge(tmp_path, cell, rising):
+def test_energy_of_one_edge(tmp_path, simulate, cell, rising):
     slew, load = 0.1, 0.006
     body = (f"vsel SEL 0 {VDD}\nvpre PRE 0 {VDD}\nveval EVAL 0 {VDD}\nvrd RD 0 {ramp(slew, 0.1, rising)}\n"
             f"x1 {PORTS} row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
@@ -131,7 +121,7 @@ def test_energy_of_one_edge(tmp_path, cell, rising):
 
 # Compare a state that takes its leader's run with its own run, away from the check point
 @pytest.mark.parametrize("rising", [True, False])
-def test_state_without_own_run(tmp_path, cell, rising):
+def test_state_without_own_run(tmp_path, simulate, cell, rising):
     slew, load, stop = 0.8, 0.06, 6.1
     states = {"SEL&EVAL&RD": (VDD, VDD), "SEL&!EVAL&!RD": (0, 0)}
     found = {}

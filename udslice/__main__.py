@@ -110,11 +110,17 @@ def between(arguments):
                       f"table {miss[3] * 1000:.2f} ps, ngspice {miss[4] * 1000:.2f} ps")
     text = "\n".join(lines) + "\n"
     print(text)
-    if arguments.report:
-        arguments.report.parent.mkdir(parents=True, exist_ok=True)
-        arguments.report.write_text(text)
+    publish(text, arguments.report)
     if failed:
         raise UdsliceError(f"{failed} table values lie outside 5% or 2 ps of ngspice between grid points")
+
+
+def publish(text, path):
+    """Write a report where a path is given."""
+    if path:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
 
 
 def route(arguments):
@@ -180,10 +186,7 @@ def puf_report(arguments):
              "ideal sources of the run limit the current.", ""]
     report = "\n".join(text)
     print(report)
-    if arguments.report:
-        arguments.report.parent.mkdir(parents=True, exist_ok=True)
-        arguments.report.write_text(report)
-        print(f"wrote {arguments.report}")
+    publish(report, arguments.report)
     print(f"puf-study took {time.monotonic() - started:.1f} s")
 
 
@@ -195,10 +198,7 @@ def read_report(arguments):
     rows = read_bench.run(arguments.netlists, corners, arguments.out, jobs)
     report = read_bench.report(rows, corners)
     print(report)
-    if arguments.report:
-        arguments.report.parent.mkdir(parents=True, exist_ok=True)
-        arguments.report.write_text(report)
-        print(f"wrote {arguments.report}")
+    publish(report, arguments.report)
     print(f"read-bench took {time.monotonic() - started:.1f} s")
     failed = [row for row in rows if not row.passed]
     for row in failed:

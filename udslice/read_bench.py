@@ -63,14 +63,8 @@ class Read:
 
 # Netlists
 def _read(path, cell):
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise UdsliceError(f"{path}: {error.strerror}") from None
-    try:
-        ports = spice.ports(text, cell)
-    except UdsliceError as error:
-        raise UdsliceError(f"{path}: {error}") from None
+    text = puf_study.read_netlist(path, cell)
+    ports = spice.ports(text, cell)
     if set(ports) != PORTS[cell] or len(ports) != len(PORTS[cell]):
         raise UdsliceError(f"{path}: ports {' '.join(ports)} of {cell} differ from {' '.join(sorted(PORTS[cell]))}")
     return text

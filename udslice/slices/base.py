@@ -3,7 +3,7 @@
 import dataclasses
 
 from .. import pitch as pitches
-from ..geometry import Part
+from ..geometry import Part, box
 from ..layers import METALS
 from ..pitch import PITCH
 
@@ -77,7 +77,21 @@ class Slice:
         raise NotImplementedError
 
     def draw(self):
+        """The wells, every shape of the slice's own _shapes table and the pins."""
+        part = self.start()
+        self.draw_wells(part)
+        for layer, shape, net in self._shapes():
+            part.add(layer, shape)
+        self.draw_pins(part)
+        return part
+
+    def _shapes(self):
         raise NotImplementedError
+
+    def row_line(self, track):
+        """A Metal3 line on a row track, edge to edge."""
+        y = self.pitch.track(track)
+        return box(0, y - self.pitch.row_width / 2, self.width, y + self.pitch.row_width / 2)
 
     # Drawing helpers
     def start(self):

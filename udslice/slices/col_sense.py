@@ -270,10 +270,6 @@ class ColSense(Slice):
         return shapes
 
     # Pins and obstructions
-    def _row_line(self, track):
-        y = self.pitch.track(track)
-        return box(0, y - self.pitch.row_width / 2, self.width, y + self.pitch.row_width / 2)
-
     def _q_pin(self):
         p = self._plan()
         x, top = self.pitch.grid, p["levels"]["T3"] + rule("V1.a") / 2 + rule("Mn.c1")
@@ -283,8 +279,8 @@ class ColSense(Slice):
         pins = self.supply_pins()
         pins.append(Pin("RBL", "INPUT", "SIGNAL", "Metal2",
                         [shape for layer, shape, net in self._shapes() if layer == "Metal2" and net == "RBL"]))
-        pins.append(Pin("PCH_N", "INPUT", "SIGNAL", "Metal3", [self._row_line("RWL")]))
-        pins.append(Pin("SAE", "INPUT", "SIGNAL", "Metal3", [self._row_line("EVAL")]))
+        pins.append(Pin("PCH_N", "INPUT", "SIGNAL", "Metal3", [self.row_line("RWL")]))
+        pins.append(Pin("SAE", "INPUT", "SIGNAL", "Metal3", [self.row_line("EVAL")]))
         pins.append(Pin("Q", "OUTPUT", "SIGNAL", "Metal2", [self._q_pin()]))
         return pins
 
@@ -293,11 +289,3 @@ class ColSense(Slice):
         inner += [("Metal2", shape) for layer, shape, net in self._shapes() if layer == "Metal2" and net != "RBL"]
         return inner
 
-    # Drawing
-    def draw(self):
-        part = self.start()
-        self.draw_wells(part)
-        for layer, shape, net in self._shapes():
-            part.add(layer, shape)
-        self.draw_pins(part)
-        return part

@@ -138,13 +138,9 @@ class PufBit(Slice):
         x = self.pitch.column_x
         return box(x - self.pitch.column_width / 2, 0, x + self.pitch.column_width / 2, self.pitch.height)
 
-    def _row_line(self, name):
-        y = self.pitch.track(name)
-        return box(0, y - self.pitch.row_width / 2, self.width, y + self.pitch.row_width / 2)
-
     def pins(self):
         pins = self.supply_pins()
-        pins += [Pin(name, "INPUT", "SIGNAL", "Metal3", [self._row_line(name)]) for name in ("PRE_N", "EVAL", "RWL")]
+        pins += [Pin(name, "INPUT", "SIGNAL", "Metal3", [self.row_line(name)]) for name in ("PRE_N", "EVAL", "RWL")]
         pins.append(Pin("RBL", "OUTPUT", "SIGNAL", "Metal2", [self._column_line(), self._rbl_tab()]))
         return pins
 
@@ -329,11 +325,3 @@ class PufBit(Slice):
         rect("GatPoly", axis - twist - wide, jump - wide, axis + twist, jump + wide, "qb")
         rect("GatPoly", axis - twist - wide, low, axis - twist + wide, jump + wide, "qb")
         return shapes
-
-    def draw(self):
-        part = self.start()
-        self.draw_wells(part)
-        for layer, shape, net in self._shapes():
-            part.add(layer, shape)
-        self.draw_pins(part)
-        return part

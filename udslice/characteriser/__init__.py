@@ -28,6 +28,7 @@ class Task:
     call: object
     weight: int
     job: object = None
+    slew: float = None
 
 
 def _decks(cell, corner):
@@ -56,7 +57,7 @@ def _latch_decks(cell, corner):
     found.append(("setuphold", None, functools.partial(latch.setup_hold, cell, corner), 12 * searches))
     found.append(("pulse", None, functools.partial(latch.pulse, cell, corner), 4 * searches))
     found.append(("latchleak", None, functools.partial(latch.leakage, cell, corner), 1))
-    return [Task(cell.name, corner.name, kind, call, weight, slew) for kind, slew, call, weight in found]
+    return [Task(cell.name, corner.name, kind, call, weight, slew=slew) for kind, slew, call, weight in found]
 
 
 def _progress(tasks, started):
@@ -183,7 +184,7 @@ def _latch_cell(cell, corner, mine):
     found = {"latch": {}, "setuphold": None, "pulse": None, "latchleak": None}
     for task, result in mine:
         if task.kind == "latch":
-            found["latch"][task.job] = result
+            found["latch"][task.slew] = result
         else:
             found[task.kind] = result
     static = {latch.state_key(cell, state): power for state, power in found["latchleak"]}

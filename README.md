@@ -34,7 +34,7 @@ The project characterises its own cells. `make models` extracts every slice with
 
     make models
 
-Each ngspice run uses one thread and holds one deck, and the decks are spread over every core, each worker in its own folder under `build/lib/work`. The command prints a line as each cell and corner finishes, with the decks done and left, and at the end the runs, CPU seconds and time points of each kind of deck. On 2 cores (`taskset -c 0,1`) it took 171 s in the characterisation step of `.ci/run` at commit 63022c4, and 33 s on 8 cores. `make commit-models` copies the results to `lib/` and `verilog/`, where they are committed. `make between` compares the committed Liberty with ngspice at the midpoint of every grid cell and writes `reports/between_tt.md` and `reports/between_ss.md`. The conventions (thresholds, grids, side states, energy and capacitance) are in the specification.
+Each ngspice run uses one thread and holds one deck, and the decks are spread over every core, each worker in its own folder under `build/lib/work`. The command prints a line as each cell and corner finishes, with the decks done and left, and at the end the runs, CPU seconds and time points of each kind of deck. With col_sense, it took 179 s on 2 cores (`taskset -c 0,1`) in the characterisation step of `.ci/run` at commit 321ac05, and 51 s on 8 cores. `make commit-models` copies the results to `lib/` and `verilog/`, where they are committed. `make between` compares the committed Liberty with ngspice at the midpoint of every grid cell and writes `reports/between_tt.md` and `reports/between_ss.md`. The conventions (thresholds, grids, side states, energy and capacitance) are in the specification.
 
 No open characteriser is installed. CharLib is configured in YAML and drives ngspice through a modified PySpice, which its documented install takes from a git repository rather than a package registry. lctime characterises a cell against a template Liberty file and recognises the cell's function from its transistors. The project needs one ngspice process with one thread for each run, in the folder of its worker, an output stage on the second supply VDDQ, a timing group for every side state, and the energy and capacitance definitions of signoff's arcs check. These were less work to write in `udslice/characteriser` than to configure around.
 

@@ -3,7 +3,7 @@
 import pathlib
 
 from .characteriser import measure, spice
-from .characteriser.engine import OPTIONS
+from .characteriser.engine import deck_header
 from .errors import UdsliceError
 
 # Phases, as in the bench puf_bias: precharge, release and evaluate. The latch is read later than the bench reads it,
@@ -58,13 +58,12 @@ def gate_source(text, volts, drain="q", gate="qb", model="sg13_lv_nmos"):
 
 
 def _header(title, texts, corner, folder):
-    lines = [f"* udslice puf_bit study: {title}"] + spice.model_lines("\n".join(texts), corner)
+    paths = []
     for index, text in enumerate(texts):
-        path = pathlib.Path(folder) / f"cell{index}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        lines.append(f".include {path.resolve()}")
-    return lines + [f".temp {corner.temp:g}", OPTIONS]
+        paths.append(pathlib.Path(folder) / f"cell{index}.spice")
+        paths[-1].parent.mkdir(parents=True, exist_ok=True)
+        paths[-1].write_text(text)
+    return deck_header(f"udslice puf_bit study: {title}", corner, paths)
 
 
 def instance(name, text, cell, nets):

@@ -134,15 +134,14 @@ def deck(texts, corner, folder):
     names = ("puf_bit_zero", "puf_bit_one")
     cells = {names[bit]: variant(bit_text, -OFFSET if bit else OFFSET, names[bit]) for bit in (0, 1)}
     included = dict(cells, col_sense=texts["col_sense"])
-    lines = [f"* udslice read bench at {corner.name}"]
-    lines += spice.model_lines("\n".join([bit_text, texts["col_sense"]]), corner)
 
     # Include both variants and col_sense
+    paths = []
     for name, text in included.items():
-        path = folder / f"{name}.spice"
-        path.write_text(text)
-        lines.append(f".include {path.resolve()}")
-    lines += [f".temp {corner.temp:g}", engine.OPTIONS, f"vvdd vdd 0 {spice.number(vdd)}"]
+        paths.append(folder / f"{name}.spice")
+        paths[-1].write_text(text)
+    lines = engine.deck_header(f"udslice read bench at {corner.name}", corner, paths)
+    lines.append(f"vvdd vdd 0 {spice.number(vdd)}")
     lines += [f"v{node} {node} 0 {spice.ramp(*phase)}" for node, phase in phases(vdd).items()]
 
     # Place the columns. Every row holds the column's bit, because the leakage of idle rows moves RBL by microvolts

@@ -7,7 +7,7 @@ from ..errors import UdsliceError
 from ..slices import SLICES
 from . import measure, spice
 from .cells import CHECK, SLEWS, extracted_ports
-from .engine import OPTIONS, full_ramp
+from .engine import deck_header, full_ramp
 
 # Input edge of the capacitance runs, the same as the logic cells' capacitance point, and the edge times
 CAP_SLEW = SLEWS[CHECK[0]]
@@ -50,9 +50,7 @@ def _level(cell, corner, port):
 
 def capacitance_deck(cell, corner):
     """One instance for each input, each with its own sources; that input rises and falls, the rest stay idle."""
-    text = cell.netlist.read_text()
-    lines = [f"* udslice pin capacitance of {cell.name} at {corner.name}"] + spice.model_lines(text, corner)
-    lines += [f".include {cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS]
+    lines = deck_header(f"udslice pin capacitance of {cell.name} at {corner.name}", corner, [cell.netlist])
     measures = []
     for index, pin in enumerate(cell.inputs):
         nodes, sources = [], []
@@ -97,10 +95,8 @@ def figures(cell, corner, folder, usage=None):
 
 def idle_leakage(cell, corner, folder, usage=None):
     """Power drawn from the supplies with every input idle and every held port at its level, in W."""
-    text = cell.netlist.read_text()
     title = f"{cell.name} {corner.name} idle leakage"
-    nodes, lines = [], [f"* udslice idle leakage of {cell.name} at {corner.name}"] + spice.model_lines(text, corner)
-    lines += [f".include {cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS]
+    nodes, lines = [], deck_header(f"udslice idle leakage of {cell.name} at {corner.name}", corner, [cell.netlist])
     supplies = [port for port in cell.ports if port in spice.SUPPLIES and port not in spice.GROUNDS]
     sources = []
     for port in cell.ports:

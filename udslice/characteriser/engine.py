@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import pathlib
 import queue
 import threading
 
@@ -51,13 +52,19 @@ def _span(values):
 
 
 # Deck text
-def _header(job, text):
-    corner = job.corner
-    lines = [f"* udslice characterisation: {job.title}"]
-    lines += spice.model_lines(text, corner)
-    lines += [f".include {job.cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS,
-              f"vhigh high 0 {spice.number(corner.vdd)}", "vlow low 0 0"]
-    return lines
+def deck_header(title, corner, netlists):
+    """The title line, the kit's model sections for the devices of the netlists, their includes, the corner's
+    temperature and the options of every characterisation deck."""
+    texts = [pathlib.Path(netlist).read_text() for netlist in netlists]
+    lines = [f"* {title}"] + spice.model_lines("\n".join(texts), corner)
+    lines += [f".include {pathlib.Path(netlist).resolve()}" for netlist in netlists]
+    return lines + [f".temp {corner.temp:g}", OPTIONS]
+
+
+def _header(job):
+    vdd = spice.number(job.corner.vdd)
+    return deck_header(f"udslice characterisation: {job.title}", job.corner, [job.cell.netlist]) + [
+        f"vhigh high 0 {vdd}", "vlow low 0 0"]
 
 
 def _instance(job, index, pin, side, load, waveform):
@@ -121,11 +128,10 @@ def timing_deck(job, windows):
     """A deck with one transient for each point of job: each instance's pin rises at START and falls one window
     later. Returns the deck, the (rise, fall, stop) marks of each point and the saved vectors; the transient of
     point n is written to wavesN.txt."""
-    text = job.cell.netlist.read_text()
     vdd = job.corner.vdd
     first_slew, first_load = job.points[0]
     waveform = spice.ramp(*_edges(first_slew, windows[0], vdd))
-    lines = _header(job, text)
+    lines = _header(job)
     for index, (pin, side) in enumerate(job.plan):
         lines += _instance(job, index, pin, side, first_load, waveform)
     saved = _saved(job, len(job.plan))
@@ -147,13 +153,9 @@ def _window(slew, load):
 
 
 # Measurement of one transient's waves
-def _measure(job, point, waves, marks, saved):
+def _measure(job, point, wave, marks):
     cell, vdd = job.cell, job.corner.vdd
-    time = waves["time"]
-    columns = [name for name in waves if name != "time"]
-    if len(columns) != len(saved):
-        raise measure.MeasureError(f"{len(columns)} waveforms where {len(saved)} were saved")
-    wave = dict(zip(saved, (waves[name] for name in columns)))
+    time = wave["time"]
     driven = wave["v(in_0)"]
     rise_at, fall_at, stop = marks
     results = []
@@ -184,31 +186,35 @@ def _measure(job, point, waves, marks, saved):
     return results
 
 
-def simulate(job, folder, usage=None):
-    """Measure every point of a timing job, as a list of entries for each point.
+def read_waves(folder, number, saved, usage=None):
+    """The transient of wavesN.txt in folder, keyed by time and the saved vectors, which must all be there; the
+    transient and its time points are added to usage."""
+    waves = measure.read_wrdata(folder / f"waves{number}.txt")
+    columns = [name for name in waves if name != "time"]
+    if len(columns) != len(saved):
+        raise measure.MeasureError(f"{len(columns)} waveforms where {len(saved)} were saved")
+    if usage is not None:
+        usage.transients += 1
+        usage.points += len(waves["time"])
+    return {"time": waves["time"], **dict(zip(saved, (waves[name] for name in columns)))}
 
-    Points whose outputs have not settled run again in a further deck with twice their window, up to RETRIES
-    times in all.
-    """
-    windows = [_window(slew, load) for slew, load in job.points]
-    found = [None] * len(job.points)
-    pending = list(range(len(job.points)))
+
+def until_settled(count, run, widen, label):
+    """Results of count transients. run(pending) runs the transients numbered in pending in one deck and returns
+    a function that measures the transient at each place of that deck. A transient whose output has not settled
+    is widened with widen(n) and runs again in a further deck, up to RETRIES times in all."""
+    found = [None] * count
+    pending = list(range(count))
     for attempt in range(RETRIES):
-        batch = dataclasses.replace(job, points=[job.points[n] for n in pending])
-        deck, marks, saved = timing_deck(batch, [windows[n] for n in pending])
-        spice.run(deck, folder, batch.title, usage)
+        measured = run(pending)
         unsettled = []
         for number, n in enumerate(pending):
             try:
-                waves = measure.read_wrdata(folder / f"waves{number}.txt")
-                if usage is not None:
-                    usage.transients += 1
-                    usage.points += len(waves["time"])
-                found[n] = _measure(job, job.points[n], waves, marks[number], saved)
+                found[n] = measured(number, n)
             except measure.MeasureError as error:
                 if "has not settled" not in str(error) or attempt == RETRIES - 1:
-                    raise measure.MeasureError(f"{job.label(job.points[n])}: {error}") from None
-                windows[n] *= 2
+                    raise measure.MeasureError(f"{label(n)}: {error}") from None
+                widen(n)
                 unsettled.append(n)
         pending = unsettled
         if not pending:
@@ -216,11 +222,30 @@ def simulate(job, folder, usage=None):
     return found
 
 
+def simulate(job, folder, usage=None):
+    """Measure every point of a timing job, as a list of entries for each point.
+
+    Points whose outputs have not settled run again in a further deck with twice their window, up to RETRIES
+    times in all.
+    """
+    windows = [_window(slew, load) for slew, load in job.points]
+
+    def run(pending):
+        batch = dataclasses.replace(job, points=[job.points[n] for n in pending])
+        deck, marks, saved = timing_deck(batch, [windows[n] for n in pending])
+        spice.run(deck, folder, batch.title, usage)
+        return lambda number, n: _measure(job, job.points[n], read_waves(folder, number, saved, usage), marks[number])
+
+    def widen(n):
+        windows[n] *= 2
+
+    return until_settled(len(job.points), run, widen, lambda n: job.label(job.points[n]))
+
+
 # Leakage
 def leakage_deck(cell, corner):
     job = Job(cell, corner, [], [], "leakage")
-    text = cell.netlist.read_text()
-    lines = _header(job, text)
+    lines = _header(job)
     plan = list(states(cell.inputs))
     currents = []
     for index, state in enumerate(plan):

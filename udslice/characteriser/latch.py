@@ -8,7 +8,7 @@ import numpy
 from ..errors import UdsliceError
 from . import measure, spice
 from .cells import LOADS, SLEWS, THRESHOLDS, extracted_ports
-from .engine import OPTIONS, RETRIES, SETTLE_RESISTANCE, SETTLED, START, full_ramp
+from .engine import SETTLE_RESISTANCE, SETTLED, START, STEPS, deck_header, full_ramp, read_waves, until_settled
 
 # Index grids of the delay tables: points of the library's grids, with its ends and the Verilog point (0.1 ns,
 # 0.006 pF)
@@ -82,9 +82,7 @@ def describe(name, netlist):
 
 # Deck text
 def _header(cell, corner, title):
-    text = cell.netlist.read_text()
-    return ([f"* udslice characterisation: {title}"] + spice.model_lines(text, corner)
-            + [f".include {cell.netlist.resolve()}", f".temp {corner.temp:g}", OPTIONS])
+    return deck_header(f"udslice characterisation: {title}", corner, [cell.netlist])
 
 
 def _node(port, index):
@@ -119,22 +117,11 @@ def _saved(cell, count):
 
 
 def _transient(stop, number, saved):
-    return [f"tran {spice.number(stop / 50)} {spice.number(stop)}", f"wrdata waves{number}.txt {' '.join(saved)}", "destroy all"]
+    return [f"tran {spice.number(stop / STEPS)} {spice.number(stop)}", f"wrdata waves{number}.txt {' '.join(saved)}", "destroy all"]
 
 
 def _control(saved):
     return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"save {' '.join(saved)}"]
-
-
-def _waves(folder, number, saved, usage):
-    waves = measure.read_wrdata(folder / f"waves{number}.txt")
-    columns = [name for name in waves if name != "time"]
-    if len(columns) != len(saved):
-        raise measure.MeasureError(f"{len(columns)} waveforms where {len(saved)} were saved")
-    if usage is not None:
-        usage.transients += 1
-        usage.points += len(waves["time"])
-    return {"time": waves["time"], **dict(zip(saved, (waves[name] for name in columns)))}
 
 
 def _pwl(levels, times, vdd):
@@ -245,26 +232,19 @@ def timing(cell, corner, slew, folder, usage=None):
     """Measured edges at every delay load of one slew, as a list for each load. Transients whose output has not
     settled run again in a further deck with twice their windows, up to RETRIES times in all."""
     points = [(load, j == 0, 1.0) for j, load in enumerate(DELAY_LOADS)]
-    found = [None] * len(points)
-    pending = list(range(len(points)))
-    for attempt in range(RETRIES):
-        deck, plans, saved, title = timing_deck(cell, corner, slew, [points[n] for n in pending])
+    title = f"{cell.name} {corner.name} latch slew {slew:g} ns"
+
+    def run(pending):
+        deck, plans, saved, _ = timing_deck(cell, corner, slew, [points[n] for n in pending])
         spice.run(deck, folder, title, usage)
-        unsettled = []
-        for number, n in enumerate(pending):
-            load = points[n][0]
-            try:
-                waves = _waves(folder, number, saved, usage)
-                found[n] = measure_sequence(cell, corner.vdd, waves, plans[number][0], load)
-            except measure.MeasureError as error:
-                if "has not settled" not in str(error) or attempt == RETRIES - 1:
-                    raise measure.MeasureError(f"{title} load {load:g} pF: {error}") from None
-                points[n] = (load, points[n][1], points[n][2] * 2)
-                unsettled.append(n)
-        pending = unsettled
-        if not pending:
-            break
-    return found
+        return lambda number, n: measure_sequence(cell, corner.vdd, read_waves(folder, number, saved, usage),
+                                                  plans[number][0], points[n][0])
+
+    def widen(n):
+        load, quiet, scale = points[n]
+        points[n] = (load, quiet, scale * 2)
+
+    return until_settled(len(points), run, widen, lambda n: f"{title} load {points[n][0]:g} pF")
 
 
 # Pass criteria, each decided from one transient
@@ -372,7 +352,7 @@ def _run_trials(cell, corner, title, instances, trials, folder, usage, ic=None):
         lines += _transient(stop, number, saved)
     lines += [".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, title, usage)
-    return [_waves(folder, number, saved, usage) for number in range(len(trials))]
+    return [read_waves(folder, number, saved, usage) for number in range(len(trials))]
 
 
 def setup_hold(cell, corner, folder, usage=None):

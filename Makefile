@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef extracted models commit-models between puf-study read-bench test bench-route signoff clean
+.PHONY: views lef extracted models commit-models between puf-study read-bench test bench-route bench-macro macro-bench rails signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
@@ -13,13 +13,25 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Slice views: GDS, CDL and LEF under build/
+# Slice views: GDS, CDL and LEF under build/, and the default macro under build/macro
+ROWS ?= 4
+COLS ?= 8
+
 views: $(VENV)/ready
 	$(PYTHON) -m udslice build --out $(BUILD)
+	$(PYTHON) -m udslice macro --rows $(ROWS) --cols $(COLS) --out $(BUILD)/macro
 
 # Committed LEF, renewed from the built one
 lef: views
 	cp $(BUILD)/lef/*.lef lef/
+
+# The macro's read bench, committed in benches/
+macro-bench: $(VENV)/ready
+	$(PYTHON) -m udslice macro-bench --rows 4 --cols 8 --out benches/macro_read.sp
+
+# Signal shapes on a rail band or the strap track, in every slice and the macro
+rails: views
+	$(PYTHON) -m udslice rails --views $(BUILD) --rows $(ROWS) --cols $(COLS)
 
 # Netlists that signoff extracts from the built GDS, for the characteriser
 extracted: views
@@ -58,6 +70,10 @@ test: extracted
 # Router benchmark: time and tracks of large channels, written under build/bench
 bench-route: $(VENV)/ready
 	$(PYTHON) benchmarks/route.py
+
+# Macro benchmark: time and area per bit of the 4 by 8, 16 by 32 and 64 by 64 macros, written under build/bench
+bench-macro: $(VENV)/ready
+	$(PYTHON) benchmarks/macro.py
 
 signoff: views
 	signoff run signoff/udslice.toml

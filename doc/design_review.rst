@@ -24,7 +24,7 @@ First review
      - Precharging every row at once set the peak current: 1.70 mA at 4 by 8 during precharge against 0.16 to 0.24 mA per row evaluation, with 56 mV of VDDQ droop.
      - high
      - row_drv gates PRE with SEL into PRE_N_R, so each row is precharged just before its own evaluation.
-     - row_drv's logic (built, LVS clean in the CI run; its logic check is pending on the characteriser) and the spec row peak_ratio. Pending: droop bench (``udslice:spec:peak_ratio``).
+     - row_drv's logic (built, LVS clean in the CI run; its logic check is pending on the characteriser) and the spec row peak_ratio. Pending: droop bench (``udslice:spec:peak_ratio``). The macro's read bench precharges and evaluates row 0 alone, and its row macro_disturb finds no bit of rows 1 to 3 changed at tt and ss in the CI run of signoff.
    * - 3
      - A droop figure taken on VDD only passes by construction, because the bit cells draw from VDDQ and return on VSS while the reference latch array draws everything from VDD.
      - high
@@ -97,6 +97,34 @@ Second review
      - With col_mux between the columns and col_sense, only col_sense can precharge, and a logic gate passes nothing back to A or B. After the first 1 is read, that column stays low, and no row of the specification reads a value through the macro.
      - high
      - col_mux gets a PCH_N port and a precharge PMOS on each of A and B, and a macro read test with known, differing bits in both columns and successive rows.
-     - Pending: col_mux and the macro (``review:col_mux_precharge``).
+     - Pending: col_mux (``review:col_mux_precharge``). The macro's read bench reads known, differing bits from successive rows through col_sense (rows macro_read and macro_disturb in the CI run of signoff), with no col_mux to read through yet.
 
 No case of the second review was simulated, because every part that it concerns is still to be built. The arithmetic of each case was recomputed (for example arccos(625/627)/pi = 0.025 and 0.975^32 = 0.44 in case 12, and Phi(1.1/1.4) = 0.78 in case 13) and agrees, so each case holds against the plan as written and stands as a rule for its part.
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - row_drv's inputs are Metal2 pins between its own Metal3 stubs, and the strap leaves no room for a Metal3 wire beside SEL or RD, so no Metal3 route from the side reaches SEL or RD at its pin.
+     - high
+     - The tiler reaches each input at a stated Metal3 level (PRE and EVAL on the free parts of the EVAL and RWL tracks, SEL at 3.36 um, RD on the VSS edge shared with the flipped row's RD) and extends SEL's and RD's Metal2 to it. It checks every branch against row_drv's metal, the strap and the branches of both flipped neighbours.
+     - signoff's drc and lvs of the 4 by 8 macro in the CI run, and the branch tests in ``tests/test_macro.py`` with a level just past each spacing and one just clear of it.
+   * - 16
+     - Without mismatch, a row of puf_bit evaluates nearly alike (one 1 and seven 0 in row 0 of the 4 by 8 macro at tt), so a read test of evaluated bits would pass a col_sense whose Q is stuck at one level.
+     - medium
+     - The macro's read bench reads rows 1 to 3 from known bits set by ``.ic``, in a pattern in which every row and every column holds both values, besides the evaluated row 0.
+     - rows macro_read and macro_disturb in the CI run of signoff, and the bench's test on a stand-in macro with planted wrong bits.
+   * - 17
+     - A row of more than 32 columns loads RWL with more than row_drv's max_capacitance of 0.13 pF, at about 3.9 fF a column, while the tiler draws up to 64 columns.
+     - medium
+     - row_drv in drive 2 for rows of more than 32 columns, as the plan says.
+     - Pending: row_drv in drive 2 (``request:cell:row_drv_2``).

@@ -653,6 +653,208 @@ The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 n
 
 ``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 135.4 ps and keeps the old one with 94.8 ps.
 
+Macro
+-----
+
+The tiler places the slices into a macro of R rows by C bit columns and routes its periphery with the channel router. You build a macro with
+
+.. code-block:: console
+
+   .venv/bin/python -m udslice macro --rows 4 --cols 8 --out build/macro
+
+and ``make views`` builds the default 4 by 8 macro beside the slices (``make views ROWS=16 COLS=32`` for another size). R and C are whole numbers from 1 to 64. Any other value stops the tiler with a message that names it. The macro is named ``udslice_macro_RxC``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File under the output folder
+     - Contents
+   * - ``udslice_macro_RxC.gds``
+     - the layout, with one cell for each slice placed by reference
+   * - ``udslice_macro_RxC.cdl``
+     - the schematic, written from the array description (the slice netlists and the net on each port of each instance), never from the layout
+   * - ``udslice_macro_RxC.lef``
+     - the block abstract (CLASS BLOCK)
+   * - ``channels/*.gds``
+     - each routed channel on its own, as the router's comparison read it
+
+None of them is committed.
+
+Floorplan
+~~~~~~~~~
+
+From the bottom up, the macro holds the bottom channel, a guard_tap ring row, the col_sense row, the R bit rows and a guard_tap ring row at the top. The bottom ring row is flipped (FS), and the orientation alternates from there, so the sense row is N, bit row 0 is FS, and every pair of rows shares a rail. Every row starts and ends with end_cap. A bit row holds row_drv, a guard_tap, the C puf_bit with a guard_tap after every eighth, and a guard_tap. The sense row holds eight guard_tap under row_drv and its tap, and col_sense under each puf_bit. The ring rows hold guard_tap only. The channel beside the rows is on the left, and the supply column on the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+   * - left channel
+     - one grid step for each track and one more: 1.92 um with its 3 tracks
+   * - rows
+     - 3.84 C + 0.96 (floor((C - 1) / 8) + 11) um wide, from end_cap to end_cap
+   * - supply column
+     - 3.36 um
+   * - bottom channel
+     - 0.96 um (two grid steps)
+   * - height
+     - 0.96 + 3.84 (R + 3) + 0.48 um, the last 0.48 um for the outer half of the top rail
+
+The width is therefore 15.84 + 3.84 C + 0.96 floor((C - 1) / 8) um, and the height 12.96 + 3.84 R um.
+
+.. list-table:: Size and area per bit (``make bench-macro``), against the same number of sg13g2_dlhq_1 at 30.84 um2 each
+   :header-rows: 1
+
+   * - Size
+     - Width by height (um)
+     - Area (um2)
+     - Area per bit (um2)
+     - Against sg13g2_dlhq_1
+   * - 4 by 8
+     - 46.56 by 28.32
+     - 1318.6
+     - 41.21
+     - 1.34 times
+   * - 16 by 32
+     - 141.60 by 74.40
+     - 10535
+     - 20.58
+     - 0.67 times
+   * - 64 by 64
+     - 268.32 by 258.72
+     - 69420
+     - 16.95
+     - 0.55 times
+
+The periphery is a fixed cost, so the area per bit falls with size. The floorplan leaves room for the TRNG row of the core release. That row stands between the last bit row and the top ring, whose guard_tap cells leave Metal2 free for its EQ and TRIM lines to a second channel above.
+
+Above 32 columns, a row's RWL loads row_drv with more than the 0.13 pF of its Liberty's max_capacitance, at about 3.9 fF a column (3.18 fF of puf_bit's RWL pin and about 0.7 fF of Metal3). The tiler draws such macros, but they need row_drv in drive 2, which is not drawn yet and is on the pending list.
+
+Connections
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - How it runs
+   * - PRE_N_R, EVAL_R, RWL of each row
+     - Metal3 row lines. The tiler joins row_drv's output stubs, which stop 0.24 um short of its right side, across the guard_tap to the first puf_bit, and bridges every inner guard_tap.
+   * - RBL of each column
+     - puf_bit's Metal2 column line, joined by abutment from row to row and into col_sense's RBL pin
+   * - SEL, PRE, EVAL, RD
+     - the left channel to each row_drv, on Metal3 through the left end_cap to a Via2 on the input pin
+   * - PCH_N, SAE
+     - the left channel to the sense row's RWL and EVAL tracks, which the tiler carries on Metal3 across the guard_tap under row_drv and bridges across every inner guard_tap
+   * - Q of each column
+     - Metal2 from col_sense's Q pin down through the bottom ring row into the bottom channel
+   * - VDD, VSS, VDDQ
+     - rails and straps run across every row. The tiler carries them into the supply column and joins them to one Metal4 stripe each, and joins every VDDQ strap a second time on a Metal4 line over the left end caps.
+
+row_drv's inputs are Metal2 pins between its own Metal3 stubs, so the tiler reaches each at a Metal3 level where row_drv leaves Metal3 free left of the pin, and extends the pin's Metal2 to that level where needed. Levels are in an N row's own y, and a flipped row takes them mirrored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Level
+     - Reason
+   * - PRE
+     - 0.96 um
+     - the EVAL track, which row_drv uses only right of x = 2.45 um
+   * - EVAL
+     - 2.88 um
+     - the RWL track, which row_drv uses only right of x = 4.49 um
+   * - SEL
+     - 3.36 um, with SEL's Metal2 extended up to 3.505 um
+     - between the RWL track and the VDD edge
+   * - RD
+     - 0 um, with RD's Metal2 extended down to -0.145 um
+     - the VSS edge, where the flipped neighbour's RD branch lies on the same net
+
+The tiler checks every branch against row_drv's own metal, the strap, the other branches and the branches of both flipped neighbours, and stops with the two shapes named if any comes within Mn.b.
+
+The left channel is a router case turned on its side. Its columns run along the macro's y, its tracks are Metal2 and its pins are Metal3. Its pins on the rows' side are the branches above, and those on the macro's left edge are the macro pins. Each SEL pin is level with its own branch, so SEL runs straight across. PRE, EVAL and RD have their pins level with row 0's branches and take one track each, and PCH_N and SAE are level with their tracks. The bottom channel joins each Q straight down to its pin. The tiler writes each channel's GDS, joins it again with klayout.db and compares it with its case, and it stops on a miss or a problem, naming the nets.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Place
+   * - SEL[R-1:0]
+     - input
+     - Metal3
+     - left edge, level with the row's SEL branch
+   * - PRE, EVAL, RD
+     - input
+     - Metal3
+     - left edge, level with row 0's branches
+   * - PCH_N, SAE
+     - input
+     - Metal3
+     - left edge, level with the sense row's RWL and EVAL tracks
+   * - Q[C-1:0]
+     - output
+     - Metal2
+     - bottom edge, under col_sense's Q pin of the column
+   * - VDD, VSS, VDDQ
+     - supply
+     - Metal4
+     - stripes 0.72 um wide in the supply column, VSS nearest the rows, over the whole height of the rows
+
+Signal pins are 0.20 um squares at the edge. The LEF obstructs Metal1 over the whole macro, Metal2 and Metal3 beyond the depth of the pins, and Metal4 and Metal5 over everything but the supply column. The block's grid therefore reaches VDD, VSS and VDDQ with Metal5 straps across the supply column, each dropping Via4 onto its own stripe. TopMetal1 and TopMetal2 are free over the whole macro. VDDQ is always a pin of its own.
+
+Sign-off and read bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The default macro is a cell of ``signoff/udslice.toml`` with ``row = false``, so signoff's drc, lvs, pex, lef and original checks judge it. In the CI run of ``signoff run`` at this change, lvs matched 520 devices and 20 ports, and pex found 376.4 fF of wiring capacitance. signoff does not judge the following on the macro:
+
+* its logic and Liberty arcs, because its bits come from mismatch. The bench ``macro_read`` stands in.
+* Liberty and Verilog views, which the macro does not have yet.
+* the abutment of the macro with anything, or how the block's router reaches its pins.
+* antennas, density, and whether a signal lies on a rail band or the strap track. The project's rail check covers the rail bands and the strap track.
+
+The bench ``benches/macro_read.sp`` is written by ``udslice/macro_bench.py`` and runs on the macro's extracted netlist at tt and ss. Every puf_bit starts from a known value (``.ic`` on Q and QB, a pattern in which every row and every column holds both values). Row 0 is then precharged and evaluated, and EVAL stays high. Each row in turn is selected and read (PCH_N high, RD and SAE high, SAE falls, RD falls). Q of each col_sense is compared with QB of the bit read, because the read port pulls RBL low when Q of puf_bit is 1. The phase sources are ideal, at the corner's vdd, with 50 ps edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+   * - macro_read
+     - macro_read.read_errors, bits whose col_sense Q differs from the bit's QB
+     - at most 0
+     - 0
+     - 0
+   * - macro_disturb
+     - macro_read.disturbed, bits of rows 1 to 3 that no longer hold their stored value when read
+     - at most 0
+     - 0
+     - 0
+
+The figures are from the CI run of ``signoff run`` at this change. Without mismatch the evaluated row 0 read one 1 and seven 0 at tt, so a read of evaluated bits alone would not show a column stuck at one level, and the other rows are read from known bits. ``tests/test_macro.py`` runs the bench on a stand-in for the macro whose bits and Q outputs are sources. It requires the bench to count each planted wrong Q and each bit turned from its stored value.
+
+Rail check
+~~~~~~~~~~
+
+No signal may run on or enter a rail band or the strap track. ``make rails`` (``python -m udslice rails``) checks every built slice and the macro. It flattens the GDS, joins Metal1 to Metal4 through their vias with klayout.db, and names each net by its labels. A net is a supply net when all its labels are VDD, VSS or VDDQ. Every other net, labelled or not, is a signal net. The check reports each Metal1 of a signal net inside a rail band (0.48 um wide, on each row edge) and each Metal3 of a signal net on the strap track (0.48 um wide, at y = 1.92 um in each row), with the net, the band and the place. A signal shorted to a rail is placed at its drawn shapes that join the band, not at the whole rail. A missing or unreadable GDS, a GDS with other than one top cell, an empty row list or a row with no Metal1 rail stops the check.
+
+The check cannot see a net with no signal label that is shorted to a supply, because the merged net carries supply labels only. A missing strap or a gap in a rail passes it, and signoff's lef check finds the former.
+
+Faults
+~~~~~~
+
+``tests/faults/rwl_on_vddq.patch`` changes the tiler only. Row 1's RWL join over the guard_tap after row_drv gets a Metal3 drop onto the VDDQ strap, while the array description, and so the CDL, is unchanged. signoff's lvs check must fail on the macro, and the rail check reports the drop as RWL on the strap track.
+
 Primitives
 ----------
 

@@ -6,7 +6,8 @@ import re
 import sys
 import time
 
-from . import characteriser, connectivity, lef, pitch, puf_study, read_bench, router
+from . import characteriser, connectivity, lef, macro_bench, pitch, puf_study, rails, read_bench, router
+from . import macro as tiler
 from .characteriser import between as between_check
 from .characteriser import liberty as liberty_files
 from .characteriser import spice
@@ -35,6 +36,38 @@ def build(out, names):
         write_cdl([piece.netlist()], out / "cdl" / f"{name}.cdl", GENERATOR)
         lef.write_lef(piece, out / "lef" / f"{name}.lef", GENERATOR)
         print(f"built {name}: {piece.width:g} x {piece.pitch.height:g} um in {time.monotonic() - started:.2f} s")
+
+
+def macro(arguments):
+    """GDS, CDL and LEF of one macro under out, and each channel joined again and compared with its case."""
+    started = time.monotonic()
+    pitch.check()
+    array = tiler.Macro(arguments.rows, arguments.cols)
+    out = arguments.out
+    array.write_gds(out / f"{array.name}.gds")
+    write_cdl(array.netlist(), out / f"{array.name}.cdl", GENERATOR, "the array description")
+    out.joinpath(f"{array.name}.lef").write_text(array.lef(GENERATOR))
+    problems = array.check_channels(out / "channels")
+    for problem in problems:
+        print(f"check: {problem}")
+    if problems:
+        raise UdsliceError(f"{array.name}: {len(problems)} problems in the routed channels")
+    print(f"built {array.summary()} in {time.monotonic() - started:.2f} s")
+
+
+def rail_check(arguments):
+    """The rail and strap check on every built slice and on the macro of the given size; 1 when a signal is found."""
+    views = arguments.views
+    found = 0
+    checked = [(views / "gds" / f"{name}.gds", rails.slice_rows(SLICES[name]().width)) for name in SLICES]
+    array = tiler.Macro(arguments.rows, arguments.cols)
+    checked.append((views / "macro" / f"{array.name}.gds", tiler.rows_of(array)))
+    for path, rows in checked:
+        findings = rails.check(path, rows)
+        for line in rails.report(path, findings):
+            print(line)
+        found += len(findings)
+    return 1 if found else 0
 
 
 def characterise(arguments):
@@ -223,6 +256,18 @@ def main(argv=None):
     slices = commands.add_parser("build", help="write GDS, CDL and LEF of the slices")
     slices.add_argument("cells", nargs="*", help="slices to build (default: all)")
     slices.add_argument("--out", default="build", type=pathlib.Path)
+    array = commands.add_parser("macro", help="write GDS, CDL and LEF of a macro of R rows by C bit columns")
+    array.add_argument("--rows", required=True, help=f"bit rows, 1 to {tiler.MOST_ROWS}")
+    array.add_argument("--cols", required=True, help=f"bit columns, 1 to {tiler.MOST_COLUMNS}")
+    array.add_argument("--out", default="build/macro", type=pathlib.Path)
+    deck = commands.add_parser("macro-bench", help="write the read bench of a macro of R rows by C bit columns")
+    deck.add_argument("--rows", default="4")
+    deck.add_argument("--cols", default="8")
+    deck.add_argument("--out", default="benches/macro_read.sp", type=pathlib.Path)
+    bands = commands.add_parser("rails", help="find signal shapes on a rail band or the strap track of the built views")
+    bands.add_argument("--views", default="build", type=pathlib.Path, help="the folder that make views wrote")
+    bands.add_argument("--rows", default="4", help="rows of the macro to check")
+    bands.add_argument("--cols", default="8", help="columns of the macro to check")
     one = commands.add_parser("primitive", help="write one primitive as GDS")
     one.add_argument("name")
     one.add_argument("parameters", nargs="*", help="name=value, such as width=1.0 nf=2")
@@ -265,6 +310,14 @@ def main(argv=None):
     try:
         if arguments.command == "build":
             build(arguments.out, arguments.cells)
+        elif arguments.command == "macro":
+            macro(arguments)
+        elif arguments.command == "macro-bench":
+            arguments.out.parent.mkdir(parents=True, exist_ok=True)
+            arguments.out.write_text(macro_bench.deck(arguments.rows, arguments.cols))
+            print(f"wrote {arguments.out}")
+        elif arguments.command == "rails":
+            return rail_check(arguments)
         elif arguments.command == "characterise":
             characterise(arguments)
         elif arguments.command == "verilog":

@@ -12,18 +12,18 @@ SIGNAL_LAYERS = ("Metal2", "Metal3")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 
-def _number(value):
+def number(value):
     text = f"{value:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
 
 
-def _rect(shape):
-    return f"RECT {_number(shape.x0)} {_number(shape.y0)} {_number(shape.x1)} {_number(shape.y1)} ;"
+def rect(shape):
+    return f"RECT {number(shape.x0)} {number(shape.y0)} {number(shape.x1)} {number(shape.y1)} ;"
 
 
 def site_lef(pitch=PITCH):
     return (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
-            f"SITE {SITE}\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE {_number(pitch.grid)} BY {_number(pitch.height)} ;\nEND {SITE}\n\n"
+            f"SITE {SITE}\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE {number(pitch.grid)} BY {number(pitch.height)} ;\nEND {SITE}\n\n"
             f"END LIBRARY\n")
 
 
@@ -74,13 +74,13 @@ def macro_lef(piece):
     """The abstract of one slice, from its outline, declared pins and wiring plan."""
     check_pins(piece)
     lines = [f"MACRO {piece.name}", f"  CLASS {piece.lef_class} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {piece.name} 0 0 ;",
-             f"  SIZE {_number(piece.width)} BY {_number(piece.pitch.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+             f"  SIZE {number(piece.width)} BY {number(piece.pitch.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for pin in piece.pins():
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.name in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {pin.layer} ;"]
-        lines += [f"        {_rect(shape)}" for shape in pin.shapes]
+        lines += [f"        {rect(shape)}" for shape in pin.shapes]
         lines += ["    END", f"  END {pin.name}"]
     blocked = piece.obstructions()
     if blocked:
@@ -89,7 +89,7 @@ def macro_lef(piece):
             shapes = [shape for name, shape in blocked if name == layer]
             if shapes:
                 lines.append(f"    LAYER {layer} ;")
-                lines += [f"      {_rect(shape)}" for shape in shapes]
+                lines += [f"      {rect(shape)}" for shape in shapes]
         lines.append("  END")
     lines.append(f"END {piece.name}")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,56 @@
+# Macro generator benchmark
+
+import os
+import pathlib
+import re
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from udslice import macro  # noqa: E402
+from udslice.netlist import write_cdl  # noqa: E402
+
+SIZES = ((4, 8), (16, 32), (64, 64))
+KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def latch_area():
+    """Area of sg13g2_dlhq_1 from the kit's typical Liberty."""
+    text = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIB).read_text()
+    found = re.search(r"cell\s*\(\s*\"?sg13g2_dlhq_1\"?\s*\)\s*\{\s*area\s*:\s*([0-9.]+)", text)
+    if not found:
+        raise SystemExit(f"no area of sg13g2_dlhq_1 in {KIT_LIB}")
+    return float(found.group(1))
+
+
+def bench(rows, cols, out, latch):
+    # Floorplan and route, write the three views, then join the channels again
+    started = time.perf_counter()
+    array = macro.Macro(rows, cols)
+    planned = time.perf_counter()
+    array.write_gds(out / f"{array.name}.gds")
+    write_cdl(array.netlist(), out / f"{array.name}.cdl", "benchmarks/macro.py", "the array description")
+    (out / f"{array.name}.lef").write_text(array.lef("benchmarks/macro.py"))
+    written = time.perf_counter()
+    problems = array.check_channels(out / "channels")
+    checked = time.perf_counter()
+    bits = rows * cols
+    area = array.width * array.height
+    print(f"{rows} x {cols}: {array.width:g} x {array.height:g} um, {area:.0f} um2, {area / bits:.2f} um2 a bit "
+          f"against {bits} sg13g2_dlhq_1 at {bits * latch:.0f} um2 ({area / (bits * latch):.2f} times); "
+          f"plan and route {planned - started:.2f} s, views {written - planned:.2f} s, channel check {checked - written:.2f} s; "
+          f"channel check {'failed' if problems else 'passed'}", flush=True)
+    return not problems
+
+
+def main():
+    out = ROOT / "build" / "bench" / "macro"
+    latch = latch_area()
+    passed = [bench(rows, cols, out, latch) for rows, cols in SIZES]
+    return 0 if all(passed) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef extracted models commit-models between puf-study read-bench test bench-route bench-macro macro-bench rails signoff clean
+.PHONY: views lef extracted models commit-models between puf-study read-bench test bench-route bench-macro macro-bench macro rails signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
@@ -13,25 +13,34 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Slice views: GDS, CDL and LEF under build/, and the default macro under build/macro
-ROWS ?= 4
-COLS ?= 8
+# Slice views: GDS, CDL and LEF under build/, and the macros that signoff judges under build/macro
+MACROS := 4x8 3x9
 
 views: $(VENV)/ready
 	$(PYTHON) -m udslice build --out $(BUILD)
+	for size in $(MACROS); do \
+		$(PYTHON) -m udslice macro --rows $${size%x*} --cols $${size#*x} --out $(BUILD)/macro || exit 1; \
+	done
+
+# One macro of any size: make macro ROWS=16 COLS=32
+ROWS ?= 4
+COLS ?= 8
+
+macro: $(VENV)/ready
 	$(PYTHON) -m udslice macro --rows $(ROWS) --cols $(COLS) --out $(BUILD)/macro
 
 # Committed LEF, renewed from the built one
 lef: views
 	cp $(BUILD)/lef/*.lef lef/
 
-# The macro's read bench, committed in benches/
+# The read benches of the macros that signoff judges, committed in benches/
 macro-bench: $(VENV)/ready
 	$(PYTHON) -m udslice macro-bench --rows 4 --cols 8 --out benches/macro_read.sp
+	$(PYTHON) -m udslice macro-bench --rows 3 --cols 9 --out benches/macro_read_3x9.sp
 
 # Signal shapes on a rail band or the strap track, in every slice and the macro
 rails: views
-	$(PYTHON) -m udslice rails --views $(BUILD) --rows $(ROWS) --cols $(COLS)
+	$(PYTHON) -m udslice rails --views $(BUILD) --macros $(MACROS)
 
 # Netlists that signoff extracts from the built GDS, for the characteriser
 extracted: views

@@ -662,7 +662,7 @@ The tiler places the slices into a macro of R rows by C bit columns and routes i
 
    .venv/bin/python -m udslice macro --rows 4 --cols 8 --out build/macro
 
-and ``make views`` builds the default 4 by 8 macro beside the slices (``make views ROWS=16 COLS=32`` for another size). R and C are whole numbers from 1 to 64. Any other value stops the tiler with a message that names it. The macro is named ``udslice_macro_RxC``.
+and ``make views`` builds the default 4 by 8 macro and a 3 by 9 macro beside the slices (``make macro ROWS=16 COLS=32`` builds another size). R and C are whole numbers from 1 to 64. Any other value stops the tiler with a message that names it. The macro is named ``udslice_macro_RxC``.
 
 .. list-table::
    :header-rows: 1
@@ -813,14 +813,14 @@ Signal pins are 0.20 um squares at the edge. The LEF obstructs Metal1 over the w
 Sign-off and read bench
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The default macro is a cell of ``signoff/udslice.toml`` with ``row = false``, so signoff's drc, lvs, pex, lef and original checks judge it. In the CI run of ``signoff run`` at this change, lvs matched 520 devices and 20 ports, and pex found 376.4 fF of wiring capacitance. signoff does not judge the following on the macro:
+The default macro and a 3 by 9 macro are cells of ``signoff/udslice.toml`` with ``row = false``, so signoff's drc, lvs, pex, lef and original checks judge them. The 3 by 9 macro has an odd number of rows, so its top ring row is N, and a guard_tap inside its bit field, which the 4 by 8 macro lacks. In the CI run of ``signoff run`` at this change, lvs matched 520 devices and 20 ports of the 4 by 8 macro and 462 devices and 20 ports of the 3 by 9, and pex found 376.4 fF and 333.0 fF of wiring capacitance. signoff does not judge the following on a macro:
 
-* its logic and Liberty arcs, because its bits come from mismatch. The bench ``macro_read`` stands in.
+* its logic and Liberty arcs, because its bits come from mismatch. The benches ``macro_read`` and ``macro_read_3x9`` stand in.
 * Liberty and Verilog views, which the macro does not have yet.
 * the abutment of the macro with anything, or how the block's router reaches its pins.
 * antennas, density, and whether a signal lies on a rail band or the strap track. The project's rail check covers the rail bands and the strap track.
 
-The bench ``benches/macro_read.sp`` is written by ``udslice/macro_bench.py`` and runs on the macro's extracted netlist at tt and ss. Every puf_bit starts from a known value (``.ic`` on Q and QB, a pattern in which every row and every column holds both values). Row 0 is then precharged and evaluated, and EVAL stays high. Each row in turn is selected and read (PCH_N high, RD and SAE high, SAE falls, RD falls). Q of each col_sense is compared with QB of the bit read, because the read port pulls RBL low when Q of puf_bit is 1. The phase sources are ideal, at the corner's vdd, with 50 ps edges.
+The benches ``benches/macro_read.sp`` and ``benches/macro_read_3x9.sp`` are written by ``udslice/macro_bench.py`` (``make macro-bench``) and run on the macro's extracted netlist at tt and ss. Every puf_bit starts from a known value (``.ic`` on Q and QB, a pattern in which every row and every column holds both values). Row 0 is then precharged and evaluated, and EVAL stays high. Each row in turn is selected and read (PCH_N high, RD and SAE high, SAE falls, RD falls). Q of each col_sense is compared with QB of the bit read, because the read port pulls RBL low when Q of puf_bit is 1. The phase sources are ideal, at the corner's vdd, with 50 ps edges.
 
 .. list-table::
    :header-rows: 1
@@ -837,6 +837,16 @@ The bench ``benches/macro_read.sp`` is written by ``udslice/macro_bench.py`` and
      - 0
    * - macro_disturb
      - macro_read.disturbed, bits of rows 1 to 3 that no longer hold their stored value when read
+     - at most 0
+     - 0
+     - 0
+   * - macro_read_3x9
+     - macro_read_3x9.read_errors, as macro_read on the 3 by 9 macro
+     - at most 0
+     - 0
+     - 0
+   * - macro_disturb_3x9
+     - macro_read_3x9.disturbed, as macro_disturb on rows 1 and 2 of the 3 by 9 macro
      - at most 0
      - 0
      - 0

@@ -204,8 +204,9 @@ def test_fault_rwl_on_vddq_is_a_tiler_patch_that_the_rails_check_sees(tmp_path):
 
 
 # Read bench
-def test_committed_bench_is_generated():
-    assert (ROOT / "benches" / "macro_read.sp").read_text() == macro_bench.deck(4, 8)
+@pytest.mark.parametrize("name, rows, cols", [("macro_read", 4, 8), ("macro_read_3x9", 3, 9)])
+def test_committed_bench_is_generated(name, rows, cols):
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == macro_bench.deck(rows, cols)
 
 
 def test_pattern_reads_both_values_everywhere():

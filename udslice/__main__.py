@@ -60,8 +60,10 @@ def rail_check(arguments):
     views = arguments.views
     found = 0
     checked = [(views / "gds" / f"{name}.gds", rails.slice_rows(SLICES[name]().width)) for name in SLICES]
-    array = tiler.Macro(arguments.rows, arguments.cols)
-    checked.append((views / "macro" / f"{array.name}.gds", tiler.rows_of(array)))
+    for size in arguments.macros:
+        rows, _, cols = size.partition("x")
+        array = tiler.Macro(rows, cols)
+        checked.append((views / "macro" / f"{array.name}.gds", tiler.rows_of(array)))
     for path, rows in checked:
         findings = rails.check(path, rows)
         for line in rails.report(path, findings):
@@ -266,8 +268,7 @@ def main(argv=None):
     deck.add_argument("--out", default="benches/macro_read.sp", type=pathlib.Path)
     bands = commands.add_parser("rails", help="find signal shapes on a rail band or the strap track of the built views")
     bands.add_argument("--views", default="build", type=pathlib.Path, help="the folder that make views wrote")
-    bands.add_argument("--rows", default="4", help="rows of the macro to check")
-    bands.add_argument("--cols", default="8", help="columns of the macro to check")
+    bands.add_argument("--macros", nargs="+", default=["4x8"], help="sizes of the macros to check, as RxC")
     one = commands.add_parser("primitive", help="write one primitive as GDS")
     one.add_argument("name")
     one.add_argument("parameters", nargs="*", help="name=value, such as width=1.0 nf=2")

@@ -16,7 +16,7 @@ The pitch, the ports and every number that verification needs are in the udslice
 
 ## Setting up
 
-You need Python 3.11 (as `python3.11`), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). The first command makes the Python environment in `.venv` and builds the default views under `build/`: GDS, CDL and LEF of every slice, and of the default macro of 4 rows by 8 bit columns under `build/macro`:
+You need Python 3.11 (as `python3.11`), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). The first command makes the Python environment in `.venv` and builds the default views under `build/`: GDS, CDL and LEF of every slice, and of the default macro of 4 rows by 8 bit columns and a 3 by 9 macro under `build/macro`:
 
     make views
 
@@ -56,10 +56,11 @@ which writes `reports/read_bench.md` and exits non-zero when a read fails. The s
 
 ## Macro
 
-The tiler places R rows of puf_bit over a row of col_sense, with row_drv, guard_tap and end_cap, routes a channel beside the rows and one below them, and joins the supplies on Metal4 stripes at the right edge. `make views` builds the 4 by 8 macro; for another size, run
+The tiler places R rows of puf_bit over a row of col_sense, with row_drv, guard_tap and end_cap, routes a channel beside the rows and one below them, and joins the supplies on Metal4 stripes at the right edge. `make views` builds the 4 by 8 and 3 by 9 macros, which signoff judges. For another size, run
 
-    .venv/bin/python -m udslice macro --rows 16 --cols 32 --out build/macro
+    make macro ROWS=16 COLS=32
 
+or `.venv/bin/python -m udslice macro --rows 16 --cols 32 --out build/macro`.
 R and C run from 1 to 64. The command writes `udslice_macro_RxC.gds`, `.cdl` (from the array description) and `.lef` (a block abstract), and stops on a router miss. `make rails` checks that no signal shape lies on a rail band or the strap track in any slice or the macro, and `make bench-macro` times the 4 by 8, 16 by 32 and 64 by 64 macros and prints their area per bit. The floorplan, pins and results are in the specification.
 
 ## Channel router

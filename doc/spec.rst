@@ -691,7 +691,7 @@ From the bottom up, the macro holds the bottom channel, a guard_tap ring row, th
    * - Part
      - Size
    * - left channel
-     - one grid step for each track and one more: 1.92 um with its 3 tracks
+     - one grid step for each track and one more, and at least two: 1.92 um with 3 tracks from three rows up, 1.44 um for two rows, where RD runs straight, and 0.96 um for one row, where every net does
    * - rows
      - 3.84 C + 0.96 (floor((C - 1) / 8) + 11) um wide, from end_cap to end_cap
    * - supply column
@@ -701,7 +701,7 @@ From the bottom up, the macro holds the bottom channel, a guard_tap ring row, th
    * - height
      - 0.96 + 3.84 (R + 3) + 0.48 um, the last 0.48 um for the outer half of the top rail
 
-The width is therefore 15.84 + 3.84 C + 0.96 floor((C - 1) / 8) um, and the height 12.96 + 3.84 R um.
+From three rows up, the width is therefore 15.84 + 3.84 C + 0.96 floor((C - 1) / 8) um, and the height is 12.96 + 3.84 R um for any R.
 
 .. list-table:: Size and area per bit (``make bench-macro``), against the same number of sg13g2_dlhq_1 at 30.84 um2 each
    :header-rows: 1

@@ -50,6 +50,16 @@ def test_sizes_at_the_bounds_route(rows, cols, tmp_path):
     assert array.check_channels(tmp_path) == []
 
 
+@pytest.mark.parametrize("rows, cols", [(4, 8), (16, 32), (64, 64), (3, 9), (2, 17), (1, 1)])
+def test_size_by_hand(rows, cols):
+    # Left channel of 3 tracks, or 2 grid steps where every net runs straight; end caps, row_drv and taps; supply column
+    width = {1: 0.96, 2: 1.44}.get(rows, 1.92) + 10.56 + 3.84 * cols + 0.96 * ((cols - 1) // 8) + 3.36
+    height = 0.96 + 3.84 * (rows + 3) + 0.48
+    array = macro.Macro(rows, cols)
+    print(f"{rows} x {cols}: {array.width:g} x {array.height:g} um, by hand {width:g} x {height:g} um")
+    assert (array.width, array.height) == (pytest.approx(width, abs=1e-6), pytest.approx(height, abs=1e-6))
+
+
 def test_bad_size_stops_the_command(udslice_cli):
     result = udslice_cli("macro", "--rows", "4", "--cols", "65", "--out", "macro")
     assert result.returncode == 2

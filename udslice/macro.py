@@ -29,7 +29,7 @@ STRIPES = ("VSS", "VDD", "VDDQ")
 STRIPE_WIDTH = 0.72
 STRIPE_SPACE = 0.48
 
-# Channel below the rows, in grid steps
+# Channel below the rows, and least width of the one beside them, in grid steps: a straight wire across two steps holds Mn.d
 BOTTOM_STEPS = 2
 
 
@@ -86,7 +86,7 @@ class Macro:
 
         # Left channel first, since its width sets where the rows start
         self.left_case, self.left_result = self._route_left()
-        self.x_rows = snap((self.left_result.tracks_used + 1) * pitch.grid)
+        self.x_rows = snap(max(self.left_result.tracks_used + 1, BOTTOM_STEPS) * pitch.grid)
         self.left_case, self.left_result = self._route_left(self.x_rows)
         self._columns()
         self.bottom_case, self.bottom_result = self._route_bottom()

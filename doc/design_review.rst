@@ -126,5 +126,5 @@ Cases found while building
    * - 17
      - A row of more than 32 columns loads RWL with more than row_drv's max_capacitance of 0.13 pF, at about 3.9 fF a column, while the tiler draws up to 64 columns.
      - medium
-     - row_drv in drive 2 for rows of more than 32 columns, as the plan says.
+     - row_drv in drive 2 for rows of more than 32 columns, with its Liberty load index and max_capacitance scaled by its drive.
      - Pending: row_drv in drive 2 (``request:cell:row_drv_2``).

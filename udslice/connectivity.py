@@ -7,8 +7,8 @@ from .layers import LAYERS
 from .router import wire_width
 
 
-def extract(path):
-    """Metal2, Via2 and Metal3 of a GDS file joined again by klayout.db: (extractor, layers, labels)."""
+def read_flat(path, holder):
+    """A GDS file of one top cell, flattened, with labels of subcells landing in it: (layout, top cell)."""
     import klayout.db as kdb
 
     path = pathlib.Path(path)
@@ -23,13 +23,21 @@ def extract(path):
         raise UdsliceError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise UdsliceError(f"{path}: holds {len(tops)} top cells; a routed channel is one")
+        raise UdsliceError(f"{path}: holds {len(tops)} top cells; {holder} is one")
 
     # Flatten first, because cluster ids count from one in every cell
     tops[0].flatten(True)
+    return layout, tops[0]
+
+
+def extract(path):
+    """Metal2, Via2 and Metal3 of a GDS file joined again by klayout.db: (extractor, layers, labels)."""
+    import klayout.db as kdb
+
+    layout, top = read_flat(path, "a routed channel")
 
     # Join the metals through their vias
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, tops[0], []))
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {name: extractor.make_layer(layout.layer(*LAYERS[name]), name) for name in ("Metal2", "Via2", "Metal3")}
     for name in layers:
         extractor.connect(layers[name])
@@ -43,7 +51,7 @@ def extract(path):
         index = layout.find_layer(*LAYERS[f"{metal}.text"])
         if index is None:
             continue
-        shapes = tops[0].begin_shapes_rec(index)
+        shapes = top.begin_shapes_rec(index)
         while not shapes.at_end():
             shape = shapes.shape()
             if shape.is_text():

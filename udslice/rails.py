@@ -1,8 +1,8 @@
 # Rail and strap check
 
 import dataclasses
-import pathlib
 
+from .connectivity import read_flat
 from .errors import UdsliceError
 from .layers import LAYERS
 from .pitch import PITCH
@@ -32,28 +32,6 @@ class Finding:
     def __str__(self):
         x0, y0, x1, y1 = self.place
         return f"{self.net}: {self.layer} in the {self.band}, from ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) um"
-
-
-def _read(path):
-    import klayout.db as kdb
-
-    path = pathlib.Path(path)
-    if path.is_dir():
-        raise UdsliceError(f"{path}: is a folder, not a GDS file")
-    if not path.is_file():
-        raise UdsliceError(f"{path}: no such GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise UdsliceError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise UdsliceError(f"{path}: holds {len(tops)} top cells, where the rail check needs exactly one")
-
-    # Flatten first, so that labels of subcells land in the top cell with their placement
-    tops[0].flatten(True)
-    return layout, tops[0]
 
 
 def _extract(layout, top, cuts=None):
@@ -98,7 +76,7 @@ def check(path, rows, pitch=PITCH):
 
     if not rows:
         raise UdsliceError(f"{path}: no rows to check")
-    layout, top = _read(path)
+    layout, top = read_flat(path, "a layout for the rail check")
     dbu = layout.dbu
 
     def region(x0, y0, x1, y1):

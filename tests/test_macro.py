@@ -112,11 +112,11 @@ def test_description_connects_rows_and_columns(default):
     top = subckts[-1]
     assert top.ports == default.ports()
     placed = {device.name: device for device in top.devices}
-    bit = dict(zip(default.pieces["puf_bit"].netlist().ports, placed["bit_2_5"].nets))
+    bit = dict(zip(default.pieces["puf_bit"].netlist().ports, placed["bit_2_5"].connections))
     assert (bit["PRE_N"], bit["EVAL"], bit["RWL"], bit["RBL"]) == ("pre_n_2", "eval_2", "rwl_2", "rbl_5")
-    driver = dict(zip(default.pieces["row_drv"].netlist().ports, placed["drv_2"].nets))
+    driver = dict(zip(default.pieces["row_drv"].netlist().ports, placed["drv_2"].connections))
     assert (driver["SEL"], driver["PRE_N_R"], driver["RWL"]) == ("SEL[2]", "pre_n_2", "rwl_2")
-    sense = dict(zip(default.pieces["col_sense"].netlist().ports, placed["sense_5"].nets))
+    sense = dict(zip(default.pieces["col_sense"].netlist().ports, placed["sense_5"].connections))
     assert (sense["RBL"], sense["Q"], sense["SAE"]) == ("rbl_5", "Q[5]", "SAE")
     counts = {}
     for device in top.devices:

@@ -29,17 +29,27 @@ class Mos:
     def nets(self):
         return (self.drain, self.gate, self.source, self.bulk)
 
+    def card(self):
+        return (f"M{self.name} {' '.join(self.nets())} {MODELS[self.kind]} "
+                f"w={self.width:.3f}u l={self.length:.3f}u ng={self.nf} m=1")
+
 
 @dataclasses.dataclass(frozen=True)
 class Instance:
     """One subcircuit placed in another, with the net on each of its ports in port order."""
     name: str
     cell: str
-    nets: tuple
+    connections: tuple
 
     def __post_init__(self):
-        if any(not net or any(char.isspace() for char in net) for net in self.nets):
-            raise UdsliceError(f"{self.name}: a net name is empty or holds a space in {self.nets}")
+        if any(not net or any(char.isspace() for char in net) for net in self.connections):
+            raise UdsliceError(f"{self.name}: a net name is empty or holds a space in {self.connections}")
+
+    def nets(self):
+        return self.connections
+
+    def card(self):
+        return f"X{self.name} {' '.join(self.connections)} {self.cell}"
 
 
 @dataclasses.dataclass
@@ -58,19 +68,13 @@ class Subckt:
     def nets(self):
         found = list(self.ports)
         for device in self.devices:
-            nets = device.nets if isinstance(device, Instance) else device.nets()
-            found += [net for net in nets if net not in found]
+            found += [net for net in device.nets() if net not in found]
         return found
 
     def cdl(self):
         """The subcircuit as CDL, the format of the kit's cell netlists."""
         lines = [f".SUBCKT {self.name} {' '.join(self.ports)}"]
-        for device in self.devices:
-            if isinstance(device, Instance):
-                lines.append(f"X{device.name} {' '.join(device.nets)} {device.cell}")
-                continue
-            lines.append(f"M{device.name} {' '.join(device.nets())} {MODELS[device.kind]} "
-                         f"w={device.width:.3f}u l={device.length:.3f}u ng={device.nf} m=1")
+        lines += [device.card() for device in self.devices]
         lines.append(f".ENDS {self.name}")
         return "\n".join(lines) + "\n"
 

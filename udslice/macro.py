@@ -284,22 +284,20 @@ class Macro:
 
     def _draw_branches(self, part):
         """Metal3 from the left channel to each row_drv input, with a Via2 and, where needed, more Metal2 on the pin."""
-        driver = self.pieces["row_drv"]
-        pins = {pin.name: pin.shapes[0] for pin in driver.pins()}
-        half, reach, cut = router.wire_width() / 2, router.end_reach(), rule("Vn.a") / 2
-        enclosure = cut + rule("Vn.c1")
+        pins = {pin.name: pin.shapes[0] for pin in self.pieces["row_drv"].pins()}
+        cut = rule("Vn.a") / 2
         self.check_access()
         for row in self._bit_rows():
             for port, level in ACCESS.items():
-                shape, y = pins[port], row.level(level)
-                x = snap(self.x_drv + shape.cx)
-                part.rect("Metal3", self.x_rows, y - half, x + reach, y + half)
+                shapes, x, y = self._access(port, level), snap(self.x_drv + pins[port].cx), row.level(level)
+                branch, extension = shapes["Metal3"], shapes["Metal2"]
+                part.rect("Metal3", self.x_rows, row.level(branch.y0), self.x_drv + branch.x1, row.level(branch.y1))
                 part.rect("Via2", x - cut, y - cut, x + cut, y + cut)
-                low, high = min(shape.y0, level - enclosure), max(shape.y1, level + enclosure)
-                part.rect("Metal2", self.x_drv + shape.x0, row.level(low), self.x_drv + shape.x1, row.level(high))
+                part.rect("Metal2", self.x_drv + extension.x0, row.level(extension.y0), self.x_drv + extension.x1, row.level(extension.y1))
 
     def _access(self, port, level):
-        """The Metal3 branch and the Metal2 on the pin of one row_drv input, in the row's own coordinates."""
+        """The Metal3 branch and the Metal2 on the pin of one row_drv input, in the row's own coordinates;
+        the branch starts left of row_drv, where the tiler carries it on from the channel."""
         shape = next(pin for pin in self.pieces["row_drv"].pins() if pin.name == port).shapes[0]
         half, reach, cut = router.wire_width() / 2, router.end_reach(), rule("Vn.a") / 2
         branch = box(-1.0, level - half, shape.cx + reach, level + half)
@@ -341,7 +339,6 @@ class Macro:
         cut, pitch = rule("Vn.a") / 2, rule("Vn.a") + rule("Vn.b")
         boundaries = [snap(self.stack[0].y + number * self.pitch.height) for number in range(len(self.stack) + 1)]
         straps = [row.level(self.pitch.strap_y) for row in self.stack]
-        low, high = boundaries[0] - self.pitch.rail_width / 2, boundaries[-1] + self.pitch.rail_width / 2
 
         def vias(layer, x, y):
             for dx in (-pitch / 2, pitch / 2):
@@ -361,10 +358,9 @@ class Macro:
             part.rect("Metal3", self.x_supply, y - self.pitch.strap_width / 2, self.width, y + self.pitch.strap_width / 2)
 
         # Stripes, each joined to its own rails or straps
-        for number, net in enumerate(STRIPES):
-            x0 = snap(self.x_supply + number * (STRIPE_WIDTH + STRIPE_SPACE))
-            x = snap(x0 + STRIPE_WIDTH / 2)
-            part.rect("Metal4", x0, low, x0 + STRIPE_WIDTH, high)
+        for net in STRIPES:
+            stripe = part.add("Metal4", self.stripe(net))
+            x0, x = stripe.x0, snap(stripe.cx)
             if net == "VDDQ":
                 for y in straps:
                     vias("Via3", x, y)

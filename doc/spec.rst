@@ -851,7 +851,7 @@ The benches ``benches/macro_read.sp`` and ``benches/macro_read_3x9.sp`` are writ
      - 0
      - 0
 
-The figures are from the CI run of ``signoff run`` at this change. Without mismatch the evaluated row 0 read one 1 and seven 0 at tt, so a read of evaluated bits alone would not show a column stuck at one level, and the other rows are read from known bits. ``tests/test_macro.py`` runs the bench on a stand-in for the macro whose bits and Q outputs are sources. It requires the bench to count each planted wrong Q and each bit turned from its stored value.
+The figures are from the CI run of ``signoff run`` at this change. Without mismatch, the evaluated row 0 of the 4 by 8 macro read one 1 and seven 0 at tt (figure ones_row0 of ``signoff sim signoff/udslice.toml macro_read --corner tt``), so a read of evaluated bits alone would not show a column stuck at one level, and the other rows are read from known bits. ``tests/test_macro.py`` runs the bench on a stand-in for the macro whose bits and Q outputs are sources. It requires the bench to count each planted wrong Q and each bit turned from its stored value.
 
 Rail check
 ~~~~~~~~~~

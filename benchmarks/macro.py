@@ -10,7 +10,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from udslice import macro  # noqa: E402
-from udslice.netlist import write_cdl  # noqa: E402
 
 SIZES = ((4, 8), (16, 32), (64, 64))
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -30,9 +29,7 @@ def bench(rows, cols, out, latch):
     started = time.perf_counter()
     array = macro.Macro(rows, cols)
     planned = time.perf_counter()
-    array.write_gds(out / f"{array.name}.gds")
-    write_cdl(array.netlist(), out / f"{array.name}.cdl", "benchmarks/macro.py", "the array description")
-    (out / f"{array.name}.lef").write_text(array.lef("benchmarks/macro.py"))
+    array.write_views(out, "benchmarks/macro.py")
     written = time.perf_counter()
     problems = array.check_channels(out / "channels")
     checked = time.perf_counter()

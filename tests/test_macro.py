@@ -9,7 +9,6 @@ import pytest
 
 from udslice import macro, macro_bench, rails, router
 from udslice.errors import UdsliceError
-from udslice.netlist import write_cdl
 
 from conftest import ROOT
 
@@ -22,12 +21,7 @@ def default():
 @pytest.fixture(scope="module")
 def views(default, tmp_path_factory):
     """GDS, CDL and LEF of the default macro in a folder of their own."""
-    out = tmp_path_factory.mktemp("macro")
-    gds = default.write_gds(out / f"{default.name}.gds")
-    cdl = write_cdl(default.netlist(), out / f"{default.name}.cdl", "tests", "the array description")
-    lef = out / f"{default.name}.lef"
-    lef.write_text(default.lef("tests"))
-    return gds, cdl, lef
+    return default.write_views(tmp_path_factory.mktemp("macro"), "tests")
 
 
 # Sizes

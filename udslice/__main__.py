@@ -43,11 +43,8 @@ def macro(arguments):
     started = time.monotonic()
     pitch.check()
     array = tiler.Macro(arguments.rows, arguments.cols)
-    out = arguments.out
-    array.write_gds(out / f"{array.name}.gds")
-    write_cdl(array.netlist(), out / f"{array.name}.cdl", GENERATOR, "the array description")
-    out.joinpath(f"{array.name}.lef").write_text(array.lef(GENERATOR))
-    problems = array.check_channels(out / "channels")
+    array.write_views(arguments.out, GENERATOR)
+    problems = array.check_channels(arguments.out / "channels")
     for problem in problems:
         print(f"check: {problem}")
     if problems:

@@ -7,7 +7,7 @@ import re
 from . import connectivity, lef, router
 from .errors import UdsliceError
 from .geometry import Part, box, snap, write_gds
-from .netlist import Instance, Subckt
+from .netlist import Instance, Subckt, write_cdl
 from .pitch import PITCH
 from .rules import rule
 from .slices import SLICES
@@ -436,6 +436,14 @@ class Macro:
             lines += [f"    LAYER {layer} ;", f"      {lef.rect(shape)}"]
         lines += ["  END", f"END {self.name}", "", "END LIBRARY", ""]
         return "\n".join(lines)
+
+    def write_views(self, out, generator):
+        """GDS, CDL and LEF under out: (gds, cdl, lef) paths."""
+        gds = self.write_gds(out / f"{self.name}.gds")
+        cdl = write_cdl(self.netlist(), out / f"{self.name}.cdl", generator, "the array description")
+        lef = out / f"{self.name}.lef"
+        lef.write_text(self.lef(generator))
+        return gds, cdl, lef
 
     def summary(self):
         area = self.width * self.height

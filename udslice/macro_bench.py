@@ -8,6 +8,7 @@ EVALUATE = {"sel": 0.2, "pre": (0.3, 1.0), "eval": 1.1}
 READ = {"pch_n": 0.4, "rd": 0.5, "sae_low": 1.5, "rd_low": 1.7, "pch_n_low": 1.8, "sel_low": 2.0, "bit": 1.4, "q": 1.9}
 FIRST_READ = 1.6
 WINDOW = 3.0
+LATER = 0.4   # more room before row 1, whose select follows row 0's long one
 
 
 def pattern(rows, cols):
@@ -17,7 +18,7 @@ def pattern(rows, cols):
 
 def windows(rows):
     """Start of each row's read in ns; row 0 reads after its own evaluation."""
-    return [FIRST_READ] + [round(FIRST_READ + WINDOW * row + 0.4, 3) for row in range(1, rows)]
+    return [FIRST_READ] + [round(FIRST_READ + LATER + WINDOW * row, 3) for row in range(1, rows)]
 
 
 def pulse(name, node, spans, level="{vdd}"):

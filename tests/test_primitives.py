@@ -5,12 +5,13 @@ import math
 import pytest
 
 from udslice.errors import UdsliceError
-from udslice.primitives import VIA_TYPES, nmos, ntap1, pmos, ptap1, via_array
+from udslice.primitives import VIA_TYPES, cmim, nmos, ntap1, pmos, ptap1, rsil, via_array
 
 COUNTS = [(nmos, "nf"), (nmos, "m"), (pmos, "nf"), (pmos, "m"), (ptap1, "rows"), (ptap1, "cols"),
           (ntap1, "rows"), (ntap1, "cols"), (via_array, "columns"), (via_array, "rows")]
 LENGTHS = [(nmos, "width"), (nmos, "length"), (pmos, "width"), (pmos, "length"),
-           (ptap1, "width"), (ptap1, "length"), (ntap1, "width"), (ntap1, "length")]
+           (ptap1, "width"), (ptap1, "length"), (ntap1, "width"), (ntap1, "length"),
+           (rsil, "width"), (rsil, "length"), (cmim, "width"), (cmim, "length")]
 METALS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
           "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 
@@ -68,11 +69,12 @@ def test_tap_size_limit(function, side):
 
 @pytest.mark.parametrize("function", [ptap1, ntap1])
 def test_tap_contacts_do_not_fit(function):
-    # Two contacts need 2 * 0.16 + 0.18 + 2 * 0.07 = 0.64 um
-    with pytest.raises(UdsliceError, match="2 cols of Cont need 0.64 um, and width is 0.48 um"):
-        function(width=0.48, cols=2)
-    with pytest.raises(UdsliceError, match="2 rows of Cont need 0.64 um, and length is 0.48 um"):
-        function(length=0.48, rows=2)
+    # Two contacts need 2 * 0.16 + 0.18 + 2 * 0.07 = 0.64 um; cols run along length (x) and rows along width (y)
+    with pytest.raises(UdsliceError, match="2 cols of Cont need 0.64 um, and length is 0.48 um"):
+        function(length=0.48, cols=2)
+    with pytest.raises(UdsliceError, match="2 rows of Cont need 0.64 um, and width is 0.48 um"):
+        function(width=0.48, rows=2)
+    assert len(function(width=0.64, length=0.64, rows=2, cols=2).on("Cont")) == 4
 
 
 # Bad via arrays
@@ -146,6 +148,82 @@ def test_tap_contact_grid(function, layer):
     assert len(xs) == 2
     assert len(ys) == 3
     assert len(part.on(layer)) == 1
+
+
+@pytest.mark.parametrize("function", [ptap1, ntap1])
+def test_tap_width_runs_along_y(function):
+    (activ,) = function(width=1.2, length=0.9, rows=3, cols=2).on("Activ")
+    assert (activ.width, activ.height) == (0.9, 1.2)
+
+
+# Resistor
+def test_rsil_body_and_heads():
+    part = rsil(width=0.8, length=2.0)
+    (body,) = part.on("RES")
+    assert part.on("PolyRes") == [body]
+    assert (body.width, body.height) == (0.8, 2.0)
+
+    # Each head is Rsil.b + Cnt.a + Cnt.d = 0.35 um of GatPoly beyond the body, its contacts 0.12 um clear of RES
+    heads = sorted(part.on("GatPoly"), key=lambda shape: shape.y0)
+    assert [(head.y0, head.y1) for head in heads] == [(-0.35, 0.0), (2.0, 2.35)]
+    contacts = part.on("Cont")
+    assert contacts and all(contact.y1 <= -0.12 + 1e-9 or contact.y0 >= 2.12 - 1e-9 for contact in contacts)
+    (block,) = part.on("EXTBlock")
+    assert (block.x0, block.y0, block.x1, block.y1) == (-0.18, -0.53, 0.98, 2.53)
+    assert part.device == {"kind": "rsil", "w": 0.8, "l": 2.0}
+
+
+@pytest.mark.parametrize("width, count", [(0.5, 1), (0.635, 1), (0.64, 2), (2.0, 6)])
+def test_rsil_contacts_per_head(width, count):
+    # A head holds (width - 2 * 0.07 + 0.18) // 0.34 contacts, so two need 0.64 um
+    assert len(rsil(width=width, length=1.0).on("Cont")) == 2 * count
+
+
+@pytest.mark.parametrize("side, least, name", [("width", 0.5, "Rsil.a"), ("length", 0.5, "Rsil.f")])
+def test_rsil_size_limit(side, least, name):
+    with pytest.raises(UdsliceError, match=f"{side} 0.495 um is below {least:g} um.*{name}"):
+        rsil(**{side: 0.495})
+    assert rsil(**{side: least}).device[side[0]] == least
+
+
+# MIM capacitor
+def test_cmim_plates():
+    part = cmim(width=6.0, length=8.0)
+    (top,) = part.on("TopMetal1")
+    (mim,) = part.on("MIM")
+    (bottom,) = part.on("Metal5")
+    assert (top.width, top.height) == (8.0, 6.0)
+    assert (mim.x0, mim.y0, mim.x1, mim.y1) == (-0.36, -0.36, 8.36, 6.36)
+    assert (bottom.x0, bottom.y0, bottom.x1, bottom.y1) == (-0.96, -0.96, 8.96, 6.96)
+    assert part.device == pytest.approx({"kind": "cmim", "w": 8.72, "l": 6.72, "area": 58.5984, "perimeter": 30.88})
+
+
+def test_cmim_vias_keep_their_rules():
+    part = cmim(width=2.0, length=3.5)
+    vias = part.on("Vmim")
+    (top,) = part.on("TopMetal1")
+    xs, ys = centres(part, "Vmim")
+
+    # Fit (3.5 - 0.84 + 0.42) // 0.84 = 3 columns and (2.0 - 0.84 + 0.42) // 0.84 = 1 row at 0.84 um
+    assert (len(xs), len(ys)) == (3, 1)
+    assert {round(b - a, 4) for a, b in zip(xs, xs[1:])} == {0.84}
+    assert {(via.width, via.height) for via in vias} == {(0.42, 0.42)}
+    assert all(via.x0 - top.x0 >= 0.42 - 1e-9 and top.x1 - via.x1 >= 0.42 - 1e-9 for via in vias)
+    assert all(via.y0 - top.y0 >= 0.42 - 1e-9 and top.y1 - via.y1 >= 0.42 - 1e-9 for via in vias)
+
+
+@pytest.mark.parametrize("side", ["width", "length"])
+def test_cmim_size_limit(side):
+    with pytest.raises(UdsliceError, match=f"{side} 1.635 um is below 1.64 um.*TM1.a"):
+        cmim(**{side: 1.635})
+    assert cmim(**{side: 1.64}).on("TopMetal1")
+
+
+def test_cmim_area_limit():
+    # MIM.g allows 5625 um2: a 74.28 um plate gives a 75 um MIM, and 74.285 um one more
+    assert cmim(width=74.28, length=74.28).device["area"] == pytest.approx(5625.0)
+    with pytest.raises(UdsliceError, match="above MIM.g"):
+        cmim(width=74.285, length=74.28)
 
 
 # Via arrays

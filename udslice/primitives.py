@@ -118,15 +118,14 @@ def _tap(kind, width, length, rows, cols):
         raise UdsliceError(f"{kind}: {width:g} by {length:g} um is below the least Activ area, {cite('Act.d')}")
     contact = rule("Cnt.a")
     space = rule("Cnt.b1") if rows > 4 and cols > 4 else rule("Cnt.b")
-    for count, name, span in ((cols, "cols", width), (rows, "rows", length)):
+    for count, name, side, span in ((cols, "cols", "length", length), (rows, "rows", "width", width)):
         need = count * contact + (count - 1) * space + 2 * rule("Cnt.c")
         if need > span + 1e-9:
-            side = "width" if name == "cols" else "length"
             raise UdsliceError(f"{kind}: {count} {name} of Cont need {need:.3g} um, and {side} is {span:g} um ({cite('Cnt.c')})")
 
     part = Part(f"{kind}_w{width:g}_l{length:g}_r{rows}_c{cols}")
-    activ = part.rect("Activ", 0, 0, width, length)
-    xs, ys = _spots(cols, contact, space, 0, width), _spots(rows, contact, space, 0, length)
+    activ = part.rect("Activ", 0, 0, length, width)
+    xs, ys = _spots(cols, contact, space, 0, length), _spots(rows, contact, space, 0, width)
     for x in xs:
         for y in ys:
             part.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
@@ -137,23 +136,88 @@ def _tap(kind, width, length, rows, cols):
         grow = rule("pSD.c1")
         while (width + 2 * grow) * (length + 2 * grow) < rule("pSD.k") - 1e-9 or min(width, length) + 2 * grow < rule("pSD.a") - 1e-9:
             grow = snap(grow + rule("grid"))
-        part.rect("pSD", -grow, -grow, width + grow, length + grow)
+        part.rect("pSD", -grow, -grow, length + grow, width + grow)
     else:
         well = rule("NW.e")
-        part.rect("NWell", -well, -well, width + well, length + well)
+        part.rect("NWell", -well, -well, length + well, width + well)
     part.terminals = {"tie": [metal], "activ": [activ]}
     part.device = {"kind": kind, "w": width, "l": length, "rows": rows, "cols": cols}
     return part
 
 
 def ptap1(width=1.0, length=1.0, rows=1, cols=1):
-    """A substrate tie: P+ Activ with rows by cols contacts. width runs along x, length along y."""
+    """A substrate tie: P+ Activ with rows by cols contacts.
+
+    As in the ihp-gdsfactory cell, length runs along x with the cols and width along y with the rows.
+    """
     return _tap("ptap1", width, length, rows, cols)
 
 
 def ntap1(width=1.0, length=1.0, rows=1, cols=1):
-    """An NWell tie: N+ Activ in its own NWell with rows by cols contacts."""
+    """An NWell tie: N+ Activ in its own NWell with rows by cols contacts, laid out as ptap1."""
     return _tap("ntap1", width, length, rows, cols)
+
+
+# Resistor
+def rsil(width=0.8, length=0.5):
+    """A salicided GatPoly resistor: a body of width along x and length along y, with a contacted head at each end."""
+    width = size("rsil", "width", width, rule("Rsil.a"), "Rsil.a")
+    length = size("rsil", "length", length, rule("Rsil.f"), "Rsil.f")
+    contact, space, inside = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.d")
+    head = snap(rule("Rsil.b") + contact + inside)
+
+    part = Part(f"rsil_w{width:g}_l{length:g}")
+    part.rect("PolyRes", 0, 0, width, length)
+    part.rect("RES", 0, 0, width, length)
+
+    # Heads on GatPoly, each with a row of contacts Rsil.b clear of the RES edge
+    count = max(1, int((width - 2 * inside + space) // (contact + space) + 1e-9))
+    xs = _spots(count, contact, space, 0, width)
+    heads = []
+    for low, high, y in ((-head, 0, -rule("Rsil.b") - contact / 2), (length, length + head, length + rule("Rsil.b") + contact / 2)):
+        part.rect("GatPoly", 0, low, width, high)
+        for x in xs:
+            part.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
+        end = rule("M1.c1")
+        heads.append(_cover(part, "Metal1", xs[0] - contact / 2 - end, y - contact / 2, xs[-1] + contact / 2 + end, y + contact / 2,
+                            rule("M1.d"), along="y"))
+
+    grow = rule("Rsil.e")
+    part.rect("EXTBlock", -grow, -head - grow, width + grow, length + head + grow)
+    part.terminals = {"minus": [heads[0]], "plus": [heads[1]]}
+    part.device = {"kind": "rsil", "w": width, "l": length}
+    return part
+
+
+# MIM capacitor
+def cmim(width=6.0, length=6.0):
+    """A MIM capacitor whose top plate on TopMetal1 is length along x by width along y, as in the ihp-gdsfactory cell.
+
+    The MIM reaches MIM.d beyond the top plate, so that every Vmim in the plate keeps MIM.d, and Metal5 reaches MIM.c beyond the MIM.
+    """
+    width = size("cmim", "width", width, rule("TM1.a"), "TM1.a")
+    length = size("cmim", "length", length, rule("TM1.a"), "TM1.a")
+    rim = rule("MIM.d")
+    mim_x, mim_y = snap(length + 2 * rim), snap(width + 2 * rim)
+    if mim_x * mim_y > rule("MIM.g") + 1e-9:
+        raise UdsliceError(f"cmim: a MIM of {mim_x:g} by {mim_y:g} um is above {cite('MIM.g')}")
+
+    part = Part(f"cmim_w{width:g}_l{length:g}")
+    top = part.rect("TopMetal1", 0, 0, length, width)
+    part.rect("MIM", -rim, -rim, length + rim, width + rim)
+    bottom = part.rect("Metal5", -rim - rule("MIM.c"), -rim - rule("MIM.c"), length + rim + rule("MIM.c"), width + rim + rule("MIM.c"))
+
+    # Vmim cuts over the plate, TV1.d inside its edge
+    cut, space, inside = rule("TV1.a"), rule("TV1.b"), rule("TV1.d")
+    columns = int((length - 2 * inside + space) // (cut + space) + 1e-9)
+    rows = int((width - 2 * inside + space) // (cut + space) + 1e-9)
+    for x in _spots(columns, cut, space, 0, length):
+        for y in _spots(rows, cut, space, 0, width):
+            part.rect("Vmim", x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+
+    part.terminals = {"plus": [top], "minus": [bottom]}
+    part.device = {"kind": "cmim", "w": mim_x, "l": mim_y, "area": round(mim_x * mim_y, 6), "perimeter": round(2 * (mim_x + mim_y), 6)}
+    return part
 
 
 # Via arrays
@@ -205,7 +269,7 @@ def via_array(via_type="Via1", columns=2, rows=2, via_size=None, via_spacing=Non
     return part
 
 
-PRIMITIVES = {"nmos": nmos, "pmos": pmos, "ptap1": ptap1, "ntap1": ntap1, "via_array": via_array}
+PRIMITIVES = {"nmos": nmos, "pmos": pmos, "ptap1": ptap1, "ntap1": ntap1, "rsil": rsil, "cmim": cmim, "via_array": via_array}
 
 
 def build(name, **parameters):

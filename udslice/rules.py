@@ -17,8 +17,13 @@ class Rule:
     wider: float = 0.0  # the line width above which a wide-line spacing applies
 
     def deck_key(self):
-        """The rule's key in the kit's DRC deck settings (NW.c becomes NW_c)."""
-        return self.name.replace(".", "_")
+        """The rule's key in the kit's DRC deck settings (NW.c becomes NW_c, MIM.a becomes Mim_a)."""
+        group, dot, item = self.name.partition(".")
+        return f"{DECK_GROUPS.get(group, group)}_{item}" if dot else self.name
+
+
+# Rule groups that the deck's settings spell otherwise than the document
+DECK_GROUPS = {"MIM": "Mim"}
 
 
 # Values in um (areas in um2), as given in the document's rule tables
@@ -85,11 +90,25 @@ _TABLE = [
     ("TV1.c", 0.10, "5.21", "Min. Metal5 enclosure of TopVia1"),
     ("TV1.d", 0.42, "5.21", "Min. TopMetal1 enclosure of TopVia1"),
     ("TM1.a", 1.64, "5.22", "Min. TopMetal1 width"),
+    ("TM1.b", 1.64, "5.22", "Min. TopMetal1 space or notch"),
     ("TV2.a", 0.90, "5.24", "Min. and max. TopVia2 width", "exact"),
     ("TV2.b", 1.06, "5.24", "Min. TopVia2 space"),
     ("TV2.c", 0.50, "5.24", "Min. TopMetal1 enclosure of TopVia2"),
     ("TV2.d", 0.50, "5.24", "Min. TopMetal2 enclosure of TopVia2"),
     ("TM2.a", 2.00, "5.25", "Min. TopMetal2 width"),
+    ("Rsil.a", 0.50, "6.2", "Min. GatPoly width"),
+    ("Rsil.b", 0.12, "6.2", "Min. RES space to Cont"),
+    ("Rsil.c", 0.00, "6.2", "Min. RES extension over GatPoly"),
+    ("Rsil.d", 0.18, "6.2", "Min. pSD space to GatPoly"),
+    ("Rsil.e", 0.18, "6.2", "Min. EXTBlock enclosure of GatPoly"),
+    ("Rsil.f", 0.50, "6.2", "Min. RES length"),
+    ("MIM.a", 1.14, "6.11", "Min. MIM width"),
+    ("MIM.b", 0.60, "6.11", "Min. MIM space"),
+    ("MIM.c", 0.60, "6.11", "Min. Metal5 enclosure of MIM"),
+    ("MIM.d", 0.36, "6.11", "Min. MIM enclosure of TopVia1"),
+    ("MIM.e", 0.60, "6.11", "Min. TopMetal1 space to MIM"),
+    ("MIM.f", 1.30, "6.11", "Min. MIM area per MIM device (um2)"),
+    ("MIM.g", 5625.0, "6.11", "Max. MIM area per MIM device (um2)", "max"),
     ("LU.a", 20.0, "7.2.2", "Max. space from P+Activ inside NWell to an nSD-NWell tie", "max"),
     ("LU.b", 20.0, "7.2.2", "Max. space from N+Activ inside PWell to a pSD-PWell tie", "max"),
 ]

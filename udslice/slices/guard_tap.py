@@ -6,8 +6,8 @@ from ..primitives import ntap1, ptap1
 from ..rules import rule
 from .base import Slice
 
-# Tie sizes in um, and contact rows and columns
-TIE = {"width": 0.48, "length": 1.14, "rows": 3, "cols": 1}
+# Tie sizes in um (width along y, length along x), and contact rows and columns
+TIE = {"width": 1.14, "length": 0.48, "rows": 3, "cols": 1}
 
 
 class GuardTap(Slice):
@@ -17,11 +17,11 @@ class GuardTap(Slice):
 
     def _ties(self):
         """(ptap1 part, its lower left corner), (ntap1 part, its lower left corner)."""
-        x = (self.width - TIE["width"]) / 2
+        x = (self.width - TIE["length"]) / 2
 
         # Centre each tie in the room that NW.f leaves below the well and NW.e inside it
-        low = (self.pitch.nwell_y - rule("NW.f") - TIE["length"]) / 2
-        high = (self.pitch.nwell_y + self.pitch.height - TIE["length"]) / 2
+        low = (self.pitch.nwell_y - rule("NW.f") - TIE["width"]) / 2
+        high = (self.pitch.nwell_y + self.pitch.height - TIE["width"]) / 2
         return (ptap1(**TIE), (x, snap(low))), (ntap1(**TIE), (x, snap(high)))
 
     def _straps(self):

@@ -5,13 +5,27 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: views lef extracted models commit-models between puf-study read-bench test bench-route bench-macro macro-bench macro rails signoff clean
+.PHONY: views lef extracted models commit-models between puf-study read-bench test bench-route bench-macro macro-bench macro rails peer-venv peer signoff clean
 
 # Python environment, made on first use
 $(VENV)/ready: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The peer, ihp-gdsfactory 2.0.1 in a Python 3.12 environment of its own, used by make peer and nothing else
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+PEER := .venv-peer
+UV := $(VENV)/bin/uv
+
+$(PEER)/ready: $(VENV)/ready
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check uv==0.13.15
+	$(UV) venv --quiet --python $(PYTHON312) $(PEER)
+	VIRTUAL_ENV=$(PEER) UV_CACHE_DIR=$(BUILD)/uv $(UV) pip install --quiet 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf
+	VIRTUAL_ENV=$(PEER) UV_CACHE_DIR=$(BUILD)/uv $(UV) pip install --quiet --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+peer-venv: $(PEER)/ready
 
 # Slice views: GDS, CDL and LEF under build/, and the macros that signoff judges under build/macro
 MACROS := 4x8 3x9
@@ -71,6 +85,10 @@ puf-study: extracted
 # A puf_bit read through col_sense at every corner, written to reports/
 read-bench: extracted
 	$(PYTHON) -m udslice read-bench --netlists $(BUILD)/extracted --out $(BUILD)/read_bench --report reports/read_bench.md
+
+# Every primitive against the peer cell of equal parameters, with the DRC of rsil and cmim, written to reports/
+peer: $(VENV)/ready $(PEER)/ready
+	$(PYTHON) -m udslice peer --peer-python $(PEER)/bin/python --out $(BUILD)/peer --report reports/peer.md
 
 # The tests compare the committed Liberty with second simulations of the extracted netlists
 test: extracted

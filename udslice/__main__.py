@@ -6,7 +6,7 @@ import re
 import sys
 import time
 
-from . import characteriser, connectivity, lef, macro_bench, pitch, puf_study, rails, read_bench, router
+from . import characteriser, connectivity, lef, macro_bench, peer, pitch, puf_study, rails, read_bench, router
 from . import macro as tiler
 from .characteriser import between as between_check
 from .characteriser import liberty as liberty_files
@@ -238,6 +238,22 @@ def read_report(arguments):
     return 1 if failed else 0
 
 
+def peer_check(arguments):
+    """The primitive comparison with the ihp-gdsfactory peer, as a Markdown report; 1 when a case fails."""
+    outcomes, checked, rules, elapsed = peer.run(arguments.cases, arguments.pending, arguments.out, arguments.peer_python,
+                                                 arguments.jobs or characteriser.default_jobs())
+    text = peer.report(outcomes, checked, rules, GENERATOR)
+    print(text)
+    publish(text, arguments.report)
+    failed = [outcome for outcome in outcomes if outcome.failed]
+    for outcome in failed:
+        print(f"failed: {outcome.case.name}: {outcome.verdict}")
+    for rule, count in sorted(rules.items()):
+        print(f"failed: DRC rule {rule}: {count} errors")
+    print(f"peer took {elapsed:.1f} s")
+    return 1 if failed or rules else 0
+
+
 def parameter(text):
     key, _, value = text.partition("=")
     if not key or not value:
@@ -304,6 +320,13 @@ def main(argv=None):
     reads.add_argument("--out", default="build/read_bench", type=pathlib.Path, help="run folders")
     reads.add_argument("--report", type=pathlib.Path, help="Markdown report")
     reads.add_argument("-j", "--jobs", type=int)
+    compare = commands.add_parser("peer", help="compare every primitive with the ihp-gdsfactory cell of equal parameters")
+    compare.add_argument("--cases", default="tests/cases/peer/cases.toml", type=pathlib.Path)
+    compare.add_argument("--pending", default="signoff/pending", type=pathlib.Path, help="the list that names listed misses")
+    compare.add_argument("--peer-python", default=".venv-peer/bin/python", type=pathlib.Path)
+    compare.add_argument("--out", default="build/peer", type=pathlib.Path, help="run folders")
+    compare.add_argument("--report", type=pathlib.Path, help="Markdown report")
+    compare.add_argument("-j", "--jobs", type=int)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -328,6 +351,8 @@ def main(argv=None):
             puf_report(arguments)
         elif arguments.command == "read-bench":
             return read_report(arguments)
+        elif arguments.command == "peer":
+            return peer_check(arguments)
         else:
             part = primitive(arguments.name, **dict(parameter(text) for text in arguments.parameters))
             write_gds([part], arguments.out)

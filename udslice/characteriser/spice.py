@@ -6,9 +6,8 @@ import pathlib
 import re
 import shutil
 import subprocess
-import tomllib
 
-from ..errors import UdsliceError
+from ..errors import UdsliceError, read_toml
 
 KIT = "ihp-sg13g2"
 SUPPLIES = ("VDD", "VSS", "VDDQ")
@@ -50,12 +49,7 @@ class Corner:
 
 def corners(limits):
     """The corners of a limits file, in its order."""
-    try:
-        data = tomllib.loads(pathlib.Path(limits).read_text())
-    except OSError as error:
-        raise UdsliceError(f"{limits}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise UdsliceError(f"{limits}: {error}") from None
+    data = read_toml(limits)
     if data.get("kit") != KIT:
         raise UdsliceError(f"{limits}: kit {data.get('kit')!r} is not {KIT}")
     found = []

@@ -49,7 +49,7 @@ First review
      - The kit's LVS deck extracts a tap only where a tie text marks it and a via array yields no device, so the peer comparison compared empty lists and would pass a swapped or wrong-layer cell.
      - medium
      - Tie text and substrate marker on both copies, via arrays compared by cut layer, count and pitch, the rsil mapping stated, and rows unequal to cols in every case.
-     - the peer check with its swapped and wrong-layer cases. Pending: peer check (``request:check:peer``). The primitives' own tests already count rows and columns separately and check the cut layer of every via type.
+     - ``make peer`` in CI, with ``ptap1_swapped`` caught by the contact grid and ``via_wrong_layer`` by the cut layer (the specification, section "Comparison with the peer"). Ten cases differ for reasons found in the peer and are listed misses (``request:peer:*``).
    * - 8
      - The CI budget on 2 cores came to 59 of 60 minutes and had no line for the macro's port Liberty.
      - medium

@@ -868,7 +868,7 @@ Faults
 Primitives
 ----------
 
-The primitives take the parameter names of the ihp-gdsfactory cells of the same name. Every transistor is a 1.2 V lv device (sg13_lv_nmos, sg13_lv_pmos).
+The primitives take the parameter names of the ihp-gdsfactory cells of the same name, and each is compared with the ihp-gdsfactory cell of equal parameters (section "Comparison with the peer"). Every transistor is a 1.2 V lv device (sg13_lv_nmos, sg13_lv_pmos).
 
 .. list-table::
    :header-rows: 1
@@ -880,13 +880,82 @@ The primitives take the parameter names of the ihp-gdsfactory cells of the same 
      - width (total, um), length (um, default 0.13), nf, m
      - length 0.13 um (Gat.a1, Gat.a2); width / nf at least 0.30 um, the Activ that holds a contact (Cnt.a, Cnt.c); nf and m whole and at least 1
    * - ptap1, ntap1
-     - width (along x), length (along y), rows, cols
+     - width (along y, with the rows), length (along x, with the cols), rows, cols
      - 0.30 um each way, and rows by cols contacts at Cnt.b (Cnt.b1 above 4 by 4) must fit with Cnt.c
+   * - rsil
+     - width (along x), length (along y, the current's direction)
+     - width 0.50 um (Rsil.a), length 0.50 um (Rsil.f)
+   * - cmim
+     - width (along y) and length (along x) of the top plate on TopMetal1
+     - 1.64 um each way (TM1.a); the MIM at most 5625 um2 (MIM.g)
    * - via_array
      - via_type (Via1, Via2, Via3, Via4, TopVia1, TopVia2), columns, rows
      - columns and rows whole and at least 1; cut size and space from V1, Vn, TV1 and TV2 rules
 
 Every size is on the 5 nm drawing grid. A bad value stops the generator with a message that names the parameter, the value and the rule.
+
+The transistors draw m copies of their nf fingers in one diffusion, so the layout holds every device that the schematic's m counts. The ihp-gdsfactory cells give m to the netlist only.
+
+rsil
+~~~~
+
+The body is drawn on PolyRes and RES, width by length. A GatPoly head of Rsil.b + Cnt.a + Cnt.d (0.35 um) at each end holds a row of square contacts Rsil.b clear of the RES edge, as many as fit at Cnt.b with Cnt.d to the sides, under a Metal1 strip that keeps M1.c1 at its ends and M1.d of area. EXTBlock encloses the body and both heads by Rsil.e. The kit's LVS deck extracts an ``rsil`` of w = width and l = length, whose terminals are the two heads.
+
+cmim
+~~~~
+
+The top plate is length by width on TopMetal1. The MIM reaches MIM.d (0.36 um) beyond the plate on every side, so that every Vmim in the plate keeps MIM.d, and Metal5 reaches MIM.c (0.60 um) beyond the MIM. Vmim cuts of TV1.a stand TV1.b apart, TV1.d inside the plate's edge. The kit's LVS deck measures the MIM, so a cmim of width W and length L extracts as a ``cap_cmim`` of w = L + 0.72 um (along x), l = W + 0.72 um, A = wl and P = 2(w + l). These are the ihp-gdsfactory cell's conventions: its width and length are the top plate's.
+
+Comparison with the peer
+------------------------
+
+The request holds each primitive to the ihp-gdsfactory cell of equal parameters (the peer): extracted by the kit's KLayout LVS deck, both must give the same device, W and L, while the XOR of their geometry is not empty. You run the comparison with
+
+.. code-block:: console
+
+   make peer
+
+which installs ihp-gdsfactory 2.0.1 in its own Python 3.12 environment (``.venv-peer``, with uv and ``--no-deps``) on first use, runs ``python -m udslice peer`` and writes ``reports/peer.md``. The peer is used for this comparison and nothing else. The command exits 1 when a case fails, and stops with a message when the peer is missing, a deck fails or its report cannot be read.
+
+The cases are in ``tests/cases/peer/cases.toml``. Every case has rows unequal to cols and width unequal to length, so that a swap in either cell cannot pass, and the nmos and pmos cases include nf and m above 1. For each case the check draws the own primitive and the peer cell, flattens each into a cell of the case's name, and adds a tie text (``sub!`` for ptap1, ``well`` for ntap1) at the middle of the Activ, with a Substrate marker over the ptap1, to both copies, because the deck extracts a tie only where they mark it. Both layouts are extracted by the kit's ``run_lvs.py`` in deep mode (``--net_only``), so that each case is a subcircuit of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - Compared
+   * - nmos, pmos
+     - the model, the number of devices, and the W and L of each
+   * - ptap1, ntap1
+     - the device, its A and P, the Activ's size along x and y, and the contacts' columns, rows and pitch
+   * - rsil
+     - the device, w and l. The peer takes dx for width and dy for length.
+   * - cmim
+     - the device, w, l, A and P
+   * - via_array
+     - the cut layer, the cut count along x and y, and the cut pitch, because a via array yields no device
+
+Lengths agree within 0.0005 um and areas within 0.0005 um2, half the deck's printed step. The XOR is taken over every drawing layer (datatype 0) but the added TEXT and Substrate, with both copies aligned at the lower left corner of the device's body (Activ, RES, MIM or the cuts). Two cases must differ: ``ptap1_swapped`` draws the own tie with rows and cols swapped and must be caught by the contact grid, and ``via_wrong_layer`` draws the own array on Via2 and must be caught by the cut layer. A case that differs for a reason found in the peer is a listed miss, a row ``request:peer:CASE`` with its reason on the pending list. A listed miss that passes fails the check, so that its row is removed.
+
+The same run passes every rsil and cmim case through the kit's DRC deck (``run_drc.py`` with density off, as for a cell), and any error fails the check.
+
+Results of the ``peer`` step of ``.ci/run`` (2 cores) are in ``reports/peer.md``. Of 24 cases, 12 give the same device, W and L as the peer, both cases that must differ are caught, and 10 are listed misses for these reasons, found in the peer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Reason
+   * - nmos_m2, nmos_nf3_m2, pmos_m3
+     - The peer draws one device of nf fingers whatever m is, so the own cell holds m times its devices.
+   * - ptap1_r5c6
+     - The peer keeps Cnt.b (0.18 um) between contacts in an array of more than 4 by 4, where Cnt.b1 asks 0.20 um, so its pitch is 0.34 um against 0.36 um.
+   * - ntap1_r3c2, ntap1_r2c4
+     - The peer draws nSD:drawing over its ntap1, which the deck excludes from ntap1, so it yields no device. "SG13G2 Layout Rules" allows nSD:drawing only in Rhigh.
+   * - via1_c3r2, via3_c1r4, topvia1_c2r3, topvia2_c2r1
+     - The peer draws 0.26 um Via1 to Via4 cuts at a 0.36 um pitch (V1.a and Vn.a ask 0.19 um, V1.b and Vn.b 0.22 um of space), TopVia1 at a pitch equal to its size, and TopVia2 1.06 um apart from centre to centre, so every pitch differs from the own.
+
+The kit's DRC deck reports no error on the six rsil and cmim cases.
 
 Specification limits
 --------------------

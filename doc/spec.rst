@@ -904,7 +904,7 @@ The body is drawn on PolyRes and RES, width by length. A GatPoly head of Rsil.b 
 cmim
 ~~~~
 
-The top plate is length by width on TopMetal1. The MIM reaches MIM.d (0.36 um) beyond the plate on every side, so that every Vmim in the plate keeps MIM.d, and Metal5 reaches MIM.c (0.60 um) beyond the MIM. Vmim cuts of TV1.a stand TV1.b apart, TV1.d inside the plate's edge. The kit's LVS deck measures the MIM, so a cmim of width W and length L extracts as a ``cap_cmim`` of w = L + 0.72 um (along x), l = W + 0.72 um, A = wl and P = 2(w + l). These are the ihp-gdsfactory cell's conventions: its width and length are the top plate's.
+The top plate is length by width on TopMetal1. The MIM reaches MIM.d (0.36 um) beyond the plate on every side, so that every Vmim in the plate keeps MIM.d, and Metal5 reaches MIM.c (0.60 um) beyond the MIM. Vmim cuts of TV1.a stand TV1.b apart, TV1.d inside the plate's edge. The kit's LVS deck measures the MIM, so a cmim of width W and length L extracts as a ``cap_cmim`` of w = L + 0.72 um (along x), l = W + 0.72 um, A = wl and P = 2(w + l). These are the conventions of the ihp-gdsfactory 2.0.1 cell, whose width and length are the top plate's. The "IHP SG13G2 GDSFactory cell reference" (section "cmim") shows cmim as a fixed cell, but the installed 2.0.1 takes width and length, and the comparison passes both.
 
 Comparison with the peer
 ------------------------
@@ -935,11 +935,11 @@ The cases are in ``tests/cases/peer/cases.toml``. Every case has rows unequal to
    * - via_array
      - the cut layer, the cut count along x and y, and the cut pitch, because a via array yields no device
 
-Lengths agree within 0.0005 um and areas within 0.0005 um2, half the deck's printed step. The XOR is taken over every drawing layer (datatype 0) but the added TEXT and Substrate, with both copies aligned at the lower left corner of the device's body (Activ, RES, MIM or the cuts). Two cases must differ: ``ptap1_swapped`` draws the own tie with rows and cols swapped and must be caught by the contact grid, and ``via_wrong_layer`` draws the own array on Via2 and must be caught by the cut layer. A case that differs for a reason found in the peer is a listed miss, a row ``request:peer:CASE`` with its reason on the pending list. A listed miss that passes fails the check, so that its row is removed.
+Lengths must agree within 0.0005 um, half the 1 nm database unit, and areas within 0.0005 um2. The XOR is taken over every drawing layer (datatype 0) but the added TEXT and Substrate, with both copies aligned at the lower left corner of the device's body (Activ, RES, MIM or the cuts). Two cases must differ: ``ptap1_swapped`` draws the own tie with rows and cols swapped and must be caught by the contact grid, and ``via_wrong_layer`` draws the own array on Via2 and must be caught by the cut layer. A case that differs for a reason found in the peer is a listed miss, a row ``request:peer:CASE`` with its reason on the pending list. A listed miss that passes fails the check, so that its row is removed.
 
 The same run passes every rsil and cmim case through the kit's DRC deck (``run_drc.py`` with density off, as for a cell), and any error fails the check.
 
-Results of the ``peer`` step of ``.ci/run`` (2 cores) are in ``reports/peer.md``. Of 24 cases, 12 give the same device, W and L as the peer, both cases that must differ are caught, and 10 are listed misses for these reasons, found in the peer:
+The results below are those of the ``peer`` step of ``.ci/run`` on a clean clone at commit e5c1967 on 2 cores, which took 44 s, and ``reports/peer.md`` holds the same table in full. Of 24 cases, 12 give the same device, W and L as the peer, both cases that must differ are caught, and 10 are listed misses for these reasons, found in the peer:
 
 .. list-table::
    :header-rows: 1

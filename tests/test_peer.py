@@ -305,8 +305,10 @@ def test_listed_misses(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# Open items\nrequest:cell:trng_bit     not drawn yet\n"
                        "request:peer:rsil_a       the peer draws no heads   \n"
-                       "request:peer:cmim_b the peer's MIM is smaller\n  request:peer:nmos_a indented, so not a row\n")
-    assert peer.listed_misses(pending, cases) == {"rsil_a": "the peer draws no heads", "cmim_b": "the peer's MIM is smaller"}
+                       "request:peer:cmim_b the peer's MIM is smaller\n  request:peer:nmos_a indented, so not a row\n"
+                       "request:peer:via_a\tafter a tab\n")
+    assert peer.listed_misses(pending, cases) == {"rsil_a": "the peer draws no heads", "cmim_b": "the peer's MIM is smaller",
+                                                  "via_a": "after a tab"}
 
 
 @pytest.mark.parametrize("row, match", [

@@ -24,7 +24,7 @@ LVS_RUNNER = "libs.tech/klayout/tech/lvs/run_lvs.py"
 DRC_RUNNER = "libs.tech/klayout/tech/drc/run_drc.py"
 PEER_SCRIPT = pathlib.Path(__file__).with_name("peer_cells.py")
 
-# Lengths in um and areas in um2; the deck prints W and L to 1 nm and areas to 1e-4 um2
+# Agreement of lengths (um), half the 1 nm database unit, and of areas (um2)
 LENGTH_TOLERANCE = 0.0005
 AREA_TOLERANCE = 0.0005
 
@@ -193,7 +193,7 @@ def listed_misses(path, cases):
     for line in lines:
         if not line.startswith(MISS_KEY):
             continue
-        key, _, reason = line.partition(" ")
+        key, _, reason = line.replace("\t", " ").partition(" ")
         case = key[len(MISS_KEY):]
         if case not in names:
             raise UdsliceError(f"{path}: {key} names no case")

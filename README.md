@@ -38,7 +38,7 @@ The request holds each primitive to the ihp-gdsfactory cell of equal parameters,
 
     make peer
 
-which installs ihp-gdsfactory 2.0.1 with uv in a Python 3.12 environment of its own (`.venv-peer`, from `/root/.pyenv/versions/3.12.1/bin/python`; set `PYTHON312` for another), used for nothing else, and then compares every case in `tests/cases/peer/cases.toml` and passes the rsil and cmim cases through the kit's DRC deck. It writes `reports/peer.md` and exits non-zero when a case fails. A case that differs for a reason found in the peer is listed on `signoff/pending` as `request:peer:CASE`. The specification describes what is compared and the results. The step took 41 s on 2 cores (`taskset -c 0,1 make peer` after the environment was installed).
+which installs ihp-gdsfactory 2.0.1 with uv in a Python 3.12 environment of its own (`.venv-peer`, from `/root/.pyenv/versions/3.12.1/bin/python`; set `PYTHON312` for another), used for nothing else, and then compares every case in `tests/cases/peer/cases.toml` and passes the rsil and cmim cases through the kit's DRC deck. It writes `reports/peer.md` and exits non-zero when a case fails. A case that differs for a reason found in the peer is listed on `signoff/pending` as `request:peer:CASE`. The specification describes what is compared and the results. The `peer` step of `.ci/run` took 44 s on 2 cores at commit e5c1967, after 14 s more in its installs for the peer's environment.
 
 ## Liberty and Verilog
 

@@ -663,6 +663,14 @@ def test_unequal_widths_are_matched_in_order():
     assert peer.differences("nmos", own, Side(mos(), {})) == ["W: own 0.5, 1, peer 1, 1"]
 
 
+def test_width_and_length_stay_paired():
+    # The same W values and L values, but paired otherwise on each side
+    own = Side([Device("sg13_lv_nmos", {"W": 1.0, "L": 0.13}), Device("sg13_lv_nmos", {"W": 0.5, "L": 0.2})], {})
+    other = Side([Device("sg13_lv_nmos", {"W": 1.0, "L": 0.2}), Device("sg13_lv_nmos", {"W": 0.5, "L": 0.13})], {})
+    assert peer.differences("nmos", own, other) == ["L: own 0.2, 0.13, peer 0.13, 0.2"]
+    assert peer.differences("nmos", other, own) == ["L: own 0.13, 0.2, peer 0.2, 0.13"]
+
+
 @pytest.mark.parametrize("own_layers, peer_layers, expected", [
     (("Via1",), ("Via1", "Via2"), "cut layer: own Via1, peer Via1, Via2"),
     (("Via1", "Via2"), ("Via1",), "cut layer: own Via1, Via2, peer Via1"),

@@ -485,13 +485,7 @@ def differences(primitive, own, peer):
     elif len(own.devices) != len(peer.devices):
         found.append(f"device count: own {len(own.devices)}, peer {len(peer.devices)}")
     else:
-        for key, tolerance in _compared(primitive):
-            mine = sorted(device.parameters.get(key, math.nan) for device in own.devices)
-            theirs = sorted(device.parameters.get(key, math.nan) for device in peer.devices)
-            if any(math.isnan(value) for value in mine + theirs):
-                found.append(f"{key}: missing from a device card")
-            elif not all(_same(a, b, tolerance) for a, b in zip(mine, theirs)):
-                found.append(f"{key}: own {_list(mine)}, peer {_list(theirs)}")
+        found += _device_differences(_compared(primitive), own.devices, peer.devices)
 
     if primitive in ("ptap1", "ntap1"):
         if own.activ is None or peer.activ is None or not all(_same(a, b, LENGTH_TOLERANCE) for a, b in zip(own.activ, peer.activ)):
@@ -503,6 +497,23 @@ def differences(primitive, own, peer):
         else:
             for layer in sorted(own.cuts):
                 found += _grid_differences("cut", own.cuts[layer], peer.cuts[layer])
+    return found
+
+
+def _device_differences(keys, own, peer):
+    """Figures of the devices, each device's figures kept together, so that W of one and L of another never pair."""
+    missing = [key for key, _ in keys if any(key not in device.parameters for device in own + peer)]
+    if missing:
+        return [f"{key}: missing from a device card" for key in missing]
+
+    def table(devices):
+        rows = [tuple(device.parameters[key] for key, _ in keys) for device in devices]
+        return sorted(rows, key=lambda row: tuple(round(value, 4) for value in row))
+    mine, theirs = table(own), table(peer)
+    found = []
+    for index, (key, tolerance) in enumerate(keys):
+        if not all(_same(a[index], b[index], tolerance) for a, b in zip(mine, theirs)):
+            found.append(f"{key}: own {_list(row[index] for row in mine)}, peer {_list(row[index] for row in theirs)}")
     return found
 
 

@@ -951,7 +951,7 @@ The results below are those of the ``peer`` step of ``.ci/run`` on a clean clone
    * - ptap1_r5c6
      - The peer keeps Cnt.b (0.18 um) between contacts in an array of more than 4 by 4, where Cnt.b1 asks 0.20 um, so its pitch is 0.34 um against 0.36 um.
    * - ntap1_r3c2, ntap1_r2c4
-     - The peer draws nSD:drawing over its ntap1, which the deck excludes from ntap1, so it yields no device. "SG13G2 Layout Rules" allows nSD:drawing only in Rhigh.
+     - The peer draws nSD:drawing over its ntap1, which the deck excludes from ntap1, so it yields no device. "SG13G2 Layout Rules" (section 6.4, note 1 to Rhi.b) permits nSD:drawing only within Rhigh resistors.
    * - via1_c3r2, via3_c1r4, topvia1_c2r3, topvia2_c2r1
      - The peer draws 0.26 um Via1 to Via4 cuts at a 0.36 um pitch (V1.a and Vn.a ask 0.19 um, V1.b and Vn.b 0.22 um of space), TopVia1 at a pitch equal to its size, and TopVia2 1.06 um apart from centre to centre, so every pitch differs from the own.
 

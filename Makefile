@@ -87,7 +87,7 @@ read-bench: extracted
 	$(PYTHON) -m udslice read-bench --netlists $(BUILD)/extracted --out $(BUILD)/read_bench --report reports/read_bench.md
 
 # Every primitive against the peer cell of equal parameters, with the DRC of rsil and cmim, written to reports/
-peer: $(VENV)/ready $(PEER)/ready
+peer: $(PEER)/ready
 	$(PYTHON) -m udslice peer --peer-python $(PEER)/bin/python --out $(BUILD)/peer --report reports/peer.md
 
 # The tests compare the committed Liberty with second simulations of the extracted netlists

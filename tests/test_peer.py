@@ -831,6 +831,20 @@ def test_peer_run_without_cells_fails(tmp_path):
         peer.write_peer([Case("rsil_a", "rsil", {"width": 0.8, "length": 2.0}, {})], tmp_path / "peer", python)
 
 
+def test_earlier_run_cannot_stand_in(tmp_path):
+    # Leave cells and reports of an earlier run, then let the peer write nothing
+    for folder in ("peer", "own"):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "rsil_a.gds").write_text("earlier run")
+        (tmp_path / folder / "drc_full.lyrdb").write_text(report_database([]))
+    case = Case("rsil_a", "rsil", {"width": 0.8, "length": 2.0}, {})
+    with pytest.raises(UdsliceError, match="the peer wrote no cell for rsil_a"):
+        peer.write_peer([case], tmp_path / "peer", fake_python(tmp_path, "exit 0"))
+    peer.write_own([case], tmp_path / "own")
+    assert sorted(path.name for path in (tmp_path / "own").iterdir()) == ["rsil_a.gds"]
+    assert peer.load(tmp_path / "own" / "rsil_a.gds").cell("rsil_a") is not None
+
+
 def test_peer_job_maps_rsil(tmp_path):
     python = fake_python(tmp_path, 'cp "$2" "$3/job_seen.json"; touch "$3/rsil_a.gds"')
     peer.write_peer([Case("rsil_a", "rsil", {"width": 0.8, "length": 2.0}, {})], tmp_path / "peer", python)

@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -206,8 +207,17 @@ def listed_misses(path, cases):
 
 
 # Layouts of each side
+def _fresh(folder):
+    """An empty run folder, so that no file of an earlier run can stand in for one that this run failed to write."""
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def write_own(cases, folder):
-    folder.mkdir(parents=True, exist_ok=True)
+    _fresh(folder)
     for case in cases:
         part = PRIMITIVES[case.primitive](**case.own_parameters())
         part.name = case.name
@@ -218,7 +228,7 @@ def write_peer(cases, folder, python):
     """Each case's peer cell, written by ihp-gdsfactory in its own environment."""
     if not pathlib.Path(python).is_file():
         raise UdsliceError(f"the peer's Python {python} is missing; make peer-venv installs ihp-gdsfactory")
-    folder.mkdir(parents=True, exist_ok=True)
+    _fresh(folder)
     job = folder / "job.json"
     job.write_text(json.dumps([{"name": case.name, "primitive": case.primitive, "parameters": case.peer_parameters()}
                                for case in cases], indent=1))
@@ -290,7 +300,7 @@ def _run(command, folder, what, timeout=900):
 
 def extract(gds, top, folder):
     """The deck's netlist of the layout, each case a subcircuit of its own (deep mode keeps the cells)."""
-    folder.mkdir(parents=True, exist_ok=True)
+    _fresh(folder)
     runner = kit_root() / LVS_RUNNER
     _run([sys.executable, str(runner), f"--layout={gds.resolve()}", f"--topcell={top}", "--net_only", "--run_mode=deep",
           f"--run_dir={folder.resolve()}"], folder, f"LVS extraction of {top}")
@@ -302,7 +312,7 @@ def extract(gds, top, folder):
 
 def drc(gds, top, folder):
     """(rule, count) for every rule that the kit's DRC deck reports on the layout."""
-    folder.mkdir(parents=True, exist_ok=True)
+    _fresh(folder)
     runner = kit_root() / DRC_RUNNER
     try:
         _run([sys.executable, str(runner), f"--path={gds.resolve()}", f"--topcell={top}", "--no_density", "--mp=1",

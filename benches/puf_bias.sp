@@ -1,18 +1,16 @@
 puf_bias: one puf_bit precharged, released and resolved by its own mismatch
-* Bench of the locked row puf_bias: prints ones (1 when Q ends above QB) and, from the same run, the
-* differential voltage 100 ps into the evaluation and the time that the latch takes to split by vdd/2.
-* RBL is held at vdd as col_sense precharges it, and RWL stays low.
 
-Xdut VDD VSS VDDQ PRE_N EVAL RWL RBL puf_bit
+* Bit, with RBL held high and RWL low
+Xdut VDD VSS VDDQ PRE_N EVAL RWL RBL udslice_puf_bit
 
-* Supplies: VDDQ equals VDD
+* Supplies
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
 Vvddq VDDQ 0 {vdd}
 Vrbl RBL 0 {vdd}
 Vrwl RWL 0 0
 
-* Phases: precharge until 1 ns, PRE_N high at 1.05 ns, EVAL high from 1.10 to 1.15 ns
+* Precharge and evaluation
 Vpre PRE_N 0 PWL(0 0 1n 0 1.05n {vdd})
 Veval EVAL 0 PWL(0 0 1.1n 0 1.15n {vdd})
 

@@ -11,14 +11,14 @@ from udslice.errors import UdsliceError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
-NETLIST = EXTRACTED / "puf_bit.spice"
+NETLIST = EXTRACTED / "udslice_puf_bit.spice"
 PORTS = "VDD VSS VDDQ PRE_N EVAL RWL RBL"
 
 
 @pytest.fixture(scope="module")
 def cell():
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
-    return bit.describe("puf_bit", NETLIST)
+    return bit.describe("udslice_puf_bit", NETLIST)
 
 
 @pytest.fixture(scope="module")
@@ -36,23 +36,23 @@ def stub_run(charges):
 
 # Refuse a logic cell
 def test_describe_logic_cell_fails():
-    with pytest.raises(UdsliceError, match="row_drv is a logic cell"):
-        bit.describe("row_drv", EXTRACTED / "row_drv.spice")
+    with pytest.raises(UdsliceError, match="udslice_row_drv is a logic cell"):
+        bit.describe("udslice_row_drv", EXTRACTED / "udslice_row_drv.spice")
 
 
 # Refuse a netlist whose ports differ from the slice
 @pytest.mark.parametrize("ports", [PORTS.replace(" RBL", ""), PORTS + " CLK"])
 def test_describe_other_ports_fails(tmp_path, ports):
-    path = tmp_path / "puf_bit.spice"
-    path.write_text(NETLIST.read_text().replace(f".subckt puf_bit {PORTS}\n", f".subckt puf_bit {ports}\n"))
+    path = tmp_path / "udslice_puf_bit.spice"
+    path.write_text(NETLIST.read_text().replace(f".subckt udslice_puf_bit {PORTS}\n", f".subckt udslice_puf_bit {ports}\n"))
     with pytest.raises(UdsliceError, match="differ"):
-        bit.describe("puf_bit", path)
+        bit.describe("udslice_puf_bit", path)
 
 
 # Refuse a missing netlist
 def test_describe_missing_netlist_fails(tmp_path):
     with pytest.raises(UdsliceError, match="absent.spice"):
-        bit.describe("puf_bit", tmp_path / "absent.spice")
+        bit.describe("udslice_puf_bit", tmp_path / "absent.spice")
 
 
 # Keep every input capacitance between 1 and 10 fF
@@ -70,8 +70,8 @@ def test_rwl_capacitance_from_current_charge(tt, found, tmp_path):
     text = NETLIST.read_text()
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PRE_N": "vdd", "EVAL": "0", "RWL": "rwl", "RBL": "vdd"}
     levels = {"t_low": 0.2 * vdd, "t_half": 0.5 * vdd, "t_high": 0.8 * vdd}
-    lines = ["* puf_bit RWL charged by 1 uA"] + spice.model_lines(text, tt)
-    lines += [f".include {NETLIST}", f".temp {tt.temp:g}", puf_study.instance("x0", text, "puf_bit", nets),
+    lines = ["* udslice_puf_bit RWL charged by 1 uA"] + spice.model_lines(text, tt)
+    lines += [f".include {NETLIST}", f".temp {tt.temp:g}", puf_study.instance("x0", text, "udslice_puf_bit", nets),
               f"vvdd vdd 0 {vdd}", f"iin 0 rwl {current}", ".ic v(rwl)=0", ".tran 5p 8n"]
     lines += [f".meas tran {name} WHEN v(rwl)={level:.4f} RISE=1" for name, level in levels.items()]
     log = spice.run("\n".join(lines + [".end"]) + "\n", tmp_path / "charge", "RWL charge")
@@ -120,7 +120,7 @@ def test_rise_capacitance_follows_idle_level(cell, tt, tmp_path, monkeypatch):
 
 # Compare idle leakage with the bit's supply currents beside a row driver
 def test_idle_leakage_against_row(cell, tt, tmp_path):
-    row_drv = puf_study.read_netlist(EXTRACTED / "row_drv.spice", "row_drv")
+    row_drv = puf_study.read_netlist(EXTRACTED / "udslice_row_drv.spice", "udslice_row_drv")
     currents = puf_study.idle_currents(NETLIST.read_text(), row_drv, tt, tmp_path / "row")
     beside = (currents["VDD"] + currents["VDDQ"]) * tt.vdd
     alone = bit.idle_leakage(cell, tt, tmp_path / "alone")

@@ -22,14 +22,14 @@ TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "
 
 # Build netlists, cells and measured runs
 def netlist(tmp_path, ports=ROW_DRV_PORTS):
-    path = tmp_path / "row_drv.spice"
-    path.write_text(f"* row_drv\n.subckt row_drv {ports}\nX0 PRE_N_R SEL pn VSS sg13_lv_nmos w=0.7u l=0.13u\n.ends\n")
+    path = tmp_path / "udslice_row_drv.spice"
+    path.write_text(f"* udslice_row_drv\n.subckt udslice_row_drv {ports}\nX0 PRE_N_R SEL pn VSS sg13_lv_nmos w=0.7u l=0.13u\n.ends\n")
     return path
 
 
 @pytest.fixture
 def row_drv(tmp_path):
-    return cells.describe("row_drv", netlist(tmp_path))
+    return cells.describe("udslice_row_drv", netlist(tmp_path))
 
 
 @pytest.fixture
@@ -260,13 +260,13 @@ def test_corner_with_word_for_vdd_fails(tmp_path):
 
 # Find ports and model sections
 def test_ports_in_order(tmp_path):
-    assert spice.ports(netlist(tmp_path).read_text(), "row_drv") == ROW_DRV_PORTS.split()
+    assert spice.ports(netlist(tmp_path).read_text(), "udslice_row_drv") == ROW_DRV_PORTS.split()
 
 
 @pytest.mark.parametrize("text", ["* empty\n", ".subckt row_drv2 A Y\n.ends\n", "X0 a b c d sg13_lv_nmos\n"])
 def test_ports_without_subckt_fail(text):
-    with pytest.raises(UdsliceError, match="no subcircuit row_drv"):
-        spice.ports(text, "row_drv")
+    with pytest.raises(UdsliceError, match="no subcircuit udslice_row_drv"):
+        spice.ports(text, "udslice_row_drv")
 
 
 def test_ports_on_continued_line():
@@ -354,12 +354,12 @@ def test_describe_unknown_cell_fails(tmp_path):
                                    "VDD VSS VDDQ SEL PRE EVAL RD PRE_N_R EVAL_R RWL CLK"])
 def test_describe_with_other_ports_fails(tmp_path, ports):
     with pytest.raises(UdsliceError, match="differ"):
-        cells.describe("row_drv", netlist(tmp_path, ports))
+        cells.describe("udslice_row_drv", netlist(tmp_path, ports))
 
 
 def test_describe_missing_netlist_fails(tmp_path):
-    with pytest.raises(UdsliceError, match="row_drv.spice"):
-        cells.describe("row_drv", tmp_path / "row_drv.spice")
+    with pytest.raises(UdsliceError, match="udslice_row_drv.spice"):
+        cells.describe("udslice_row_drv", tmp_path / "udslice_row_drv.spice")
 
 
 # Find the arcs of row_drv
@@ -395,9 +395,9 @@ def test_timing_deck(row_drv):
     job = engine.Job(row_drv, TT, [("SEL", {"PRE": 1, "EVAL": 0, "RD": 0})], [(0.1, 0.006)])
     deck, marks, saved = engine.timing_deck(job, [1e-9])
     lines = deck.splitlines()
-    assert lines[0] == "* udslice characterisation: row_drv tt grid slew 0.1 ns load 0.006 pF"
+    assert lines[0] == "* udslice characterisation: udslice_row_drv tt grid slew 0.1 ns load 0.006 pF"
     assert ".lib cornerMOSlv.lib mos_tt" in lines
-    assert "x0 VDD_0 0 VDDQ_0 in_0 high low low PRE_N_R_0 EVAL_R_0 RWL_0 row_drv" in lines
+    assert "x0 VDD_0 0 VDDQ_0 in_0 high low low PRE_N_R_0 EVAL_R_0 RWL_0 udslice_row_drv" in lines
     assert marks == [pytest.approx((engine.START, engine.START + 1e-9, engine.START + 2e-9))]
     assert saved[0] == "v(in_0)" and "i(vvddq_0)" in saved
     assert not any(line.startswith("alter") for line in lines)
@@ -478,8 +478,8 @@ def test_liberty_round_trip(inverter):
 
 
 def test_passive_cell_reads_back():
-    text = "library (udslice_tt) {\n" + liberty.passive_cell("guard_tap", ["VDD", "VSS", "VDDQ"], 3.6864) + "}\n"
-    cell = child(liberty.read(text), "cell", "guard_tap")
+    text = "library (udslice_tt) {\n" + liberty.passive_cell("udslice_guard_tap", ["VDD", "VSS", "VDDQ"], 3.6864) + "}\n"
+    cell = child(liberty.read(text), "cell", "udslice_guard_tap")
     assert liberty.numbers(cell["attrs"]["area"]) == [3.6864]
     assert [group["args"][0] for group in cell["groups"] if group["name"] == "pg_pin"] == ["VDD", "VSS", "VDDQ"]
 
@@ -572,8 +572,8 @@ def test_table_value_misfit_fails():
 
 def test_committed_verilog_matches_committed_liberty():
     library = liberty.read((ROOT / "lib" / "udslice_tt.lib").read_text())
-    text = verilog.module(child(library, "cell", "row_drv"), SLICES["row_drv"]().netlist().ports, "udslice_tt.lib")
-    assert text == (ROOT / "verilog" / "row_drv.v").read_text()
+    text = verilog.module(child(library, "cell", "udslice_row_drv"), SLICES["udslice_row_drv"]().netlist().ports, "udslice_tt.lib")
+    assert text == (ROOT / "verilog" / "udslice_row_drv.v").read_text()
 
 
 # Compare tables with runs between grid points

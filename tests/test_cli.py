@@ -27,6 +27,25 @@ def test_built_gds_holds_slice(built, name):
     assert sorted(label.text for label in cell.labels) == sorted(SLICES[name]().netlist().ports)
 
 
+# Short names on the command line, prefixed names in the views
+def test_short_name_builds_prefixed_cell(udslice_cli, tmp_path):
+    result = udslice_cli("build", "row_drv", "--out", "out")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("built udslice_row_drv:")
+    (cell,) = gdstk.read_gds(str(tmp_path / "out" / "gds" / "udslice_row_drv.gds")).top_level()
+    assert cell.name == "udslice_row_drv"
+
+
+def test_every_cell_carries_the_prefix():
+    assert all(name.startswith("udslice_") for name in SLICES)
+
+
+def test_prefixed_name_is_refused_on_the_command_line(udslice_cli, tmp_path):
+    result = udslice_cli("build", "udslice_row_drv", "--out", "out")
+    assert result.returncode == 2
+    assert "unknown slice udslice_row_drv; the slices are guard_tap, end_cap, row_drv, puf_bit, col_sense" in result.stderr
+
+
 # Refused requests
 def test_unknown_slice(udslice_cli, tmp_path):
     result = udslice_cli("build", "nosuchcell", "--out", tmp_path / "out")
@@ -72,7 +91,7 @@ def test_primitive_written(udslice_cli, tmp_path):
 # Refused characterisation requests
 @pytest.mark.parametrize("arguments, named", [
     (["characterise", "nosuchcell", "--netlists", "nets"], "nosuchcell"),
-    (["characterise", "row_drv", "--netlists", "nets"], "row_drv.spice"),
+    (["characterise", "row_drv", "--netlists", "nets"], "udslice_row_drv.spice"),
     (["characterise", "row_drv", "--limits", "missing.toml"], "missing.toml"),
     (["characterise", "row_drv", "--corners", "tt,nokit"], "tt,nokit"),
     (["verilog", "--lib", "missing.lib"], "missing.lib"),
@@ -91,7 +110,7 @@ def test_characterisation_refuses(udslice_cli, tmp_path, arguments, named):
 
 
 def test_verilog_of_garbled_liberty(udslice_cli, tmp_path):
-    (tmp_path / "bad.lib").write_text("library (udslice_tt) {\n  cell (row_drv) {\n")
+    (tmp_path / "bad.lib").write_text("library (udslice_tt) {\n  cell (udslice_row_drv) {\n")
     result = udslice_cli("verilog", "--lib", "bad.lib", "--out", "v")
     assert result.returncode == 2
     assert "not closed" in result.stderr

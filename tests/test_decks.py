@@ -24,9 +24,9 @@ LEADER, MEMBER = {"B": 1, "C": 0}, {"B": 1, "C": 1}
 
 # Build cells, runs and decks
 def row_drv(tmp_path):
-    path = tmp_path / "row_drv.spice"
-    path.write_text(f"* row_drv\n.subckt row_drv {ROW_DRV_PORTS}\nX0 PRE_N_R SEL pn VSS sg13_lv_nmos w=0.7u l=0.13u\n.ends\n")
-    return cells.describe("row_drv", path)
+    path = tmp_path / "udslice_row_drv.spice"
+    path.write_text(f"* udslice_row_drv\n.subckt udslice_row_drv {ROW_DRV_PORTS}\nX0 PRE_N_R SEL pn VSS sg13_lv_nmos w=0.7u l=0.13u\n.ends\n")
+    return cells.describe("udslice_row_drv", path)
 
 
 def gate(tmp_path, functions, inputs=("A", "B", "C")):

@@ -17,19 +17,19 @@ PORTS = "VDD VSS VDDQ RBL PCH_N SAE Q"
 
 # Liberty and netlist of the second simulation
 LIBRARY = ROOT / "lib" / "udslice_tt.lib"
-NETLIST = ROOT / "build" / "extracted" / "col_sense.spice"
+NETLIST = ROOT / "build" / "extracted" / "udslice_col_sense.spice"
 
 
 # Build netlists, cells and measured runs
 def netlist(tmp_path, ports=PORTS):
-    path = tmp_path / "col_sense.spice"
-    path.write_text(f"* col_sense\n.subckt col_sense {ports}\nX0 saeb SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u\n.ends\n")
+    path = tmp_path / "udslice_col_sense.spice"
+    path.write_text(f"* udslice_col_sense\n.subckt udslice_col_sense {ports}\nX0 saeb SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u\n.ends\n")
     return path
 
 
 @pytest.fixture
 def cell(tmp_path):
-    return latch.describe("col_sense", netlist(tmp_path))
+    return latch.describe("udslice_col_sense", netlist(tmp_path))
 
 
 def child(group, name, argument=None):
@@ -93,7 +93,7 @@ def library_text(cell, pulse=None, setup_hold=None):
 
 
 def col_sense_group(text):
-    return child(liberty.read(text), "cell", "col_sense")
+    return child(liberty.read(text), "cell", "udslice_col_sense")
 
 
 # Describe col_sense from its netlist
@@ -116,21 +116,21 @@ def test_col_sense_description(cell):
 def test_describe_bad_latch_fails(tmp_path, monkeypatch, attribute, value, cause):
     monkeypatch.setattr(ColSense, attribute, value)
     with pytest.raises(UdsliceError, match=cause):
-        latch.describe("col_sense", netlist(tmp_path))
+        latch.describe("udslice_col_sense", netlist(tmp_path))
 
 
 def test_describe_port_without_role_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ColSense, "latch", {"Q": {"enable": "SAE", "data": "PCH_N"}})
     monkeypatch.setattr(ColSense, "precharge", {"PCH_N": "RBL"})
-    assert latch.describe("col_sense", netlist(tmp_path)).data == "PCH_N"
+    assert latch.describe("udslice_col_sense", netlist(tmp_path)).data == "PCH_N"
     monkeypatch.setattr(ColSense, "precharge", {"PCH_N": "SAE"})
     with pytest.raises(UdsliceError, match="RBL have no role"):
-        latch.describe("col_sense", netlist(tmp_path))
+        latch.describe("udslice_col_sense", netlist(tmp_path))
 
 
 def test_describe_missing_netlist_fails(tmp_path):
-    with pytest.raises(UdsliceError, match="col_sense.spice"):
-        latch.describe("col_sense", tmp_path / "col_sense.spice")
+    with pytest.raises(UdsliceError, match="udslice_col_sense.spice"):
+        latch.describe("udslice_col_sense", tmp_path / "udslice_col_sense.spice")
 
 
 # Plan the timing sequence
@@ -619,7 +619,7 @@ def test_leakage_garbled_value_fails(cell, kit, ngspice, tmp_path):
 def test_timing_with_garbled_waves_fails(cell, kit, ngspice, tmp_path, text, cause):
     body = "; ".join(f"printf '{text}' > waves{number}.txt" for number in range(len(DELAY_LOADS)))
     ngspice(body.replace("\n", "\\n"))
-    with pytest.raises(measure.MeasureError, match=f"col_sense tt latch slew 0.1 ns load 0.0005 pF: .*{cause}"):
+    with pytest.raises(measure.MeasureError, match=f"udslice_col_sense tt latch slew 0.1 ns load 0.0005 pF: .*{cause}"):
         latch.timing(cell, TT, 0.1, tmp_path / "run")
 
 
@@ -640,7 +640,7 @@ def simulate(plain_deck):
 def test_setup_from_liberty_captures_and_short_one_does_not(tmp_path, simulate):
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
     library = liberty.read(LIBRARY.read_text())
-    found = [group for group in library["groups"] if group["name"] == "cell" and group["args"][0] == "col_sense"]
+    found = [group for group in library["groups"] if group["name"] == "cell" and group["args"][0] == "udslice_col_sense"]
     assert found, f"{LIBRARY} holds no col_sense: run make commit-models first"
     setup = next(timing for timing in children(child(found[0], "pin", "RBL"), "timing")
                  if timing["attrs"]["timing_type"] == "setup_falling")
@@ -648,7 +648,7 @@ def test_setup_from_liberty_captures_and_short_one_does_not(tmp_path, simulate):
     value = verilog.value_at(child(setup, "rise_constraint"), slew, slew)
     full = slew / 0.6
     closing = 1.0
-    order = spice.ports(NETLIST.read_text(), "col_sense")
+    order = spice.ports(NETLIST.read_text(), "udslice_col_sense")
 
     # Close SAE at 1 ns in both instances, and raise RBL that setup, then 70% of it, before
     body = f"vsae SAE 0 pwl(0 {VDD} {closing - full / 2}n {VDD} {closing + full / 2}n 0)\n"
@@ -656,7 +656,7 @@ def test_setup_from_liberty_captures_and_short_one_does_not(tmp_path, simulate):
         middle = closing - share * value
         nodes = {"VSS": "0", "RBL": f"RBL{index}", "Q": f"Q{index}"}
         body += (f"vrbl{index} RBL{index} 0 pwl(0 0 {middle - full / 2}n 0 {middle + full / 2}n {VDD})\n"
-                 f"x{index} {' '.join(nodes.get(port, port) for port in order)} col_sense\ncq{index} Q{index} 0 0.5f\n")
+                 f"x{index} {' '.join(nodes.get(port, port) for port in order)} udslice_col_sense\ncq{index} Q{index} 0 0.5f\n")
     control = "tran 1p 3n 0 1p\nlet held0 = v(Q0)[length(v(Q0)) - 1]\nlet held1 = v(Q1)[length(v(Q1)) - 1]\nprint held0 held1"
     values = simulate(tmp_path, body, control)
     print(f"setup {value * 1e3:.1f} ps at slews {slew} ns: Q ends at {values['held0']:.3f} V; "

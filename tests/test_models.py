@@ -9,7 +9,7 @@ from udslice.characteriser import cells, engine, liberty, measure, verilog
 from udslice.characteriser.between import library_tables
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "extracted" / "row_drv.spice"
+NETLIST = ROOT / "build" / "extracted" / "udslice_row_drv.spice"
 LIBRARY = ROOT / "lib" / "udslice_tt.lib"
 PORTS = "VDD VSS VDDQ SEL PRE EVAL RD PRE_N_R EVAL_R RWL"
 VDD = 1.2
@@ -18,13 +18,13 @@ VDD = 1.2
 @pytest.fixture(scope="module")
 def tables():
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
-    return library_tables(LIBRARY.read_text(), "row_drv")
+    return library_tables(LIBRARY.read_text(), "udslice_row_drv")
 
 
 @pytest.fixture(scope="module")
 def cell():
     library = liberty.read(LIBRARY.read_text())
-    return next(group for group in library["groups"] if group["name"] == "cell" and group["args"][0] == "row_drv")
+    return next(group for group in library["groups"] if group["name"] == "cell" and group["args"][0] == "udslice_row_drv")
 
 
 @pytest.fixture
@@ -45,7 +45,7 @@ def ramp(slew, start, rising):
 def test_delay_and_transition_between_points(tmp_path, simulate, tables, rising):
     slew, load = 0.3, 0.04
     body = (f"vsel SEL 0 {VDD}\nvpre PRE 0 0\nveval EVAL 0 {VDD}\nvrd RD 0 {ramp(slew, 0.1, rising)}\n"
-            f"x1 {PORTS} row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
+            f"x1 {PORTS} udslice_row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
     edge = "rise" if rising else "fall"
     control = (f"tran 1p 4n 0 1p\nmeas tran delay trig v(RD) val={VDD / 2} {edge}=1 targ v(RWL) val={VDD / 2} {edge}=1\n"
                f"meas tran low when v(RWL)={0.2 * VDD} {edge}=1\nmeas tran high when v(RWL)={0.8 * VDD} {edge}=1")
@@ -66,7 +66,7 @@ def test_delay_and_transition_between_points(tmp_path, simulate, tables, rising)
                                        ("RD", "vsel SEL 0 1.2\nvpre PRE 0 0\nveval EVAL 0 0")])
 def test_capacitance_from_current_charge(tmp_path, simulate, cell, pin, side):
     current = 1e-6
-    body = (f"{side}\niin 0 {pin} pwl(0 0 10p {current})\n.ic v({pin})=0\nx1 {PORTS} row_drv\n"
+    body = (f"{side}\niin 0 {pin} pwl(0 0 10p {current})\n.ic v({pin})=0\nx1 {PORTS} udslice_row_drv\n"
             f"cl1 PRE_N_R 0 6f\ncl2 EVAL_R 0 6f\ncl3 RWL 0 6f")
     control = f"tran 10p 10n 0 10p\nmeas tran full when v({pin})={VDD}"
     values = simulate(tmp_path, body, control)
@@ -81,7 +81,7 @@ def test_capacitance_from_current_charge(tmp_path, simulate, cell, pin, side):
 
 # Compare leakage with a separate operating point
 def test_leakage_state(tmp_path, simulate, cell):
-    body = f"vsel SEL 0 0\nvpre PRE 0 0\nveval EVAL 0 0\nvrd RD 0 0\nx1 {PORTS} row_drv"
+    body = f"vsel SEL 0 0\nvpre PRE 0 0\nveval EVAL 0 0\nvrd RD 0 0\nx1 {PORTS} udslice_row_drv"
     values = simulate(tmp_path, body, "op\nlet total = -(i(vvdd) + i(vvddq)) * 1.2\nprint total")
     measured = values["total"] * 1e12
     group = next(item for item in cell["groups"] if item["name"] == "leakage_power"
@@ -101,7 +101,7 @@ def test_leakage_state(tmp_path, simulate, cell):
 def test_energy_of_one_edge(tmp_path, simulate, cell, rising):
     slew, load = 0.1, 0.006
     body = (f"vsel SEL 0 {VDD}\nvpre PRE 0 {VDD}\nveval EVAL 0 {VDD}\nvrd RD 0 {ramp(slew, 0.1, rising)}\n"
-            f"x1 {PORTS} row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
+            f"x1 {PORTS} udslice_row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
     control = "tran 1p 2.1n 0 1p\nlet supply = -(i(vvdd) + i(vvddq)) * 1.2\nmeas tran energy integ supply from=0.1n to=2.1n"
     values = simulate(tmp_path, body, control)
     leakage = {True: "SEL&PRE&EVAL&RD", False: "SEL&PRE&EVAL&!RD"}
@@ -127,7 +127,7 @@ def test_state_without_own_run(tmp_path, simulate, cell, rising):
     found = {}
     for when, (evaluate, read) in states.items():
         body = (f"vsel SEL 0 {VDD}\nvpre PRE 0 {ramp(slew, 0.1, not rising)}\nveval EVAL 0 {evaluate}\nvrd RD 0 {read}\n"
-                f"x1 {PORTS} row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
+                f"x1 {PORTS} udslice_row_drv\ncl1 PRE_N_R 0 {load}p\ncl2 EVAL_R 0 {load}p\ncl3 RWL 0 {load}p")
         edge = "rise" if rising else "fall"
         other = "fall" if rising else "rise"
         control = (f"tran 1p {stop}n 0 1p\nlet supply = -(i(vvdd) + i(vvddq)) * {VDD}\n"
@@ -171,7 +171,7 @@ def _state(when):
 
 # Compare two points of one run with each point run alone
 def test_points_of_one_run_equal_runs_alone(tmp_path, tt):
-    cell = cells.describe("row_drv", NETLIST)
+    cell = cells.describe("udslice_row_drv", NETLIST)
     plan = [("RD", {"SEL": 1, "PRE": 0, "EVAL": 0})]
     points = [(0.1, 0.006), (0.8, 0.06)]
     together = engine.simulate(engine.Job(cell, tt, plan, points), tmp_path / "together")
@@ -188,7 +188,7 @@ def test_points_of_one_run_equal_runs_alone(tmp_path, tt):
 
 # Check each specify delay is the greatest table entry at the stated point
 def test_specify_delays_are_table_entries(tables):
-    text = (ROOT / "verilog" / "row_drv.v").read_text()
+    text = (ROOT / "verilog" / "udslice_row_drv.v").read_text()
     paths = re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)
     assert len(paths) == 6
     slew_index, load_index = verilog.SPECIFY_POINT

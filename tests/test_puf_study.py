@@ -17,16 +17,16 @@ LOAD = "rtest bit_vddq 0 1meg"
 
 @pytest.fixture(scope="module")
 def bit():
-    path = EXTRACTED / "puf_bit.spice"
+    path = EXTRACTED / "udslice_puf_bit.spice"
     assert path.is_file(), f"{path} is missing: run make extracted first"
-    return puf_study.read_netlist(path, "puf_bit")
+    return puf_study.read_netlist(path, "udslice_puf_bit")
 
 
 @pytest.fixture(scope="module")
 def row_drv():
-    path = EXTRACTED / "row_drv.spice"
+    path = EXTRACTED / "udslice_row_drv.spice"
     assert path.is_file(), f"{path} is missing: run make extracted first"
-    return puf_study.read_netlist(path, "row_drv")
+    return puf_study.read_netlist(path, "udslice_row_drv")
 
 
 def latch_nmos(text, gate, drain):
@@ -108,17 +108,17 @@ def test_gate_source_with_continued_device_fails(bit):
 
 # Join ports in the netlist's own order
 def test_instance_follows_port_order():
-    text = ".subckt puf_bit RBL RWL EVAL PRE_N VDDQ VSS VDD\n.ends\n"
+    text = ".subckt udslice_puf_bit RBL RWL EVAL PRE_N VDDQ VSS VDD\n.ends\n"
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vddq", "PRE_N": "pre_n", "EVAL": "eval", "RWL": "rwl", "RBL": "rbl",
             "SPARE": "spare"}
-    assert puf_study.instance("x1", text, "puf_bit", nets) == "x1 rbl rwl eval pre_n vddq 0 vdd puf_bit"
+    assert puf_study.instance("x1", text, "udslice_puf_bit", nets) == "x1 rbl rwl eval pre_n vddq 0 vdd udslice_puf_bit"
 
 
 # Refuse a port with no net
 def test_instance_without_port_fails(bit):
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vddq", "PRE_N": "pre_n", "EVAL": "eval", "RWL": "rwl"}
     with pytest.raises(UdsliceError, match="ports RBL"):
-        puf_study.instance("x1", bit, "puf_bit", nets)
+        puf_study.instance("x1", bit, "udslice_puf_bit", nets)
 
 
 # Check the sense and scale of the offset against a planted source on N2's gate. A higher gate on N2 pulls QB down
@@ -212,15 +212,15 @@ def test_power_up_peak_takes_larger(monkeypatch, bit, row_drv, tt, tmp_path, pea
 # Refuse a missing netlist
 def test_read_missing_netlist_fails(tmp_path):
     with pytest.raises(UdsliceError, match="absent.spice"):
-        puf_study.read_netlist(tmp_path / "absent.spice", "puf_bit")
+        puf_study.read_netlist(tmp_path / "absent.spice", "udslice_puf_bit")
 
 
 # Refuse a netlist without the cell
 def test_read_netlist_without_cell_fails(tmp_path):
-    path = tmp_path / "row_drv.spice"
-    path.write_text((EXTRACTED / "row_drv.spice").read_text())
-    with pytest.raises(UdsliceError, match=re.escape(str(path)) + ".*no subcircuit puf_bit"):
-        puf_study.read_netlist(path, "puf_bit")
+    path = tmp_path / "udslice_row_drv.spice"
+    path.write_text((EXTRACTED / "udslice_row_drv.spice").read_text())
+    with pytest.raises(UdsliceError, match=re.escape(str(path)) + ".*no subcircuit udslice_puf_bit"):
+        puf_study.read_netlist(path, "udslice_puf_bit")
 
 
 # Refuse a garbled printed value

@@ -16,11 +16,11 @@ METAL1, METAL3 = (8, 0), (30, 0)
 
 # Stubs from row_drv's signal bars and puf_bit's RWL line, reaching past a band's edge by depth
 STUBS = {
-    "RWL to VSS": ("row_drv", METAL1, lambda depth: (4.555, 0.24 - depth, 4.715, 0.6)),
-    "RWL to VDD": ("row_drv", METAL1, lambda depth: (4.555, 3.0, 4.715, 3.6 + depth)),
-    "EVAL_R to VDD": ("row_drv", METAL1, lambda depth: (2.515, 3.0, 2.675, 3.6 + depth)),
-    "PRE_N_R to VSS": ("row_drv", METAL1, lambda depth: (0.475, 0.24 - depth, 0.635, 0.6)),
-    "RWL to VDDQ": ("puf_bit", METAL3, lambda depth: (1.0, 2.16 - depth, 1.24, 2.8)),
+    "RWL to VSS": ("udslice_row_drv", METAL1, lambda depth: (4.555, 0.24 - depth, 4.715, 0.6)),
+    "RWL to VDD": ("udslice_row_drv", METAL1, lambda depth: (4.555, 3.0, 4.715, 3.6 + depth)),
+    "EVAL_R to VDD": ("udslice_row_drv", METAL1, lambda depth: (2.515, 3.0, 2.675, 3.6 + depth)),
+    "PRE_N_R to VSS": ("udslice_row_drv", METAL1, lambda depth: (0.475, 0.24 - depth, 0.635, 0.6)),
+    "RWL to VDDQ": ("udslice_puf_bit", METAL3, lambda depth: (1.0, 2.16 - depth, 1.24, 2.8)),
 }
 
 
@@ -66,7 +66,7 @@ def test_built_slice_is_clean(gds, name):
 
 def stacked(gds, path, shapes=()):
     """Two row_drv rows in one hierarchical GDS, the upper one flipped so that they share the VDD rail."""
-    library = gdstk.read_gds(str(gds("row_drv")))
+    library = gdstk.read_gds(str(gds("udslice_row_drv")))
     (cell,) = library.top_level()
     pair = library.new_cell("pair")
     pair.add(gdstk.Reference(cell, (0, 0)), gdstk.Reference(cell, (0, 7.68), x_reflection=True))
@@ -137,7 +137,7 @@ def test_every_stub_is_reported(gds, tmp_path, order):
 
 # Run the row past the slice, so that an island beyond the rail's end stays apart from it
 def test_unlabelled_island(gds, tmp_path):
-    path = plant(gds("puf_bit"), tmp_path / "island.gds", [(METAL1, (4.2, -0.1, 4.5, 0.1))])
+    path = plant(gds("udslice_puf_bit"), tmp_path / "island.gds", [(METAL1, (4.2, -0.1, 4.5, 0.1))])
     (finding,) = checked(path, [RowSpan(0, 4.8, 0)])
     assert finding.net.startswith("unlabelled net at (")
     assert (finding.band, finding.place) == ("VSS rail band at y = 0 um", (4.2, -0.1, 4.5, 0.1))
@@ -146,8 +146,8 @@ def test_unlabelled_island(gds, tmp_path):
 # A wider rail band, given by the pitch, reaches puf_bit's RBL Metal1 at y = 0.46
 def test_pitch_sets_bands(gds):
     wide = dataclasses.replace(PITCH, rail_width=0.96)
-    findings = rails.check(gds("puf_bit"), rails.slice_rows(3.84), wide)
-    print("\n".join(rails.report(gds("puf_bit"), findings)))
+    findings = rails.check(gds("udslice_puf_bit"), rails.slice_rows(3.84), wide)
+    print("\n".join(rails.report(gds("udslice_puf_bit"), findings)))
     assert [(finding.net, finding.band, finding.place) for finding in findings] == [("RBL", "VSS rail band at y = 0 um", (2.18, 0.46, 3.38, 0.48))]
 
 
@@ -168,24 +168,24 @@ def test_folder(tmp_path):
 
 @pytest.mark.parametrize("kind", ["random", "truncated", "empty"])
 def test_garbled_file(gds, tmp_path, kind):
-    whole = gds("puf_bit").read_bytes()
+    whole = gds("udslice_puf_bit").read_bytes()
     path = tmp_path / "garbled.gds"
     path.write_bytes({"random": random.Random(7).randbytes(4096), "truncated": whole[:len(whole) // 2], "empty": b""}[kind])
     refused(path, rails.slice_rows(3.84), "garbled.gds: not a readable GDS file")
 
 
 def test_two_top_cells(gds, tmp_path):
-    refused(plant(gds("end_cap"), tmp_path / "two.gds", spare=True), rails.slice_rows(0.96), "two.gds: holds 2 top cells")
+    refused(plant(gds("udslice_end_cap"), tmp_path / "two.gds", spare=True), rails.slice_rows(0.96), "two.gds: holds 2 top cells")
 
 
 def test_no_rows(gds):
-    refused(gds("end_cap"), [], "end_cap.gds: no rows")
+    refused(gds("udslice_end_cap"), [], "udslice_end_cap.gds: no rows")
 
 
 def test_empty_row(gds):
-    refused(gds("end_cap"), [RowSpan(0.48, 0.48, 0.0)], "end_cap.gds: no Metal1 rail in the band at y = 0 um from x = 0.48 to 0.48 um")
+    refused(gds("udslice_end_cap"), [RowSpan(0.48, 0.48, 0.0)], "udslice_end_cap.gds: no Metal1 rail in the band at y = 0 um from x = 0.48 to 0.48 um")
 
 
 def test_row_without_rail(gds, tmp_path):
-    path = plant(gds("end_cap"), tmp_path / "bare.gds", drop=[(METAL1, (0.0, -0.24, 0.96, 0.24))])
+    path = plant(gds("udslice_end_cap"), tmp_path / "bare.gds", drop=[(METAL1, (0.0, -0.24, 0.96, 0.24))])
     refused(path, rails.slice_rows(0.96), "bare.gds: no Metal1 rail in the band at y = 0 um from x = 0 to 0.96 um")

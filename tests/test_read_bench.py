@@ -35,7 +35,7 @@ def corners():
 @pytest.fixture(scope="module")
 def netlists():
     """The netlists of signoff extract; make test extracts them first."""
-    for cell in ("puf_bit", "col_sense"):
+    for cell in ("udslice_puf_bit", "udslice_col_sense"):
         assert (EXTRACTED / f"{cell}.spice").is_file(), f"{EXTRACTED / cell}.spice is missing: run make extracted first"
     return EXTRACTED
 
@@ -105,12 +105,12 @@ def read_current(text, corner, folder):
     """
     vdd = corner.vdd
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PRE_N": "0", "EVAL": "0", "RWL": "vdd", "RBL": "rbl"}
-    path = folder / "puf_bit.spice"
+    path = folder / "udslice_puf_bit.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     lines = [f"* read stack at {corner.name}"] + spice.model_lines(text, corner)
     lines += [f".include {path}", f".temp {corner.temp:g}", engine.OPTIONS,
-              puf_study.instance("xbit", text, "puf_bit", nets), f"vvdd vdd 0 {spice.number(vdd)}",
+              puf_study.instance("xbit", text, "udslice_puf_bit", nets), f"vvdd vdd 0 {spice.number(vdd)}",
               f"vrbl rbl 0 {spice.number(vdd)}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vrbl {spice.number(vdd / 2)} {spice.number(vdd)} {spice.number(vdd / 60)}",
               "wrdata stack.txt i(vrbl)", ".endc", ".end"]
@@ -135,9 +135,9 @@ def rbl_capacitance(texts, corner, folder):
     lines += [f".temp {corner.temp:g}", engine.OPTIONS, f"vvdd vdd 0 {spice.number(vdd)}"]
     for number in range(read_bench.ROWS):
         nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PRE_N": "0", "EVAL": "0", "RWL": "0", "RBL": "rbl"}
-        lines.append(puf_study.instance(f"xbit{number}", texts["puf_bit"], "puf_bit", nets))
+        lines.append(puf_study.instance(f"xbit{number}", texts["udslice_puf_bit"], "udslice_puf_bit", nets))
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "RBL": "rbl", "PCH_N": "vdd", "SAE": "vdd", "Q": "q"}
-    lines.append(puf_study.instance("xsense", texts["col_sense"], "col_sense", nets))
+    lines.append(puf_study.instance("xsense", texts["udslice_col_sense"], "udslice_col_sense", nets))
     lines += [f"vrbl rbl 0 {spice.ramp([vdd, vdd, vdd / 2, vdd / 2], [0, 0.5e-9, 1.5e-9, 2e-9])}", ".tran 1p 2n",
               ".meas tran charge INTEG i(vrbl) FROM=0.4n TO=1.9n", ".end"]
     title = f"RBL capacitance at {corner.name}"
@@ -147,7 +147,7 @@ def rbl_capacitance(texts, corner, folder):
 def wires(texts):
     """Sum of the capacitors on RBL in the netlists of one column, in F."""
     total = 0.0
-    for cell, count in (("puf_bit", read_bench.ROWS), ("col_sense", 1)):
+    for cell, count in (("udslice_puf_bit", read_bench.ROWS), ("udslice_col_sense", 1)):
         for line in texts[cell].splitlines():
             fields = line.split()
             if len(fields) > 3 and fields[0][0] in "Cc" and "RBL" in fields[1:3]:
@@ -162,7 +162,7 @@ def wires(texts):
 def test_discharge_against_hand_calculation(rows, netlists, corners, tmp_path, name):
     corner = next(corner for corner in corners if corner.name == name)
     texts = read_bench.read_netlists(netlists)
-    current = read_current(texts["puf_bit"], corner, tmp_path / "stack")
+    current = read_current(texts["udslice_puf_bit"], corner, tmp_path / "stack")
     capacitance = rbl_capacitance(texts, corner, tmp_path / "capacitance")
     hand = capacitance * (corner.vdd / 2) / current
     (row,) = [row for row in rows if row.corner == name and row.bit == 1]
@@ -327,7 +327,7 @@ def stub_run(monkeypatch):
 
 
 def texts():
-    return {"puf_bit": (EXTRACTED / "puf_bit.spice").read_text(), "col_sense": ColSense().netlist().cdl()}
+    return {"udslice_puf_bit": (EXTRACTED / "udslice_puf_bit.spice").read_text(), "udslice_col_sense": ColSense().netlist().cdl()}
 
 
 # Refuse a run with no output, a garbled value and a missing vector
@@ -353,40 +353,40 @@ def test_missing_vector_fails(stub_run, tt, tmp_path):
 
 # Refuse a missing netlist, one without its cell and one with other ports
 def test_missing_netlist_fails(tmp_path):
-    shutil.copy(EXTRACTED / "puf_bit.spice", tmp_path / "puf_bit.spice")
-    with pytest.raises(UdsliceError, match="col_sense.spice: No such file"):
+    shutil.copy(EXTRACTED / "udslice_puf_bit.spice", tmp_path / "udslice_puf_bit.spice")
+    with pytest.raises(UdsliceError, match="udslice_col_sense.spice: No such file"):
         read_bench.read_netlists(tmp_path)
 
 
 def test_netlist_without_cell_fails(tmp_path):
-    shutil.copy(EXTRACTED / "puf_bit.spice", tmp_path / "puf_bit.spice")
-    shutil.copy(EXTRACTED / "puf_bit.spice", tmp_path / "col_sense.spice")
-    with pytest.raises(UdsliceError, match="col_sense.spice: the netlist holds no subcircuit col_sense"):
+    shutil.copy(EXTRACTED / "udslice_puf_bit.spice", tmp_path / "udslice_puf_bit.spice")
+    shutil.copy(EXTRACTED / "udslice_puf_bit.spice", tmp_path / "udslice_col_sense.spice")
+    with pytest.raises(UdsliceError, match="udslice_col_sense.spice: the netlist holds no subcircuit udslice_col_sense"):
         read_bench.read_netlists(tmp_path)
 
 
 @pytest.mark.parametrize("ports", ["VDD VSS VDDQ RBL PCH_N SAE", "VDD VSS VDDQ RBL PCH_N SAE Q Q"])
 def test_netlist_with_other_ports_fails(tmp_path, ports):
-    shutil.copy(EXTRACTED / "puf_bit.spice", tmp_path / "puf_bit.spice")
+    shutil.copy(EXTRACTED / "udslice_puf_bit.spice", tmp_path / "udslice_puf_bit.spice")
     text = ColSense().netlist().cdl().replace("VDD VSS VDDQ RBL PCH_N SAE Q\n", f"{ports}\n", 1)
-    (tmp_path / "col_sense.spice").write_text(text)
-    with pytest.raises(UdsliceError, match="col_sense.spice: ports .* of col_sense differ"):
+    (tmp_path / "udslice_col_sense.spice").write_text(text)
+    with pytest.raises(UdsliceError, match="udslice_col_sense.spice: ports .* of udslice_col_sense differ"):
         read_bench.read_netlists(tmp_path)
 
 
 # Rename a variant with its source on N1's gate, and refuse a netlist with a second .ends
 def test_variant_renames_cell():
-    text = (EXTRACTED / "puf_bit.spice").read_text()
+    text = (EXTRACTED / "udslice_puf_bit.spice").read_text()
     found = read_bench.variant(text, -0.02, "puf_bit_one")
-    assert spice.ports(found, "puf_bit_one") == spice.ports(text, "puf_bit")
+    assert spice.ports(found, "puf_bit_one") == spice.ports(text, "udslice_puf_bit")
     assert found.count("vswept qb_swept qb -0.02\n") == 1
     assert re.search(r"^\.ends puf_bit_one$", found, re.MULTILINE)
     with pytest.raises(UdsliceError):
-        spice.ports(found, "puf_bit")
+        spice.ports(found, "udslice_puf_bit")
 
 
 def test_variant_with_second_ends_fails():
-    text = (EXTRACTED / "puf_bit.spice").read_text() + ".subckt spare A\n.ends\n"
+    text = (EXTRACTED / "udslice_puf_bit.spice").read_text() + ".subckt spare A\n.ends\n"
     with pytest.raises(UdsliceError, match="1 .subckt and 2 .ends"):
         read_bench.variant(text, 0.02, "puf_bit_zero")
 
@@ -399,10 +399,10 @@ def test_deck_columns(tt, tmp_path):
         assert [fields[-1] for fields in bits] == [f"puf_bit_{held}"] * 4
         assert [fields[6] for fields in bits] == ["rwl", "0", "0", "0"]
         assert {fields[7] for fields in bits} == {f"rbl_{bit}"}
-        assert deck.count(f"xsense{bit} vdd 0 vdd rbl_{bit} pch_n sae q_{bit} col_sense\n") == 1
+        assert deck.count(f"xsense{bit} vdd 0 vdd rbl_{bit} pch_n sae q_{bit} udslice_col_sense\n") == 1
     assert ".ic v(q_0)=0 v(q_1)=1.2\n" in deck
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["col_sense.spice", "puf_bit_one.spice", "puf_bit_zero.spice"]
+    assert written == ["puf_bit_one.spice", "puf_bit_zero.spice", "udslice_col_sense.spice"]
 
 
 # Show a failed row in the report, and refuse a row of an unknown corner

@@ -35,17 +35,17 @@ def test_cdl_device_models(name):
 
 # row_drv netlist
 def test_row_drv_device_count():
-    assert len(device_lines("row_drv")) == 16
+    assert len(device_lines("udslice_row_drv")) == 16
 
 
 def test_row_drv_bulks():
-    for _, drain, gate, source, bulk, model, *_ in device_lines("row_drv"):
+    for _, drain, gate, source, bulk, model, *_ in device_lines("udslice_row_drv"):
         assert bulk == ("VDD" if model == "sg13_lv_pmos" else "VSS")
 
 
 def test_row_drv_pre_n_r_pulls_up_to_vddq():
-    sources = {name: source for name, drain, gate, source, bulk, model, *_ in device_lines("row_drv") if model == "sg13_lv_pmos"}
-    pull_ups = {name for name, drain, *_ in device_lines("row_drv") if drain == "PRE_N_R" and name in sources}
+    sources = {name: source for name, drain, gate, source, bulk, model, *_ in device_lines("udslice_row_drv") if model == "sg13_lv_pmos"}
+    pull_ups = {name for name, drain, *_ in device_lines("udslice_row_drv") if drain == "PRE_N_R" and name in sources}
     assert pull_ups == {"MPPS", "MPPP"}
     assert all(sources[name] == "VDDQ" for name in pull_ups)
     assert all(source == "VDD" for name, source in sources.items() if name not in pull_ups)
@@ -91,7 +91,7 @@ def test_vddq_strap(name):
 
 
 def test_row_drv_channels():
-    part = SLICES["row_drv"]().draw()
+    part = SLICES["udslice_row_drv"]().draw()
     channels = region(part.on("GatPoly")) & region(part.on("Activ"))
     assert channels.count() == 16
     assert (channels & region(part.on("NWell"))).count() == 8

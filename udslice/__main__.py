@@ -17,7 +17,7 @@ from .errors import UdsliceError
 from .geometry import write_gds
 from .netlist import write_cdl
 from .primitives import build as primitive
-from .slices import SLICES
+from .slices import SLICES, cell_names
 
 GENERATOR = "python -m udslice"
 
@@ -25,9 +25,7 @@ GENERATOR = "python -m udslice"
 def build(out, names):
     """GDS, CDL and LEF of each slice under out."""
     pitch.check()
-    unknown = [name for name in names if name not in SLICES]
-    if unknown:
-        raise UdsliceError(f"unknown slice {', '.join(unknown)}; the slices are {', '.join(SLICES)}")
+    names = cell_names(names)
     lef.write_site(out / "lef" / f"{lef.SITE}.lef", GENERATOR)
     for name in names or SLICES:
         started = time.monotonic()
@@ -70,7 +68,7 @@ def rail_check(arguments):
 
 
 def characterise(arguments):
-    names = arguments.cells or list(SLICES)
+    names = cell_names(arguments.cells) or list(SLICES)
     corners = spice.corners(arguments.limits)
     if arguments.corners:
         wanted = arguments.corners.split(",")
@@ -88,9 +86,7 @@ def verilog(arguments):
     except OSError as error:
         raise UdsliceError(f"{arguments.lib}: {error.strerror}") from None
     cells = {group["args"][0]: group for group in library["groups"] if group["name"] == "cell"}
-    for name in arguments.cells or list(SLICES):
-        if name not in SLICES:
-            raise UdsliceError(f"unknown slice {name}")
+    for name in cell_names(arguments.cells) or list(SLICES):
         ports = SLICES[name]().netlist().ports
         if SLICES[name].latch:
             if name not in cells:
@@ -124,7 +120,7 @@ def between(arguments):
              "against the table interpolated bilinearly, allowed 5% or 2 ps.", "",
              "| Cell | Table | Points | Worst error | Where (slew ns, load pF) | Outside |", "|---|---|---|---|---|---|"]
     failed = 0
-    for name in arguments.cells:
+    for name in cell_names(arguments.cells):
         cell = describe(name, arguments.netlists / f"{name}.spice")
         rows = between_check.check(cell, corners[0], text, arguments.out, jobs)
         for table in between_check.TIMING_TABLES:
@@ -175,8 +171,8 @@ def route(arguments):
 def puf_report(arguments):
     """Offset, idle and power-up currents of the extracted puf_bit, as a Markdown report."""
     started = time.monotonic()
-    bit = puf_study.read_netlist(arguments.netlists / "puf_bit.spice", "puf_bit")
-    drv = puf_study.read_netlist(arguments.netlists / "row_drv.spice", "row_drv")
+    bit = puf_study.read_netlist(arguments.netlists / "udslice_puf_bit.spice", "udslice_puf_bit")
+    drv = puf_study.read_netlist(arguments.netlists / "udslice_row_drv.spice", "udslice_row_drv")
     corners = spice.corners(arguments.limits)
     folder = arguments.out
     rows = {}

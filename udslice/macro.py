@@ -94,8 +94,8 @@ class Macro:
     # Floorplan
     def _columns(self):
         """x of every bit column, the taps among them, the row's end and the supply column."""
-        cap, tap, bit = self.pieces["end_cap"].width, self.pieces["guard_tap"].width, self.pieces["puf_bit"].width
-        lead = self.pieces["row_drv"].width
+        cap, tap, bit = self.pieces["udslice_end_cap"].width, self.pieces["udslice_guard_tap"].width, self.pieces["udslice_puf_bit"].width
+        lead = self.pieces["udslice_row_drv"].width
         if abs(lead / tap - round(lead / tap)) > 1e-6:
             raise UdsliceError(f"row_drv's width {lead:g} um is no whole number of guard_tap widths; the sense row cannot fill under it")
         self.x_drv = snap(self.x_rows + cap)
@@ -112,7 +112,7 @@ class Macro:
 
     def placements(self):
         """Every slice of the macro with its place, flip and the net on each port."""
-        tap = self.pieces["guard_tap"].width
+        tap = self.pieces["udslice_guard_tap"].width
         found = []
 
         def put(name, cell, x, row, nets):
@@ -122,32 +122,32 @@ class Macro:
 
         for row in self.stack:
             tag = f"{row.kind}{row.index}"
-            put(f"cap_{tag}_left", "end_cap", self.x_rows, row, {})
-            put(f"cap_{tag}_right", "end_cap", self.x_end_tap + tap, row, {})
+            put(f"cap_{tag}_left", "udslice_end_cap", self.x_rows, row, {})
+            put(f"cap_{tag}_right", "udslice_end_cap", self.x_end_tap + tap, row, {})
             if row.kind == "ring":
                 count = round((self.x_end_tap - self.x_drv) / tap) + 1
                 for step in range(count):
-                    put(f"tap_{tag}_{step}", "guard_tap", self.x_drv + step * tap, row, {})
+                    put(f"tap_{tag}_{step}", "udslice_guard_tap", self.x_drv + step * tap, row, {})
                 continue
             if row.kind == "sense":
                 for step in range(round((self.x_bits - self.x_drv) / tap)):
-                    put(f"tap_{tag}_lead{step}", "guard_tap", self.x_drv + step * tap, row, {})
+                    put(f"tap_{tag}_lead{step}", "udslice_guard_tap", self.x_drv + step * tap, row, {})
             else:
                 r = row.index
-                put(f"drv_{r}", "row_drv", self.x_drv, row,
+                put(f"drv_{r}", "udslice_row_drv", self.x_drv, row,
                     {"SEL": f"SEL[{r}]", "PRE": "PRE", "EVAL": "EVAL", "RD": "RD",
                      "PRE_N_R": f"pre_n_{r}", "EVAL_R": f"eval_{r}", "RWL": f"rwl_{r}"})
-                put(f"tap_{tag}_lead", "guard_tap", self.x_bits - tap, row, {})
+                put(f"tap_{tag}_lead", "udslice_guard_tap", self.x_bits - tap, row, {})
             for step, x in enumerate(self.inner_taps):
-                put(f"tap_{tag}_{step}", "guard_tap", x, row, {})
-            put(f"tap_{tag}_end", "guard_tap", self.x_end_tap, row, {})
+                put(f"tap_{tag}_{step}", "udslice_guard_tap", x, row, {})
+            put(f"tap_{tag}_end", "udslice_guard_tap", self.x_end_tap, row, {})
             for column, x in enumerate(self.bit_x):
                 if row.kind == "sense":
-                    put(f"sense_{column}", "col_sense", x, row,
+                    put(f"sense_{column}", "udslice_col_sense", x, row,
                         {"RBL": f"rbl_{column}", "PCH_N": "PCH_N", "SAE": "SAE", "Q": f"Q[{column}]"})
                 else:
                     r = row.index
-                    put(f"bit_{r}_{column}", "puf_bit", x, row,
+                    put(f"bit_{r}_{column}", "udslice_puf_bit", x, row,
                         {"PRE_N": f"pre_n_{r}", "EVAL": f"eval_{r}", "RWL": f"rwl_{r}", "RBL": f"rbl_{column}"})
         return found
 
@@ -226,7 +226,7 @@ class Macro:
         return problems
 
     def _q_pin(self):
-        return next(pin for pin in self.pieces["col_sense"].pins() if pin.name == "Q").shapes[0]
+        return next(pin for pin in self.pieces["udslice_col_sense"].pins() if pin.name == "Q").shapes[0]
 
     # Drawing
     def top_part(self):
@@ -253,7 +253,7 @@ class Macro:
 
     def _draw_rows(self, part):
         """Row lines across the taps, SAE and PCH_N from the channel, and Q down to the channel."""
-        tap, overlap = self.pieces["guard_tap"].width, self.pitch.row_width
+        tap, overlap = self.pieces["udslice_guard_tap"].width, self.pitch.row_width
         for row in self.stack:
             if row.kind == "ring":
                 continue
@@ -276,7 +276,7 @@ class Macro:
     def _stub_end(self, track):
         """Right end of row_drv's output on a row track."""
         y = self.pitch.track(track)
-        ends = [shape.x1 for pin in self.pieces["row_drv"].pins() if pin.layer == "Metal3" and pin.name != "VDDQ"
+        ends = [shape.x1 for pin in self.pieces["udslice_row_drv"].pins() if pin.layer == "Metal3" and pin.name != "VDDQ"
                 for shape in pin.shapes if abs(shape.cy - y) < 1e-6]
         if not ends:
             raise UdsliceError(f"row_drv has no output on the {track} track")
@@ -284,7 +284,7 @@ class Macro:
 
     def _draw_branches(self, part):
         """Metal3 from the left channel to each row_drv input, with a Via2 and, where needed, more Metal2 on the pin."""
-        pins = {pin.name: pin.shapes[0] for pin in self.pieces["row_drv"].pins()}
+        pins = {pin.name: pin.shapes[0] for pin in self.pieces["udslice_row_drv"].pins()}
         cut = rule("Vn.a") / 2
         self.check_access()
         for row in self._bit_rows():
@@ -298,7 +298,7 @@ class Macro:
     def _access(self, port, level):
         """The Metal3 branch and the Metal2 on the pin of one row_drv input, in the row's own coordinates;
         the branch starts left of row_drv, where the tiler carries it on from the channel."""
-        shape = next(pin for pin in self.pieces["row_drv"].pins() if pin.name == port).shapes[0]
+        shape = next(pin for pin in self.pieces["udslice_row_drv"].pins() if pin.name == port).shapes[0]
         half, reach, cut = router.wire_width() / 2, router.end_reach(), rule("Vn.a") / 2
         branch = box(-1.0, level - half, shape.cx + reach, level + half)
         extension = box(shape.x0, min(shape.y0, level - cut - rule("Vn.c1")), shape.x1, max(shape.y1, level + cut + rule("Vn.c1")))
@@ -306,7 +306,7 @@ class Macro:
 
     def check_access(self):
         """Raise where a branch comes within Mn.b of row_drv's own metal, the strap, another branch, or a flipped neighbour's."""
-        driver = self.pieces["row_drv"]
+        driver = self.pieces["udslice_row_drv"]
         height, space = self.pitch.height, rule("Mn.b")
         own = [(pin.layer, one, pin.name) for pin in driver.pins() for one in pin.shapes]
         own += [(layer, one, "an inner wire") for layer, one in driver.obstructions()]
@@ -345,7 +345,7 @@ class Macro:
                 part.rect(layer, x + dx - cut, y - cut, x + dx + cut, y + cut)
 
         # VDDQ over the left end caps
-        centre = snap(self.x_rows + self.pieces["end_cap"].width / 2)
+        centre = snap(self.x_rows + self.pieces["udslice_end_cap"].width / 2)
         part.rect("Metal4", centre - STRIPE_WIDTH / 2, straps[0] - self.pitch.strap_width / 2,
                   centre + STRIPE_WIDTH / 2, straps[-1] + self.pitch.strap_width / 2)
         for y in straps:

@@ -82,7 +82,7 @@ def resolve(text, corner, folder, volts=0.0):
     title = f"resolve at {corner.name} with {volts * 1e3:.4f} mV on N1's gate"
     lines = _header(title, [gate_source(text, volts)], corner, folder)
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PRE_N": "pre_n", "EVAL": "eval", "RWL": "0", "RBL": "vdd"}
-    lines += [instance("xdut", text, "puf_bit", nets), f"vvdd vdd 0 {spice.number(vdd)}",
+    lines += [instance("xdut", text, "udslice_puf_bit", nets), f"vvdd vdd 0 {spice.number(vdd)}",
               f"vpre pre_n 0 {spice.ramp([0, 0, vdd], [0, PRE_RISE, PRE_RISE + EDGE])}",
               f"veval eval 0 {spice.ramp([0, 0, vdd], [0, EVAL_RISE, EVAL_RISE + EDGE])}",
               f".tran 5p {spice.number(STOP)}",
@@ -115,9 +115,9 @@ def offset(text, corner, folder, bound=0.1, steps=16):
 def _row(bit, row_drv, corner, folder, title, supplies, extra):
     """Deck lines of one row_drv driving one puf_bit; the bit has its own VDD, VDDQ and RBL sources."""
     lines = _header(title, [bit, row_drv], corner, folder)
-    lines.append(instance("xdrv", row_drv, "row_drv", {"VDD": "drv_vdd", "VSS": "0", "VDDQ": "drv_vddq", "SEL": "0", "PRE": "0",
+    lines.append(instance("xdrv", row_drv, "udslice_row_drv", {"VDD": "drv_vdd", "VSS": "0", "VDDQ": "drv_vddq", "SEL": "0", "PRE": "0",
                                                         "EVAL": "0", "RD": "0", "PRE_N_R": "pre_n", "EVAL_R": "eval", "RWL": "rwl"}))
-    lines.append(instance("xbit", bit, "puf_bit", {"VDD": "bit_vdd", "VSS": "0", "VDDQ": "bit_vddq", "PRE_N": "pre_n",
+    lines.append(instance("xbit", bit, "udslice_puf_bit", {"VDD": "bit_vdd", "VSS": "0", "VDDQ": "bit_vddq", "PRE_N": "pre_n",
                                                    "EVAL": "eval", "RWL": "rwl", "RBL": "rbl"}))
     for node, source in supplies.items():
         lines.append(f"v{node} {node} 0 {source}")

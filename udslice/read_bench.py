@@ -12,8 +12,8 @@ from .errors import UdsliceError
 
 COMMAND = "python -m udslice read-bench"
 ROWS = 4
-PORTS = {"puf_bit": {"VDD", "VSS", "VDDQ", "PRE_N", "EVAL", "RWL", "RBL"},
-         "col_sense": {"VDD", "VSS", "VDDQ", "RBL", "PCH_N", "SAE", "Q"}}
+PORTS = {"udslice_puf_bit": {"VDD", "VSS", "VDDQ", "PRE_N", "EVAL", "RWL", "RBL"},
+         "udslice_col_sense": {"VDD", "VSS", "VDDQ", "RBL", "PCH_N", "SAE", "Q"}}
 
 # Set each bit with 20 mV in series with N1's gate, negative for 1. That is about one sigma of a latch NMOS in the
 # kit's mismatch model (19.7 mV at 0.30 by 0.13 um) and about 40 times the built-in offset of reports/puf_bit.md,
@@ -71,17 +71,17 @@ def _read(path, cell):
 
 
 def read_netlists(folder):
-    """The texts of puf_bit.spice and col_sense.spice in folder."""
+    """The texts of udslice_puf_bit.spice and udslice_col_sense.spice in folder."""
     folder = pathlib.Path(folder)
-    return {cell: _read(folder / f"{cell}.spice", cell) for cell in ("puf_bit", "col_sense")}
+    return {cell: _read(folder / f"{cell}.spice", cell) for cell in ("udslice_puf_bit", "udslice_col_sense")}
 
 
 def variant(text, volts, name):
     """puf_bit with volts in series with N1's gate, renamed to name so that both variants fit in one deck."""
     edited = puf_study.gate_source(text, volts)
     flags = re.IGNORECASE | re.MULTILINE
-    edited, heads = re.subn(r"^(\.subckt\s+)puf_bit(?=\s)", rf"\g<1>{name}", edited, flags=flags)
-    edited, tails = re.subn(r"^(\.ends)([ \t]+puf_bit)?[ \t]*$", rf"\g<1> {name}", edited, flags=flags)
+    edited, heads = re.subn(r"^(\.subckt\s+)udslice_puf_bit(?=\s)", rf"\g<1>{name}", edited, flags=flags)
+    edited, tails = re.subn(r"^(\.ends)([ \t]+udslice_puf_bit)?[ \t]*$", rf"\g<1> {name}", edited, flags=flags)
     if heads != 1 or tails != 1:
         raise UdsliceError(f"the puf_bit netlist has {heads} .subckt and {tails} .ends lines, "
                            f"and the bench needs one of each")
@@ -130,10 +130,10 @@ def deck(texts, corner, folder):
     vdd = corner.vdd
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bit_text = texts["puf_bit"]
+    bit_text = texts["udslice_puf_bit"]
     names = ("puf_bit_zero", "puf_bit_one")
     cells = {names[bit]: variant(bit_text, -OFFSET if bit else OFFSET, names[bit]) for bit in (0, 1)}
-    included = dict(cells, col_sense=texts["col_sense"])
+    included = dict(cells, udslice_col_sense=texts["udslice_col_sense"])
 
     # Include both variants and col_sense
     paths = []
@@ -156,7 +156,7 @@ def deck(texts, corner, folder):
             lines.append(puf_study.instance(f"xbit{bit}_{row}", cells[names[bit]], names[bit], nets))
         nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "RBL": f"rbl_{bit}", "PCH_N": "pch_n", "SAE": "sae",
                 "Q": f"q_{bit}"}
-        lines.append(puf_study.instance(f"xsense{bit}", texts["col_sense"], "col_sense", nets))
+        lines.append(puf_study.instance(f"xsense{bit}", texts["udslice_col_sense"], "udslice_col_sense", nets))
 
     # Start Q opposite to the level it must capture, so that col_sense switches and kicks RBL, which droops RBL
     # more and slows its discharge
@@ -292,7 +292,7 @@ def simulate(task, folder, usage=None):
 
 
 def run(netlists, corners, out, jobs):
-    """Read both bit values at every corner from puf_bit.spice and col_sense.spice in the folder netlists.
+    """Read both bit values at every corner from udslice_puf_bit.spice and udslice_col_sense.spice in the folder netlists.
 
     Returns the Read rows in corner order, bit 0 first.
     """

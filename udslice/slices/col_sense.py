@@ -18,7 +18,7 @@ TRIMS = {"xn_via": 0.02, "xn_upper": 0.23, "clock_via": 0.065, "clock_pad": 0.07
 
 
 class ColSense(Slice):
-    name = "col_sense"
+    name = "udslice_col_sense"
     units = 8
     lef_class = "CORE"
 

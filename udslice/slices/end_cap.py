@@ -5,7 +5,7 @@ from .base import Slice
 
 
 class EndCap(Slice):
-    name = "end_cap"
+    name = "udslice_end_cap"
     units = 2
     lef_class = "ENDCAP PRE"
 

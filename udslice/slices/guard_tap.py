@@ -11,7 +11,7 @@ TIE = {"width": 1.14, "length": 0.48, "rows": 3, "cols": 1}
 
 
 class GuardTap(Slice):
-    name = "guard_tap"
+    name = "udslice_guard_tap"
     units = 2
     lef_class = "CORE WELLTAP"
 

@@ -22,7 +22,7 @@ MIRRORED = {"q": "qb", "qb": "q", "d1": "r1", "r1": "d1", "X": "RBL"}
 
 
 class PufBit(Slice):
-    name = "puf_bit"
+    name = "udslice_puf_bit"
     units = 8
     lef_class = "CORE"
     idle = {"PRE_N": 1, "EVAL": 0, "RWL": 0}

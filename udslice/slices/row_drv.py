@@ -12,7 +12,7 @@ SIZES = {"nmos": 0.70, "pmos": 0.70, "length": 0.13}
 
 
 class RowDrv(Slice):
-    name = "row_drv"
+    name = "udslice_row_drv"
     units = 14
     lef_class = "CORE"
     functions = {"PRE_N_R": "!(SEL & PRE)", "EVAL_R": "SEL & EVAL", "RWL": "SEL & RD"}

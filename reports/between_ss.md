@@ -5,7 +5,7 @@ against the table interpolated bilinearly, allowed 5% or 2 ps.
 
 | Cell | Table | Points | Worst error | Where (slew ns, load pF) | Outside |
 |---|---|---|---|---|---|
-| row_drv | cell_rise | 1176 | 3.09% (16.16 ps) | 1.2, 0.0095 | 0 |
-| row_drv | rise_transition | 1176 | 2.75% (1.41 ps) | 0.0725, 0.00085 | 0 |
-| row_drv | cell_fall | 1176 | 3.09% (14.34 ps) | 1.2, 0.0095 | 0 |
-| row_drv | fall_transition | 1176 | 2.86% (1.46 ps) | 0.0725, 0.00085 | 0 |
+| udslice_row_drv | cell_rise | 1176 | 3.09% (16.16 ps) | 1.2, 0.0095 | 0 |
+| udslice_row_drv | rise_transition | 1176 | 2.75% (1.41 ps) | 0.0725, 0.00085 | 0 |
+| udslice_row_drv | cell_fall | 1176 | 3.09% (14.34 ps) | 1.2, 0.0095 | 0 |
+| udslice_row_drv | fall_transition | 1176 | 2.86% (1.46 ps) | 0.0725, 0.00085 | 0 |

@@ -5,7 +5,7 @@ against the table interpolated bilinearly, allowed 5% or 2 ps.
 
 | Cell | Table | Points | Worst error | Where (slew ns, load pF) | Outside |
 |---|---|---|---|---|---|
-| row_drv | cell_rise | 1176 | 3.26% (22.39 ps) | 1.2, 0.044 | 0 |
-| row_drv | rise_transition | 1176 | 2.86% (10.18 ps) | 0.6, 0.044 | 0 |
-| row_drv | cell_fall | 1176 | 3.23% (20.47 ps) | 1.2, 0.044 | 0 |
-| row_drv | fall_transition | 1176 | 2.73% (0.99 ps) | 0.0725, 0.00085 | 0 |
+| udslice_row_drv | cell_rise | 1176 | 3.26% (22.39 ps) | 1.2, 0.044 | 0 |
+| udslice_row_drv | rise_transition | 1176 | 2.86% (10.18 ps) | 0.6, 0.044 | 0 |
+| udslice_row_drv | cell_fall | 1176 | 3.23% (20.47 ps) | 1.2, 0.044 | 0 |
+| udslice_row_drv | fall_transition | 1176 | 2.73% (0.99 ps) | 0.0725, 0.00085 | 0 |

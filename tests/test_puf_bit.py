@@ -57,18 +57,18 @@ def mirrored(shape, width):
 
 def exceptions(piece):
     """Places per layer where the halves may differ, each with its mirror image."""
-    p = piece._plan()
-    axis, twist, half_contact = p["axis"], p["twist"], rule("Cnt.a") / 2
+    plan = piece._plan()
+    axis, twist, half_contact = plan.axis, plan.twist, rule("Cnt.a") / 2
     cap = rule("V1.a") / 2 + rule("Mn.c1")
-    crossing = box(axis - twist - p["head"] / 2, p["bar_low"] - rule("M1.a") / 2,
-                   axis + twist + p["head"] / 2, p["bar_high"] + p["head"] / 2)
-    x, y = p["rbl_via"]
+    crossing = box(axis - twist - plan.head / 2, plan.bar_low - rule("M1.a") / 2,
+                   axis + twist + plan.head / 2, plan.bar_high + plan.head / 2)
+    x, y = plan.rbl_via
     rbl = box(axis, y - cap, x + rule("V1.a") / 2 + rule("V1.c1"), y + cap)
-    tie = box(p["x_column"] - half_contact, piece.pitch.rail_width / 2,
-              p["x_column"] + half_contact, p["read_contact"] - half_contact)
+    tie = box(plan.x_column - half_contact, piece.pitch.rail_width / 2,
+              plan.x_column + half_contact, plan.read_contact - half_contact)
 
     # EVAL's jumper reaches down from its Via1 only as far as Mn.d needs, with the generator's 10 nm margin
-    jumper, top = p["jumpers"]["EVAL"], p["eval_via"] + cap
+    jumper, top = plan.jumpers["EVAL"], plan.eval_via + cap
     stack = box(jumper - rule("Mn.a") / 2, top - rule("Mn.d") / rule("Mn.a") - 0.01, jumper + rule("Mn.a") / 2, top)
     places = {"GatPoly": [crossing], "Cont": [crossing], "Metal1": [crossing, rbl, tie],
               "Via1": [rbl, stack], "Metal2": [rbl, stack], "Via2": [stack]}
@@ -149,7 +149,7 @@ def test_latch_channel_widths(monkeypatch, left):
     monkeypatch.setitem(SIZES, "inverter_q", {"nmos": left, "pmos": 0.30})
     piece = PufBit()
     part, plan = piece.draw(), piece._plan()
-    x, y = plan["latch"] + plan["length"] / 2, plan["latch_y"] + 0.01
+    x, y = plan.latch + plan.length / 2, plan.latch_y + 0.01
     (first_length, first), (second_length, second) = channel_at(part, x, y), channel_at(part, piece.width - x, y)
     print(f"puf_bit: N1 channel {first:g} um, N2 channel {second:g} um")
     assert first == pytest.approx(left)
@@ -180,9 +180,9 @@ def test_twin_nets_match(layer):
 def test_symmetry_check_catches_a_shift(monkeypatch):
     original = PufBit._half
 
-    def shifted(self, sizes, left_only=True):
-        shapes = original(self, sizes, left_only)
-        if left_only:
+    def shifted(self, sizes, with_eval_stack):
+        shapes = original(self, sizes, with_eval_stack)
+        if with_eval_stack:
             index = next(index for index, (layer, _, net) in enumerate(shapes) if layer == "Metal1" and net == "q")
             layer, shape, net = shapes[index]
             shapes[index] = (layer, shape.moved(dx=-0.05), net)
@@ -235,7 +235,7 @@ def test_fault_size_fits(monkeypatch):
     monkeypatch.setitem(SIZES, "inverter_q", {"nmos": 0.45, "pmos": 0.30})
     piece = PufBit()
     part = piece.draw()
-    assert piece._plan()["latch_y"] + 0.45 <= piece.pitch.nmos_top + 1e-9
+    assert piece._plan().latch_y + 0.45 <= piece.pitch.nmos_top + 1e-9
     assert channels(part).count() == 11
 
 
@@ -251,7 +251,7 @@ def test_pins():
     assert pins["RBL"].layer == "Metal2"
     assert column.cx == pytest.approx(1.92) and column.width == pytest.approx(0.24)
     assert (column.y0, column.y1) == (0, pitch.height)
-    x, y = piece._plan()["rbl_via"]
+    x, y = piece._plan().rbl_via
     assert tab.x0 <= column.cx and tab.x0 < x - rule("V1.a") / 2 and x + rule("V1.a") / 2 < tab.x1
     assert tab.y0 < y < tab.y1
 
@@ -269,3 +269,12 @@ def test_pins():
             assert outline.x0 <= shape.x0 and shape.x1 <= outline.x1 and outline.y0 <= shape.y0 and shape.y1 <= outline.y1
     assert pins["VSS"].shapes[0].cy == pytest.approx(0) and pins["VDD"].shapes[0].cy == pytest.approx(pitch.height)
     print(f"puf_bit: pins {' '.join(pins)} placed")
+
+
+# Refuse a misspelt or changed field of the plan
+def test_plan_refuses_unknown_and_changed_fields():
+    plan = PufBit()._plan()
+    with pytest.raises(AttributeError):
+        plan.latchy
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        plan.latch = 0.0

@@ -1,5 +1,7 @@
 # puf_bit slice
 
+import dataclasses
+
 from ..errors import UdsliceError
 from ..geometry import box, snap
 from ..netlist import Mos, Subckt
@@ -17,8 +19,38 @@ SIZES = {
     "length": 0.13,
 }
 
-# The left half holds Q's inverter and the dummy stack; the right half is its mirror image with these nets
+# Rename nets in the mirrored half
 MIRRORED = {"q": "qb", "qb": "q", "d1": "r1", "r1": "d1", "X": "RBL"}
+
+
+@dataclasses.dataclass(frozen=True)
+class BitPlan:
+    axis: float
+    length: float
+    head: float
+    eval_x: float
+    latch: float
+    q_column: float
+    dummy_word: float
+    x_column: float
+    precharge: float
+    vddq_column: float
+    jumpers: dict
+    read_y: float
+    read_contact: float
+    rbl_via: tuple
+    word_head: float
+    word_via: float
+    eval_head: float
+    eval_via: float
+    latch_y: float
+    twist: float
+    bar_low: float
+    bar_high: float
+    jumper_y: float
+    pmos_y: float
+    precharge_head: float
+    vddq_bar: float
 
 
 class PufBit(Slice):
@@ -29,111 +61,120 @@ class PufBit(Slice):
     held = {"RBL": 1}
     input_supplies = {"PRE_N": "VDDQ"}
 
-    # Netlist description
+    # Describe the netlist
     def netlist(self):
         length = SIZES["length"]
         left, right = SIZES["inverter_q"], SIZES["inverter_qb"]
         devices = [
-            # Cross-coupled latch on VDDQ, bodies on VDD
+            # Cross-couple latch, bodies on VDD
             Mos("P1", "pmos", "q", "qb", "VDDQ", "VDD", left["pmos"], length),
             Mos("N1", "nmos", "q", "qb", "f", "VSS", left["nmos"], length),
             Mos("P2", "pmos", "qb", "q", "VDDQ", "VDD", right["pmos"], length),
             Mos("N2", "nmos", "qb", "q", "f", "VSS", right["nmos"], length),
-            # Precharge of both nodes while PRE_N is low, and one foot switch under both latch NMOS
+
+            # Precharge both nodes, share one foot
             Mos("PQ", "pmos", "q", "PRE_N", "VDDQ", "VDD", SIZES["precharge"], length),
             Mos("PQB", "pmos", "qb", "PRE_N", "VDDQ", "VDD", SIZES["precharge"], length),
             Mos("F", "nmos", "f", "EVAL", "VSS", "VSS", SIZES["foot"], length),
-            # Read port: RBL falls while RWL is high and Q is 1
+
+            # Read Q onto RBL
             Mos("R1", "nmos", "RBL", "RWL", "r1", "VSS", SIZES["read"], length),
             Mos("R2", "nmos", "r1", "q", "VSS", "VSS", SIZES["read"], length),
-            # Matched dummy read stack on QB, its drain tied off to VSS
+
+            # Match the read stack on QB
             Mos("D1", "nmos", "VSS", "RWL", "d1", "VSS", SIZES["read"], length),
             Mos("D2", "nmos", "d1", "qb", "VSS", "VSS", SIZES["read"], length),
         ]
         return Subckt(self.name, ["VDD", "VSS", "VDDQ", "PRE_N", "EVAL", "RWL", "RBL"], devices)
 
-    # Floor plan
+    # Plan the floor
     def _plan(self):
-        """Every coordinate of the drawing, from the rule table and the pitch, as one table."""
         pitch = self.pitch
         length = SIZES["length"]
         contact, to_gate, in_activ, end = rule("Cnt.a"), rule("Cnt.f"), rule("Cnt.c"), rule("M1.c1")
         head = contact + 2 * rule("Cnt.d")
         pad, pad_end = rule("V1.a") / 2 + rule("V1.c"), rule("V1.a") / 2 + rule("V1.c1")
         axis = self.width / 2
-        plan = {"axis": axis, "length": length, "head": head}
         if abs(axis - pitch.column_x) > 1e-9:
             raise UdsliceError(f"{self.name}: the column line at x = {pitch.column_x:g} um is off the centre line at x = {axis:g} um")
 
-        # Gate columns of the left half. The foot is one device on the centre line with a horizontal gate; the EVAL
-        # head sits Gat.d beside its Activ and Gat.b beside the latch gate.
-        plan["eval_x"] = snap(axis - SIZES["foot"] / 2 - rule("Gat.d") - head / 2)
-        plan["latch"] = snap(plan["eval_x"] - head / 2 - rule("Gat.b") - length)
-        plan["q_column"] = snap(plan["latch"] - to_gate - contact / 2)
-        plan["dummy_word"] = snap(plan["latch"] - rule("Gat.b") - length)
-        plan["x_column"] = snap(plan["dummy_word"] - to_gate - contact / 2)
-        plan["precharge"] = snap(plan["q_column"] - contact / 2 - to_gate - length)
-        plan["vddq_column"] = snap(plan["precharge"] - to_gate - contact / 2)
-        if plan["vddq_column"] - contact / 2 - in_activ < rule("Act.b") / 2 - 1e-9:
+        # Place the left gate columns
+        # The foot is a single device on the centre line with a horizontal gate, and the EVAL head is placed
+        # Gat.d beside its Activ and Gat.b beside the latch gate.
+        eval_x = snap(axis - SIZES["foot"] / 2 - rule("Gat.d") - head / 2)
+        latch = snap(eval_x - head / 2 - rule("Gat.b") - length)
+        q_column = snap(latch - to_gate - contact / 2)
+        dummy_word = snap(latch - rule("Gat.b") - length)
+        x_column = snap(dummy_word - to_gate - contact / 2)
+        precharge = snap(q_column - contact / 2 - to_gate - length)
+        vddq_column = snap(precharge - to_gate - contact / 2)
+        if vddq_column - contact / 2 - in_activ < rule("Act.b") / 2 - 1e-9:
             raise UdsliceError(f"{self.name}: {self.units} grid units are too narrow for its columns")
 
-        # Metal2 jumpers: EVAL Mn.b clear of RBL, RWL one Via1 landing and M1.b clear of EVAL's, the rest at Metal2 pitch
-        m2_pitch = rule("Mn.a") + rule("Mn.b")
-        eval_x = snap(pitch.column_x - pitch.column_width / 2 - rule("Mn.b") - rule("Mn.a") / 2)
-        rwl_x = snap(eval_x - pad - rule("M1.b") - pad_end - 0.02)
-        plan["jumpers"] = {"EVAL": eval_x, "RWL": rwl_x, "VDDQ": snap(rwl_x - m2_pitch), "PRE_N": snap(rwl_x - 2 * m2_pitch)}
-        if plan["jumpers"]["PRE_N"] - rule("Mn.a") / 2 < rule("Mn.b") / 2 - 1e-9:
+        # Place Metal2 jumpers beside RBL
+        metal2_pitch = rule("Mn.a") + rule("Mn.b")
+        eval_jumper = snap(pitch.column_x - pitch.column_width / 2 - rule("Mn.b") - rule("Mn.a") / 2)
+        # Move RWL's jumper a further 0.02 um left to keep its Via1 landing 0.20 um from EVAL's head Metal1,
+        # which is 0.02 um more than M1.b.
+        rwl_jumper = snap(eval_jumper - pad - rule("M1.b") - pad_end - 0.02)
+        jumpers = {"EVAL": eval_jumper, "RWL": rwl_jumper, "VDDQ": snap(rwl_jumper - metal2_pitch),
+                   "PRE_N": snap(rwl_jumper - 2 * metal2_pitch)}
+        if jumpers["PRE_N"] - rule("Mn.a") / 2 < rule("Mn.b") / 2 - 1e-9:
             raise UdsliceError(f"{self.name}: the Metal2 jumpers do not fit beside RBL")
 
-        # Read row: the Metal1 bars of X and RBL at its contacts keep M1.e from the wide VSS rail
+        # Clear the VSS rail by M1.e
         rail_top = pitch.rail_width / 2
-        plan["read_y"] = snap(max(rule("Gat.b") / 2 + rule("Gat.c"), rail_top + rule("M1.e") - in_activ))
-        plan["read_contact"] = snap(plan["read_y"] + in_activ + contact / 2)
-        bar_top = plan["read_contact"] + contact / 2
-        read_top = plan["read_y"] + SIZES["read"]
+        read_y = snap(max(rule("Gat.b") / 2 + rule("Gat.c"), rail_top + rule("M1.e") - in_activ))
+        read_contact = snap(read_y + in_activ + contact / 2)
+        bar_top = read_contact + contact / 2
+        read_top = read_y + SIZES["read"]
 
-        # RBL's Via1 M1.b right of the centre VSS line and M1.e above the rail
-        plan["rbl_via"] = (snap(axis + contact / 2 + rule("M1.b") + pad_end), snap(rail_top + rule("M1.e") + pad))
-        rbl_top = plan["rbl_via"][1] + pad
+        # Place RBL's Via1
+        rbl_via = (snap(axis + contact / 2 + rule("M1.b") + pad_end), snap(rail_top + rule("M1.e") + pad))
+        rbl_top = rbl_via[1] + pad
 
-        # Heads between the NMOS rows: RWL's M1.b above the bars, EVAL's M1.b above RBL's landing, both Gat.d
-        # and Cnt.e from the read row; EVAL's Via1 sits above its head
-        plan["word_head"] = snap(max(bar_top + rule("M1.b") + contact / 2, read_top + rule("Gat.d") + head / 2,
-                                     read_top + rule("Cnt.e") + contact / 2))
-        plan["word_via"] = plan["word_head"]
-        plan["eval_head"] = snap(rbl_top + rule("M1.b") + contact / 2)
-        plan["eval_via"] = snap(rbl_top + rule("M1.b") + pad_end)
+        # Stack RWL and EVAL heads
+        word_head = snap(max(bar_top + rule("M1.b") + contact / 2, read_top + rule("Gat.d") + head / 2,
+                             read_top + rule("Cnt.e") + contact / 2))
+        word_via = word_head
+        eval_head = snap(rbl_top + rule("M1.b") + contact / 2)
+        eval_via = snap(rbl_top + rule("M1.b") + pad_end)
 
-        # Latch row: Cnt.e and Gat.d above the EVAL head, and its Q contact M1.b above the RWL landing
-        plan["latch_y"] = snap(max(plan["eval_head"] + contact / 2 + rule("Cnt.e"), plan["eval_head"] + head / 2 + rule("Gat.d"),
-                                   plan["word_via"] + pad + rule("M1.b") - in_activ))
+        # Place the latch row
+        latch_y = snap(max(eval_head + contact / 2 + rule("Cnt.e"), eval_head + head / 2 + rule("Gat.d"),
+                           word_via + pad + rule("M1.b") - in_activ))
         latch_width = max(SIZES["inverter_q"]["nmos"], SIZES["inverter_qb"]["nmos"])
-        if plan["latch_y"] + latch_width > pitch.nmos_top + 1e-9:
+        if latch_y + latch_width > pitch.nmos_top + 1e-9:
             raise UdsliceError(f"{self.name}: the latch row reaches above y = {pitch.nmos_top:g} um")
 
-        # Crossing of Q and QB: each node runs on the upper bar over its own half and on the lower bar over the
-        # other half, and they change places once on the centre line, Q in Metal1 and QB in a poly jumper. The lower
-        # bar's heads keep Gat.d and Cnt.e from the latch row; the jumper's upper head clears the lower heads by Gat.b.
-        latch_top = plan["latch_y"] + latch_width
-        plan["twist"] = snap(contact / 2 + rule("M1.b") + contact / 2)
-        plan["bar_low"] = snap(max(latch_top + rule("Gat.d") + head / 2, latch_top + rule("Cnt.e") + contact / 2))
-        plan["bar_high"] = snap(plan["bar_low"] + head + rule("Gat.b"))
-        plan["jumper_y"] = snap(plan["bar_high"] - head / 2 + length / 2)
+        # Cross Q and QB
+        # Each node runs on the upper bar over its own half and on the lower bar over the other half. They change
+        # places once on the centre line, Q in Metal1 and QB in a poly jumper.
+        latch_top = latch_y + latch_width
+        twist = snap(contact / 2 + rule("M1.b") + contact / 2)
+        bar_low = snap(max(latch_top + rule("Gat.d") + head / 2, latch_top + rule("Cnt.e") + contact / 2))
+        bar_high = snap(bar_low + head + rule("Gat.b"))
+        jumper_y = snap(bar_high - head / 2 + length / 2)
 
-        # PMOS row Cnt.e above the upper head; PRE_N's landing M1.b below the PMOS contacts; the VDDQ bar above them,
-        # M1.e clear of the VDD rail
-        plan["pmos_y"] = snap(max(plan["bar_high"] + contact / 2 + rule("Cnt.e"), pitch.pmos_bottom))
-        plan["precharge_head"] = snap(plan["pmos_y"] + in_activ - rule("M1.b") - pad_end)
-        pmos_top = plan["pmos_y"] + in_activ + contact + end
-        plan["vddq_bar"] = snap(pmos_top + rule("M1.b") + pad)
-        if plan["vddq_bar"] + pad + rule("M1.e") > pitch.height - pitch.rail_width / 2 + 1e-9:
+        # Place the PMOS row and VDDQ bar
+        pmos_y = snap(max(bar_high + contact / 2 + rule("Cnt.e"), pitch.pmos_bottom))
+        precharge_head = snap(pmos_y + in_activ - rule("M1.b") - pad_end)
+        pmos_top = pmos_y + in_activ + contact + end
+        vddq_bar = snap(pmos_top + rule("M1.b") + pad)
+        if vddq_bar + pad + rule("M1.e") > pitch.height - pitch.rail_width / 2 + 1e-9:
             raise UdsliceError(f"{self.name}: the VDDQ bar does not clear the VDD rail")
         pmos_width = max(SIZES["precharge"], SIZES["inverter_q"]["pmos"], SIZES["inverter_qb"]["pmos"])
-        if plan["pmos_y"] + pmos_width > pitch.well_top + 1e-9:
+        if pmos_y + pmos_width > pitch.well_top + 1e-9:
             raise UdsliceError(f"{self.name}: the PMOS row reaches above y = {pitch.well_top:g} um")
-        return plan
 
-    # Pins and obstructions
+        return BitPlan(axis=axis, length=length, head=head, eval_x=eval_x, latch=latch, q_column=q_column,
+                       dummy_word=dummy_word, x_column=x_column, precharge=precharge, vddq_column=vddq_column,
+                       jumpers=jumpers, read_y=read_y, read_contact=read_contact, rbl_via=rbl_via, word_head=word_head,
+                       word_via=word_via, eval_head=eval_head, eval_via=eval_via, latch_y=latch_y, twist=twist,
+                       bar_low=bar_low, bar_high=bar_high, jumper_y=jumper_y, pmos_y=pmos_y,
+                       precharge_head=precharge_head, vddq_bar=vddq_bar)
+
+    # Report pins and obstructions
     def _column_line(self):
         x = self.pitch.column_x
         return box(x - self.pitch.column_width / 2, 0, x + self.pitch.column_width / 2, self.pitch.height)
@@ -149,179 +190,189 @@ class PufBit(Slice):
         inner += [("Metal2", shape) for layer, shape, net in self._shapes() if layer == "Metal2"]
         return inner
 
-    # Drawing
-    def _half(self, sizes, left_only=True):
-        """Shapes of the left half as (layer, box, net), drawn with the sizes of the side that it holds.
-        left_only adds EVAL's Via1, jumper and Via2, which only the left half carries."""
-        p = self._plan()
+    # Draw the left half
+    def _half(self, sizes, with_eval_stack):
+        plan = self._plan()
         pitch = self.pitch
-        length, contact, head = p["length"], rule("Cnt.a"), p["head"]
-        enc, end, gate_end = rule("Cnt.c"), rule("M1.c1"), rule("Gat.c")
-        half_c, half_h = contact / 2, head / 2
-        axis, jump = p["axis"], p["jumpers"]
+        length, contact, head = plan.length, rule("Cnt.a"), plan.head
+        in_activ, end, gate_end = rule("Cnt.c"), rule("M1.c1"), rule("Gat.c")
+        half_contact, half_head = contact / 2, head / 2
+        axis, jumpers = plan.axis, plan.jumpers
         shapes = []
 
         def rect(layer, x0, y0, x1, y1, net=None):
             shapes.append((layer, box(x0, y0, x1, y1), net))
 
-        def cont(x, y):
-            rect("Cont", x - half_c, y - half_c, x + half_c, y + half_c)
+        def contact_cut(x, y):
+            rect("Cont", x - half_contact, y - half_contact, x + half_contact, y + half_contact)
 
         def poly_head(x, y, net):
-            rect("GatPoly", x - half_h, y - half_h, x + half_h, y + half_h, net)
-            cont(x, y)
+            rect("GatPoly", x - half_head, y - half_head, x + half_head, y + half_head, net)
+            contact_cut(x, y)
 
-        latch, word, pre = p["latch"], p["dummy_word"], p["precharge"]
-        xq, xx, xv = p["q_column"], p["x_column"], p["vddq_column"]
-        ya, yb, yp = p["read_y"], p["latch_y"], p["pmos_y"]
-        read, pre_w = SIZES["read"], SIZES["precharge"]
+        latch, dummy_word, precharge = plan.latch, plan.dummy_word, plan.precharge
+        q_column, x_column, vddq_column = plan.q_column, plan.x_column, plan.vddq_column
+        read_y, latch_y, pmos_y = plan.read_y, plan.latch_y, plan.pmos_y
+        read_width, precharge_width = SIZES["read"], SIZES["precharge"]
 
-        # Read row: X | RWL gate | d1 | QB gate | centre VSS
-        rect("Activ", xx - half_c - enc, ya, axis, ya + read)
-        cont(xx, p["read_contact"])
-        rect("GatPoly", word, ya - gate_end, word + length, ya + read + gate_end, "RWL")
+        # Draw the read row
+        rect("Activ", x_column - half_contact - in_activ, read_y, axis, read_y + read_width)
+        contact_cut(x_column, plan.read_contact)
+        rect("GatPoly", dummy_word, read_y - gate_end, dummy_word + length, read_y + read_width + gate_end, "RWL")
 
-        # Latch row: Q | QB gate | f, the source shared with the right half over the foot
-        rect("Activ", xq - half_c - enc, yb, axis, yb + sizes["nmos"])
-        cont(xq, yb + enc + half_c)
+        # Draw the latch row
+        rect("Activ", q_column - half_contact - in_activ, latch_y, axis, latch_y + sizes["nmos"])
+        contact_cut(q_column, latch_y + in_activ + half_contact)
 
-        # PMOS row: VDDQ | PRE_N gate | Q | QB gate | centre VDDQ
-        rect("Activ", xv - half_c - enc, yp, latch, yp + pre_w)
-        rect("Activ", xq - half_c, yp, axis, yp + sizes["pmos"])
-        for x in (xv, xq):
-            cont(x, yp + enc + half_c)
-        rect("GatPoly", pre, yp - gate_end, pre + length, yp + pre_w + gate_end, "PRE_N")
+        # Draw the PMOS row
+        rect("Activ", vddq_column - half_contact - in_activ, pmos_y, latch, pmos_y + precharge_width)
+        rect("Activ", q_column - half_contact, pmos_y, axis, pmos_y + sizes["pmos"])
+        for x in (vddq_column, q_column):
+            contact_cut(x, pmos_y + in_activ + half_contact)
+        rect("GatPoly", precharge, pmos_y - gate_end, precharge + length, pmos_y + precharge_width + gate_end, "PRE_N")
 
-        # One QB gate line through the read, latch and PMOS rows
-        top = yp + max(sizes["pmos"], pre_w) + gate_end
-        rect("GatPoly", latch, ya - gate_end, latch + length, top, "qb")
+        # Run the QB gate line
+        top = pmos_y + max(sizes["pmos"], precharge_width) + gate_end
+        rect("GatPoly", latch, read_y - gate_end, latch + length, top, "qb")
 
-        # Heads: RWL beside the dummy word gate, EVAL Gat.b clear of the QB line, PRE_N below the precharge gate
-        word_x = snap(word + length - half_h)
-        eval_x = p["eval_x"]
+        # Place gate heads
+        word_x = snap(dummy_word + length - half_head)
+        eval_x = plan.eval_x
         eval_y = pitch.track("EVAL")
-        pre_x = snap(pre + length - half_h)
-        poly_head(word_x, p["word_head"], "RWL")
-        poly_head(eval_x, p["eval_head"], "EVAL")
-        poly_head(pre_x, p["precharge_head"], "PRE_N")
+        precharge_x = snap(precharge + length - half_head)
+        poly_head(word_x, plan.word_head, "RWL")
+        poly_head(eval_x, plan.eval_head, "EVAL")
+        poly_head(precharge_x, plan.precharge_head, "PRE_N")
 
-        # Metal1: X's bar over the read row, the Q line from the latch row to the PMOS row, VDDQ up to its bar
-        cy = p["read_contact"]
-        bar_end = self.width - (p["rbl_via"][0] - rule("V1.a") / 2 - rule("V1.c1"))
-        rect("Metal1", xx - half_c - end, cy - half_c, bar_end, cy + half_c, "X")
-        rect("Metal1", xq - half_c, yb + enc, xq + half_c, yp + enc + contact + end, "q")
-        rect("Metal1", xq - half_c - end, yb + enc, xq + half_c + end, yb + enc + contact, "q")
-        rect("Metal1", xv - half_c - end, yp + enc, xv + half_c + end, p["vddq_bar"], "VDDQ")
+        # Draw X, Q and VDDQ in Metal1
+        read_contact = plan.read_contact
+        bar_end = self.width - (plan.rbl_via[0] - rule("V1.a") / 2 - rule("V1.c1"))
+        rect("Metal1", x_column - half_contact - end, read_contact - half_contact, bar_end, read_contact + half_contact,
+             "X")
+        rect("Metal1", q_column - half_contact, latch_y + in_activ, q_column + half_contact,
+             pmos_y + in_activ + contact + end, "q")
+        rect("Metal1", q_column - half_contact - end, latch_y + in_activ, q_column + half_contact + end,
+             latch_y + in_activ + contact, "q")
+        rect("Metal1", vddq_column - half_contact - end, pmos_y + in_activ, vddq_column + half_contact + end,
+             plan.vddq_bar, "VDDQ")
 
-        # Metal1 from each head to its jumper's Via1; EVAL's landing grows upward to the least area
-        rwl_y = p["word_via"]
-        rect("Metal1", word_x - half_c - end, p["word_head"] - half_c, jump["RWL"], p["word_head"] + half_c, "RWL")
-        self._via1(rect, jump["RWL"], rwl_y, "RWL", along="x")
-        low_x, high_x = jump["EVAL"] - rule("V1.a") / 2 - rule("V1.c"), eval_x + half_c + end
-        bottom, head_top = p["eval_head"] - half_c, p["eval_head"] + half_c
+        # Connect heads to their Via1
+        rwl_y = plan.word_via
+        rect("Metal1", word_x - half_contact - end, plan.word_head - half_contact, jumpers["RWL"],
+             plan.word_head + half_contact, "RWL")
+        self._via1(rect, jumpers["RWL"], rwl_y, "RWL", along="x")
+        low_x, high_x = jumpers["EVAL"] - rule("V1.a") / 2 - rule("V1.c"), eval_x + half_contact + end
+        bottom, head_top = plan.eval_head - half_contact, plan.eval_head + half_contact
         rect("Metal1", low_x, bottom, high_x, head_top, "EVAL")
-        landing = jump["EVAL"] + rule("V1.a") / 2 + rule("V1.c")
-        short = rule("M1.d") - (high_x - low_x) * (head_top - bottom)
-        top = max(p["eval_via"] + rule("V1.a") / 2 + rule("V1.c1"), head_top + max(0.0, short) / (landing - low_x))
-        rect("Metal1", low_x, bottom, landing, snap(top + 0.0049), "EVAL")
-        if left_only:
-            self._via1(rect, jump["EVAL"], p["eval_via"], "EVAL", along="y")
-        pre_y = p["precharge_head"]
-        rect("Metal1", jump["PRE_N"] - rule("V1.a") / 2 - rule("V1.c"), pre_y - rule("V1.a") / 2 - rule("V1.c1"),
-             pre_x + half_c, pre_y + rule("V1.a") / 2 + rule("V1.c1"), "PRE_N")
-        self._via1(rect, jump["PRE_N"], pre_y, "PRE_N", along="y")
-        self._via1(rect, jump["VDDQ"], p["vddq_bar"], "VDDQ", along="x")
 
-        # Metal2 jumpers from the row tracks and the strap, with their Via2; EVAL's runs down from its Via1
-        # far enough for Mn.d, away from the crossing of Q and QB above it
-        m2, cap, cut = rule("Mn.a") / 2, rule("V1.a") / 2 + rule("Mn.c1"), rule("Vn.a") / 2
-        eval_run = snap(rule("Mn.d") / rule("Mn.a") - 2 * cap + 0.01)
-        runs = {"PRE_N": (pitch.track("PRE_N"), pre_y), "VDDQ": (pitch.strap_y, p["vddq_bar"]),
+        # Grow EVAL's landing upward to M1.d
+        landing = jumpers["EVAL"] + rule("V1.a") / 2 + rule("V1.c")
+        short = rule("M1.d") - (high_x - low_x) * (head_top - bottom)
+        top = max(plan.eval_via + rule("V1.a") / 2 + rule("V1.c1"), head_top + max(0.0, short) / (landing - low_x))
+        # Add 4.9 nm before snapping so that the top never rounds down, which keeps the area above M1.d
+        # (0.0913 um2 against 0.09 um2).
+        rect("Metal1", low_x, bottom, landing, snap(top + 0.0049), "EVAL")
+        if with_eval_stack:
+            self._via1(rect, jumpers["EVAL"], plan.eval_via, "EVAL", along="y")
+        precharge_y = plan.precharge_head
+        rect("Metal1", jumpers["PRE_N"] - rule("V1.a") / 2 - rule("V1.c"),
+             precharge_y - rule("V1.a") / 2 - rule("V1.c1"), precharge_x + half_contact,
+             precharge_y + rule("V1.a") / 2 + rule("V1.c1"), "PRE_N")
+        self._via1(rect, jumpers["PRE_N"], precharge_y, "PRE_N", along="y")
+        self._via1(rect, jumpers["VDDQ"], plan.vddq_bar, "VDDQ", along="x")
+
+        # Run Metal2 jumpers to the tracks
+        half_metal2, metal2_end, half_via2 = rule("Mn.a") / 2, rule("V1.a") / 2 + rule("Mn.c1"), rule("Vn.a") / 2
+        # Run EVAL's jumper down from its Via1, away from the crossing, and 0.01 um longer than Mn.d needs,
+        # which leaves its area 0.002 um2 above the 0.144 um2 limit.
+        eval_run = snap(rule("Mn.d") / rule("Mn.a") - 2 * metal2_end + 0.01)
+        runs = {"PRE_N": (pitch.track("PRE_N"), precharge_y), "VDDQ": (pitch.strap_y, plan.vddq_bar),
                 "RWL": (pitch.track("RWL"), rwl_y)}
-        if left_only:
-            runs["EVAL"] = (eval_y, min(eval_y, p["eval_via"] - eval_run))
+        if with_eval_stack:
+            runs["EVAL"] = (eval_y, min(eval_y, plan.eval_via - eval_run))
         for net, (track, y) in runs.items():
-            high = max(track, y, p["eval_via"]) if net == "EVAL" else max(track, y)
-            rect("Metal2", jump[net] - m2, min(track, y) - cap, jump[net] + m2, high + cap, net)
-            rect("Via2", jump[net] - cut, track - cut, jump[net] + cut, track + cut)
+            high = max(track, y, plan.eval_via) if net == "EVAL" else max(track, y)
+            rect("Metal2", jumpers[net] - half_metal2, min(track, y) - metal2_end, jumpers[net] + half_metal2,
+                 high + metal2_end, net)
+            rect("Via2", jumpers[net] - half_via2, track - half_via2, jumpers[net] + half_via2, track + half_via2)
         return shapes
 
+    # Place a Via1 and its landing
     def _via1(self, rect, x, y, net, along):
-        """A Via1 with its Metal1 landing, the endcap along x or y."""
-        cut = rule("V1.a") / 2
-        rect("Via1", x - cut, y - cut, x + cut, y + cut)
-        side, end = cut + rule("V1.c"), cut + rule("V1.c1")
+        half_cut = rule("V1.a") / 2
+        rect("Via1", x - half_cut, y - half_cut, x + half_cut, y + half_cut)
+        side, end = half_cut + rule("V1.c"), half_cut + rule("V1.c1")
         if along == "x":
             rect("Metal1", x - end, y - side, x + end, y + side, net)
         else:
             rect("Metal1", x - side, y - end, x + side, y + end, net)
 
+    # Mirror a half about the centre
     def _mirror(self, shapes):
-        """Shapes turned about the vertical centre line, with each node of one half renamed to its twin."""
         return [(layer, box(self.width - shape.x1, shape.y0, self.width - shape.x0, shape.y1), MIRRORED.get(net, net))
                 for layer, shape, net in shapes]
 
+    # Join RBL to the column line
     def _rbl_tab(self):
-        """RBL's Metal2 from the column line to its Via1 over the read row."""
-        p = self._plan()
-        cut, cap = rule("V1.a") / 2, rule("V1.a") / 2 + rule("Mn.c1")
-        x, y = p["rbl_via"]
-        return box(self.pitch.column_x, y - cap, x + cut + rule("Mn.c"), y + cap)
+        plan = self._plan()
+        half_cut, metal2_end = rule("V1.a") / 2, rule("V1.a") / 2 + rule("Mn.c1")
+        x, y = plan.rbl_via
+        return box(self.pitch.column_x, y - metal2_end, x + half_cut + rule("Mn.c"), y + metal2_end)
 
+    # Draw the whole cell
     def _shapes(self):
-        """Every shape of the cell but the wells and pins, as (layer, box, net)."""
-        p = self._plan()
-        axis, contact = p["axis"], rule("Cnt.a")
-        half_c, half_h = contact / 2, p["head"] / 2
-        enc, end = rule("Cnt.c"), rule("M1.c1")
-        left = self._half(SIZES["inverter_q"])
-        right = self._mirror(self._half(SIZES["inverter_qb"], left_only=False))
+        plan = self._plan()
+        axis, contact = plan.axis, rule("Cnt.a")
+        half_contact, half_head = contact / 2, plan.head / 2
+        in_activ, end = rule("Cnt.c"), rule("M1.c1")
+
+        left = self._half(SIZES["inverter_q"], with_eval_stack=True)
+        right = self._mirror(self._half(SIZES["inverter_qb"], with_eval_stack=False))
         shapes = left + right
 
         def rect(layer, x0, y0, x1, y1, net=None):
             shapes.append((layer, box(x0, y0, x1, y1), net))
 
-        # Centre contacts: VSS of the read row down to the rail, VDDQ of the PMOS row up to the bar
-        yb, yp = p["latch_y"], p["pmos_y"]
-        for y in (p["read_contact"], yp + enc + half_c):
-            rect("Cont", axis - half_c, y - half_c, axis + half_c, y + half_c)
-        rect("Metal1", axis - half_c, 0, axis + half_c, p["read_contact"] + half_c + end, "VSS")
-        rect("Metal1", axis - half_c - end, yp + enc, axis + half_c + end, p["vddq_bar"], "VDDQ")
+        # Tie centre contacts to VSS and VDDQ
+        latch_y, pmos_y = plan.latch_y, plan.pmos_y
+        for y in (plan.read_contact, pmos_y + in_activ + half_contact):
+            rect("Cont", axis - half_contact, y - half_contact, axis + half_contact, y + half_contact)
+        rect("Metal1", axis - half_contact, 0, axis + half_contact, plan.read_contact + half_contact + end, "VSS")
+        rect("Metal1", axis - half_contact - end, pmos_y + in_activ, axis + half_contact + end, plan.vddq_bar, "VDDQ")
         pad = rule("V1.a") / 2 + rule("V1.c")
-        rect("Metal1", p["vddq_column"] - half_c - end, p["vddq_bar"] - pad,
-             self.width - p["vddq_column"] + half_c + end, p["vddq_bar"] + pad, "VDDQ")
+        rect("Metal1", plan.vddq_column - half_contact - end, plan.vddq_bar - pad,
+             self.width - plan.vddq_column + half_contact + end, plan.vddq_bar + pad, "VDDQ")
 
-        # The foot: Activ on the centre line from the read row's VSS up to the latch row's shared source f,
-        # crossed by the EVAL bridge that joins both heads, Gat.d below the latch row
+        # Draw the foot and EVAL bridge
         foot = SIZES["foot"]
-        rect("Activ", axis - foot / 2, p["read_y"] + SIZES["read"], axis + foot / 2, yb)
-        bridge_top = yb - rule("Gat.d")
-        rect("GatPoly", p["eval_x"] - half_h, bridge_top - p["length"], self.width - p["eval_x"] + half_h, bridge_top, "EVAL")
+        rect("Activ", axis - foot / 2, plan.read_y + SIZES["read"], axis + foot / 2, latch_y)
+        bridge_top = latch_y - rule("Gat.d")
+        rect("GatPoly", plan.eval_x - half_head, bridge_top - plan.length, self.width - plan.eval_x + half_head,
+             bridge_top, "EVAL")
 
-        # The dummy stack's drain X is tied off to the VSS rail; RBL reaches its Via1 and the tab to the column line
-        xx = p["x_column"]
-        rect("Metal1", xx - half_c, 0, xx + half_c, p["read_contact"] + half_c, "VSS")
-        self._via1(rect, *p["rbl_via"], "RBL", along="x")
+        # Tie X to VSS, land RBL
+        x_column = plan.x_column
+        rect("Metal1", x_column - half_contact, 0, x_column + half_contact, plan.read_contact + half_contact, "VSS")
+        self._via1(rect, *plan.rbl_via, "RBL", along="x")
 
-        # Crossing: Q in Metal1 from its drain line along the upper bar, down the centre line and along the lower
-        # bar to its head on the right gate line; QB in Metal1 from its drain line along the upper bar to the
-        # jumper's head, in poly across the centre line, and along the lower bar to its head on the left gate line
-        latch, xq, twist = p["latch"], p["q_column"], p["twist"]
-        low, high, m1 = p["bar_low"], p["bar_high"], rule("M1.a") / 2
-        q_head, qb_head = snap(self.width - latch - half_h), snap(latch + half_h)
-        rect("Metal1", xq - half_c, high - m1, axis + half_c, high + m1, "q")
-        rect("Metal1", axis - half_c, low - m1, axis + half_c, high + m1, "q")
-        rect("Metal1", axis - half_c, low - m1, q_head + half_c, low + m1, "q")
-        rect("Metal1", axis + twist - half_c, high - m1, self.width - xq + half_c, high + m1, "qb")
-        rect("Metal1", qb_head - half_c, low - m1, axis - twist + half_c, low + m1, "qb")
+        # Cross Q in Metal1 and QB in poly
+        latch, q_column, twist = plan.latch, plan.q_column, plan.twist
+        low, high, half_metal1 = plan.bar_low, plan.bar_high, rule("M1.a") / 2
+        q_head, qb_head = snap(self.width - latch - half_head), snap(latch + half_head)
+        rect("Metal1", q_column - half_contact, high - half_metal1, axis + half_contact, high + half_metal1, "q")
+        rect("Metal1", axis - half_contact, low - half_metal1, axis + half_contact, high + half_metal1, "q")
+        rect("Metal1", axis - half_contact, low - half_metal1, q_head + half_contact, low + half_metal1, "q")
+        rect("Metal1", axis + twist - half_contact, high - half_metal1, self.width - q_column + half_contact,
+             high + half_metal1, "qb")
+        rect("Metal1", qb_head - half_contact, low - half_metal1, axis - twist + half_contact, low + half_metal1, "qb")
         for net, x, y in (("q", q_head, low), ("q", axis + twist, low), ("qb", qb_head, low), ("qb", axis - twist, low),
                           ("qb", axis + twist, high)):
-            rect("Cont", x - half_c, y - half_c, x + half_c, y + half_c)
-            rect("Metal1", x - half_c, y - half_c - end, x + half_c, y + half_c + end, net)
-        rect("GatPoly", axis + twist - half_h, low - half_h, self.width - latch, low + half_h, "q")
-        rect("GatPoly", latch, low - half_h, axis - twist + half_h, low + half_h, "qb")
-        rect("GatPoly", axis + twist - half_h, high - half_h, axis + twist + half_h, high + half_h, "qb")
-        jump, wide = p["jumper_y"], p["length"] / 2
-        rect("GatPoly", axis - twist - wide, jump - wide, axis + twist, jump + wide, "qb")
-        rect("GatPoly", axis - twist - wide, low, axis - twist + wide, jump + wide, "qb")
+            rect("Cont", x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+            rect("Metal1", x - half_contact, y - half_contact - end, x + half_contact, y + half_contact + end, net)
+        rect("GatPoly", axis + twist - half_head, low - half_head, self.width - latch, low + half_head, "q")
+        rect("GatPoly", latch, low - half_head, axis - twist + half_head, low + half_head, "qb")
+        rect("GatPoly", axis + twist - half_head, high - half_head, axis + twist + half_head, high + half_head, "qb")
+        jumper_y, half_length = plan.jumper_y, plan.length / 2
+        rect("GatPoly", axis - twist - half_length, jumper_y - half_length, axis + twist, jumper_y + half_length, "qb")
+        rect("GatPoly", axis - twist - half_length, low, axis - twist + half_length, jumper_y + half_length, "qb")
         return shapes

@@ -1,6 +1,5 @@
 # Macro generator benchmark
 
-import os
 import pathlib
 import re
 import sys
@@ -10,14 +9,19 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from udslice import macro  # noqa: E402
+from udslice.errors import UdsliceError  # noqa: E402
+from udslice.kit import kit_root  # noqa: E402
 
 SIZES = ((4, 8), (16, 32), (64, 64))
-KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def latch_area():
     """Area of sg13g2_dlhq_1 from the kit's typical Liberty."""
-    text = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIB).read_text()
+    try:
+        text = (kit_root() / KIT_LIB).read_text()
+    except (UdsliceError, OSError) as error:
+        raise SystemExit(f"cannot read the area of sg13g2_dlhq_1: {error}") from None
     found = re.search(r"cell\s*\(\s*\"?sg13g2_dlhq_1\"?\s*\)\s*\{\s*area\s*:\s*([0-9.]+)", text)
     if not found:
         raise SystemExit(f"no area of sg13g2_dlhq_1 in {KIT_LIB}")

@@ -34,7 +34,7 @@ A Metal2 stub that is too short for the least area (Mn.d, 0.144 um2, which a 0.2
 Writing a case
 --------------
 
-A case is a TOML file. This one joins a pin on the top edge to a pin on the bottom edge:
+You describe a channel to the router as a case, in a TOML file. This one joins a pin on the top edge to a pin on the bottom edge:
 
 .. code-block:: toml
 
@@ -68,11 +68,11 @@ The router refuses a case, and names the file and the fault, when a pin is off t
 Running the router
 ------------------
 
-Route one case and write its GDS with:
+You route one case and write its GDS with:
 
 .. code-block:: console
 
-   python -m udslice route tests/cases/router/cycle.toml --gds build/route/cycle.gds
+   .venv/bin/python -m udslice route tests/cases/router/cycle.toml --gds build/route/cycle.gds
 
 The command prints one line for each net, with its tracks counted from the top (track 1 is the top one) and any dogleg that it took between pins, or for a miss its reason, then the tracks used against the density. It then reads the GDS back, joins Metal2, Via2 and Metal3 again with klayout.db, and compares the result with the case.
 
@@ -89,7 +89,7 @@ The comparison reports nets that touch, a net whose pins lie on separate pieces 
 Test cases
 ----------
 
-The cases are in ``tests/cases/router``. ``wide64.toml`` is written by ``tests/cases/router/generate.py``: the channel under the sense row of a 64-column macro, where each column's Q drops to its macro pin and PCH_N and SAE reach every column from one pin each. The test of each case routes it, writes GDS, extracts it again and compares. ``tests/test_router.py`` also runs the kit's DRC deck (the back-end rules and the extra rules) on the routed wires of every case and of 20 random channels, and requires no marker.
+The cases are in ``tests/cases/router``. ``wide64.toml`` is written by ``tests/cases/router/generate.py``: the channel under the sense row of a 64-column macro, where each column's Q drops to its macro pin and PCH_N and SAE reach every column from one pin each. The test of each case routes it, writes GDS, extracts it again and compares. ``tests/test_router.py`` also runs the kit's DRC deck (the back-end rules and the extra rules) once, on one layout that holds the routed wires of every case, of 20 random channels and a planted pair of Metal2 wires 0.1 um apart. Each marker is given to the part whose box holds it. Every routed part must have no marker and the planted pair must have an M2.b marker, and a marker that lies in no part, or that cannot be read, fails the run.
 
 The tracks below are those that ``python -m udslice route`` prints for each case. The hand count in ``tests/test_router.py`` gives the same number for every case but wide64, which is checked against its density alone. The same tests route 20 random channels of 64 columns and 12 tracks with fixed seeds, and require each to join again. Five of them have misses, six nets in all, each from a constraint cycle with no free column left for a dogleg.
 
@@ -112,4 +112,4 @@ wide64            3       3        the sense-row channel of a 64-column macro
 
 narrow, cycle_tight and blocked set ``expect_misses``, and their test requires the miss. A miss in any other case is listed in ``signoff/pending`` as ``request:router:CASE`` and does not fail the tests.
 
-``make bench-route`` routes the sense-row channel of a 64-column and of a 512-column macro, and a random channel of 512 grid columns with a fixed seed. It prints the time and the tracks of each, and passes or fails on nothing but a miss or a failed comparison.
+You time the router with ``make bench-route``, which routes the sense-row channel of a 64-column and of a 512-column macro, and a random channel of 512 grid columns with a fixed seed. It prints the time and the tracks of each, and passes or fails on nothing but a miss or a failed comparison.

@@ -76,7 +76,13 @@ def plain_deck():
     import shutil
 
     def run(folder, title, netlist, supplies, body, control):
-        kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        from udslice.errors import UdsliceError
+        from udslice.kit import kit_root
+
+        try:
+            kit = kit_root() / "libs.tech" / "ngspice"
+        except UdsliceError as error:
+            pytest.fail(f"the kit's ngspice models cannot be found: {error}")
         shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
         deck = (f"* {title}\n.lib cornerMOSlv.lib mos_tt\n.include {netlist}\n.temp 25\n{supplies}\n{body}\n"
                 f".control\n{control}\n.endc\n.end\n")

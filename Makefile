@@ -92,7 +92,7 @@ peer: $(PEER)/ready
 
 # The tests compare the committed Liberty with second simulations of the extracted netlists
 test: extracted
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest tests
 
 # Router benchmark: time and tracks of large channels, written under build/bench
 bench-route: $(VENV)/ready
@@ -102,7 +102,8 @@ bench-route: $(VENV)/ready
 bench-macro: $(VENV)/ready
 	$(PYTHON) benchmarks/macro.py
 
-signoff: views
+# Sign-off reads the built LEF, Liberty and Verilog beside the committed ones
+signoff: models
 	signoff run signoff/udslice.toml
 
 clean:

@@ -423,20 +423,24 @@ def test_run_all_skips_queued_tasks(tmp_path):
     assert ran == [0, 1]
 
 
-# Print a line as each cell and corner ends
+# Print a line as each deck, and each cell and corner, ends
 def test_progress_lines(capsys):
     tasks = [characteriser.Task(cell, corner, kind, None, 1)
              for cell, corner, kind in [("inv", "tt", "timing"), ("nand", "tt", "timing"), ("inv", "tt", "leakage"),
                                         ("inv", "ss", "timing"), ("nand", "tt", "check")]]
+    tasks[1].slew = 0.1
     done = characteriser._progress(tasks, time.monotonic())
     printed = []
     for index, runs in [(0, 2), (1, 1), (3, 4), (2, 1), (4, 5)]:
         done(index, spice.Usage(runs=runs))
-        printed.append(capsys.readouterr().out)
-    assert printed[0] == printed[1] == ""
-    assert re.fullmatch(r"inv at ss: 4 ngspice runs; 3 of 5 decks done, 2 left, \d+ s\n", printed[2])
-    assert re.fullmatch(r"inv at tt: 3 ngspice runs; 4 of 5 decks done, 1 left, \d+ s\n", printed[3])
-    assert re.fullmatch(r"nand at tt: 6 ngspice runs; 5 of 5 decks done, 0 left, \d+ s\n", printed[4])
+        printed.append(capsys.readouterr().out.splitlines())
+    assert [len(lines) for lines in printed] == [1, 1, 2, 2, 2]
+    assert re.fullmatch(r"deck 1 of 5 done: inv at tt, timing, 2 ngspice runs, \d+ s", printed[0][0])
+    assert re.fullmatch(r"deck 2 of 5 done: nand at tt, timing slew 0.1 ns, 1 ngspice runs, \d+ s", printed[1][0])
+    assert re.fullmatch(r"deck 3 of 5 done: inv at ss, timing, 4 ngspice runs, \d+ s", printed[2][0])
+    assert re.fullmatch(r"inv at ss: 4 ngspice runs; 3 of 5 decks done, 2 left, \d+ s", printed[2][1])
+    assert re.fullmatch(r"inv at tt: 3 ngspice runs; 4 of 5 decks done, 1 left, \d+ s", printed[3][1])
+    assert re.fullmatch(r"nand at tt: 6 ngspice runs; 5 of 5 decks done, 0 left, \d+ s", printed[4][1])
 
 
 # Print one row per deck kind

@@ -61,7 +61,7 @@ def _latch_decks(cell, corner):
 
 
 def _progress(tasks, started):
-    """A done callback for engine.run_all that prints a line as each cell and corner finishes."""
+    """A done callback for engine.run_all that prints a line as each deck, and each cell and corner, finishes."""
     left = collections.Counter((task.cell, task.corner) for task in tasks)
     runs = collections.Counter()
     finished = [0]
@@ -72,6 +72,9 @@ def _progress(tasks, started):
         left[group] -= 1
         runs[group] += usage.runs
         finished[0] += 1
+        slew = f" slew {task.slew:g} ns" if task.slew is not None else ""
+        print(f"deck {finished[0]} of {len(tasks)} done: {task.cell} at {task.corner}, {task.kind}{slew}, "
+              f"{usage.runs} ngspice runs, {time.monotonic() - started:.0f} s", flush=True)
         if not left[group]:
             print(f"{task.cell} at {task.corner}: {runs[group]} ngspice runs; {finished[0]} of {len(tasks)} decks done, "
                   f"{len(tasks) - finished[0]} left, {time.monotonic() - started:.0f} s", flush=True)

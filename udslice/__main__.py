@@ -261,7 +261,8 @@ def parameter(text):
     return key, value
 
 
-def main(argv=None):
+def command_line():
+    """The parser of every udslice command."""
     parser = argparse.ArgumentParser(prog=GENERATOR, description="udslice slice generator")
     commands = parser.add_subparsers(dest="command", required=True)
     slices = commands.add_parser("build", help="write GDS, CDL and LEF of the slices")
@@ -323,7 +324,11 @@ def main(argv=None):
     compare.add_argument("--out", default="build/peer", type=pathlib.Path, help="run folders")
     compare.add_argument("--report", type=pathlib.Path, help="Markdown report")
     compare.add_argument("-j", "--jobs", type=int)
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = command_line().parse_args(argv)
     try:
         if arguments.command == "build":
             build(arguments.out, arguments.cells)

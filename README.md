@@ -4,29 +4,63 @@ udslice generates a pitch-matched macro of physically unclonable bits, random bi
 
 This release holds the rule table, the pitch, the primitives with their comparison against ihp-gdsfactory, five slices and their Liberty and Verilog views, the channel router, and the tiler that places the slices into a macro and routes its periphery.
 
-| Slice | Function |
+| Cell | Function |
 |---|---|
-| guard_tap | the library's tap: ptap1 to VSS, ntap1 to VDD |
-| end_cap | the library's endcap: ends a row and closes NWell and pSD |
-| row_drv | gates PRE, EVAL and RD with SEL into PRE_N_R (on VDDQ), EVAL_R and RWL |
-| puf_bit | one physically unclonable bit on VDDQ, read onto RBL through RWL |
-| col_sense | precharges RBL while PCH_N is low and latches it into Q when SAE falls |
+| udslice_guard_tap | the library's tap: ptap1 to VSS, ntap1 to VDD |
+| udslice_end_cap | the library's endcap: ends a row and closes NWell and pSD |
+| udslice_row_drv | gates PRE, EVAL and RD with SEL into PRE_N_R (on VDDQ), EVAL_R and RWL |
+| udslice_puf_bit | one physically unclonable bit on VDDQ, read onto RBL through RWL |
+| udslice_col_sense | precharges RBL while PCH_N is low and latches it into Q when SAE falls |
+
+Every cell carries the prefix `udslice_` in every view, so that a chip GDS can merge it with the kit's `sg13g2_` cells. The Python modules and the command line use the short names (`row_drv`).
 
 The pitch, the ports and every number that verification needs are in the udslice specification (doc/spec.rst). The design review (doc/design_review.rst) keeps each case found in the plan with the test or run that covers it. What is not built or not met yet is listed in signoff/pending.
 
 ## Setting up
 
-You need Python 3.11 (as `python3.11`), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). The first command makes the Python environment in `.venv` and builds the default views under `build/`: GDS, CDL and LEF of every slice, and of the default macro of 4 rows by 8 bit columns and a 3 by 9 macro under `build/macro`:
+You need these tools on `PATH`, and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). The versions are those installed on the machine that builds and tests the project.
+
+| Tool | Version | Used by |
+|---|---|---|
+| Python 3.11, as `python3.11` | 3.11.7 | every make target, through the environment in `.venv` |
+| GNU make | 4.4.1 | every command below |
+| IHP SG13G2 kit | 0.3.0 | its rule values, models, DRC and LVS decks and layer properties |
+| signoff | 1.6c | `make test`, `make models` and `make signoff` (`signoff extract` and `signoff run`) |
+| Magic and Netgen | 8.3.629 and 1.5.321 | `signoff extract` and signoff's LVS |
+| KLayout | 0.30.8 | the kit's DRC and LVS decks in `make test`, `make signoff` and `make peer` |
+| ngspice | 45 | `make test`, `make models` and the other benches |
+| Python 3.12 | 3.12.1 | `make peer` only |
+
+The first command makes the Python environment in `.venv` and builds the views of every cell, the default macro of 4 rows by 8 bit columns and a 3 by 9 macro:
 
     make views
 
-The second runs the tests:
+The second extracts the cells with `signoff extract` and runs the tests, which print each test file with its progress as they run:
 
     make test
 
-It extracts the slices with `signoff extract` first, because some tests simulate the extracted row_drv again and compare it with the committed Liberty.
+Some tests simulate the extracted udslice_row_drv and udslice_col_sense again and compare them with the committed Liberty, and others run the kit's DRC deck.
 
-`make lef` copies the built LEF files to `lef/`, where they are committed. GDS, CDL and everything under `build/` are never committed.
+## Outputs
+
+Everything under `build/` is made again by the commands and is never committed.
+
+| Folder | Contents | Written by |
+|---|---|---|
+| build/gds | GDS of each cell (`udslice_row_drv.gds`) | `make views` |
+| build/cdl | CDL netlist of each cell | `make views` |
+| build/lef | LEF of each cell and of the site `udslice_site` | `make views` |
+| build/macro | GDS, CDL and block LEF of each macro (`udslice_macro_4x8.gds`) | `make views`, `make macro` |
+| build/extracted | netlists that `signoff extract` takes from the built GDS | `make test`, `make models` |
+| build/lib | Liberty at tt and ss (`udslice_tt.lib`, `udslice_ss.lib`) | `make models` |
+| build/verilog | Verilog models with specify delays from the tt Liberty | `make models` |
+| build/signoff | the reports and tool logs of signoff | `make signoff` |
+
+The LEF, Liberty and Verilog views are also committed, in `lef/`, `lib/` and `verilog/`. `make lef` copies the built LEF files to `lef/`, and `make commit-models` copies the built Liberty and Verilog to `lib/` and `verilog/`. Sign-off compares the committed files with the built ones.
+
+To look at a layout, open it in KLayout with the kit's layer properties:
+
+    klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/udslice_puf_bit.gds
 
 ## Primitives and the peer
 
@@ -42,13 +76,13 @@ which installs ihp-gdsfactory 2.0.1 with uv in a Python 3.12 environment of its 
 
 ## Liberty and Verilog
 
-The project characterises its own cells. `make models` extracts every slice with `signoff extract`, runs the characteriser on those netlists at the corners tt and ss, and writes `build/lib/udslice_tt.lib`, `build/lib/udslice_ss.lib` and the Verilog models under `build/verilog`:
+The project characterises its own cells. `make models` extracts every cell with `signoff extract`, runs the characteriser on those netlists at the corners tt and ss, and writes `build/lib/udslice_tt.lib`, `build/lib/udslice_ss.lib` and the Verilog models under `build/verilog`:
 
     make models
 
-Each ngspice run uses one thread and holds one deck, and the decks are spread over every core, each worker in its own folder under `build/lib/work`. The command prints a line as each cell and corner finishes, with the decks done and left, and at the end the runs, CPU seconds and time points of each kind of deck. With col_sense, it took 179 s on 2 cores (`taskset -c 0,1`) in the characterisation step of `.ci/run` at commit 321ac05, and 51 s on 8 cores. `make commit-models` copies the results to `lib/` and `verilog/`, where they are committed. `make between` compares the committed Liberty with ngspice at the midpoint of every grid cell and writes `reports/between_tt.md` and `reports/between_ss.md`. The conventions (thresholds, grids, side states, energy and capacitance) are in the specification.
+Each ngspice run uses one thread and holds one deck, and the decks are spread over every core, each worker in its own folder under `build/lib/work`. The command prints a line as each deck finishes and as each cell and corner is complete, with the decks done and left, and at the end the runs, CPU seconds and time points of each kind of deck. With col_sense, it took 179 s on 2 cores (`taskset -c 0,1`) in the characterisation step of `.ci/run` at commit 321ac05, and 51 s on 8 cores. `make commit-models` copies the results to `lib/` and `verilog/`, where they are committed. `make between` compares the committed Liberty with ngspice at the midpoint of every grid cell and writes `reports/between_tt.md` and `reports/between_ss.md`. The conventions (thresholds, grids, side states, energy and capacitance) are in the specification.
 
-No open characteriser is installed. CharLib is configured in YAML and drives ngspice through a modified PySpice, which its documented install takes from a git repository rather than a package registry. lctime characterises a cell against a template Liberty file and recognises the cell's function from its transistors. The project needs one ngspice process with one thread for each run, in the folder of its worker, an output stage on the second supply VDDQ, a timing group for every side state, and the energy and capacitance definitions of signoff's arcs check. These were less work to write in `udslice/characteriser` than to configure around.
+The specification gives the reason the project writes its own characteriser rather than configuring an open one.
 
 ## puf_bit
 
@@ -77,7 +111,11 @@ R and C run from 1 to 64. The command writes `udslice_macro_RxC.gds`, `.cdl` (fr
 
 ## Channel router
 
-`python -m udslice route CASE --gds OUT` routes one channel on Metal2 and Metal3, writes its GDS, and compares the GDS extracted again with the case. The case format, the rules behind the spacing and the test cases are in the channel router guide (doc/router.rst). `make bench-route` times large channels.
+The channel router routes one channel on Metal2 and Metal3, writes its GDS, and compares the GDS extracted again with the case. To route one of the test cases, run
+
+    .venv/bin/python -m udslice route tests/cases/router/chain.toml --gds build/route/chain.gds
+
+The case format, the rules behind the spacing and the test cases are in the channel router guide (doc/router.rst). `make bench-route` times large channels.
 
 ## Sign-off
 
@@ -85,7 +123,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
     make signoff
 
-which runs `signoff run signoff/udslice.toml` on the views just built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, with its reason.
+which builds the views and the Liberty and Verilog models first, because sign-off compares the built LEF, Liberty and Verilog with the committed ones, and then runs `signoff run signoff/udslice.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, with its reason.
 
 ## Repository
 
@@ -110,8 +148,8 @@ which runs `signoff run signoff/udslice.toml` on the views just built. Only a la
 | benchmarks/ | the router benchmark (`make bench-route`) and the macro benchmark (`make bench-macro`) |
 | lib/ | committed Liberty at tt and ss (generated by `make commit-models`) |
 | reports/ | the between-point check of the committed Liberty (generated by `make between`), the puf_bit study (generated by `make puf-study`), the read bench (generated by `make read-bench`) and the peer comparison (generated by `make peer`) |
-| lef/ | committed LEF of the site and of each slice (generated by `make lef`) |
-| verilog/ | Verilog models of the slices, with specify delays from the tt Liberty (generated by `make commit-models`) |
+| lef/ | committed LEF of the site and of each cell (generated by `make lef`) |
+| verilog/ | Verilog models of the cells, with specify delays from the tt Liberty (generated by `make commit-models`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the tests (`make test`), their own inputs in tests/cases (router channels in tests/cases/router, peer cases in tests/cases/peer), planted faults in tests/faults |
+| tests/ | the tests (`make test`), among them the check of this README's commands, their own inputs in tests/cases (router channels in tests/cases/router, peer cases in tests/cases/peer), planted faults in tests/faults |
 | .ci/run | the CI script: installs, builds, signs off, tests and prints each step's time |

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before layout. The first review worked concrete cases through the plan with small schematic simulations. The second worked them from the plan and the specification alone, with no simulation. Every case below is kept with its fix and with the test or run that covers it. A case on a part that is not built is on ``signoff/pending`` under the key given, and the rule it sets is written in the udslice specification, section "Rules for parts not yet built".
+The plan was reviewed twice before layout. The first review worked concrete cases through the plan with small schematic simulations. The second worked them from the plan and the specification alone, with no simulation. Every case below is kept with its fix and with the test or run that covers it. For a case on a part that is not built, you find the open item on ``signoff/pending`` under the key given, and the rule that the case sets in the udslice specification, section "Rules for parts not yet built".
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - A read stack on Q alone loads Q more than QB, so Q falls more slowly during evaluation and wins. The balance point moved to +50 to +90 mV against a mismatch sigma of 20 to 30 mV, and 20 of 20 mismatch samples resolved alike, so puf_bias would fail on a clean puf_bit and the widened-inverter fault could never turn a pass into a fail.
      - high
      - A dummy read stack of the same size on QB, drain tied off, and a layout mirror-symmetric about the slice's vertical centre line, RWL and RBL coupling included. trng_bit takes the same fix.
-     - spec row puf_bias and the fault puf_wide_inverter, both in the CI run of signoff. Measured on the extracted puf_bit: 0.535 ones over 200 mismatch samples at tt, 0.07 with the fault, and a built-in offset of -0.514 mV on N1's gate at tt (``make puf-study``). The layout is mirror-symmetric except at the crossing of Q and QB, the RBL via and the EVAL via stack (the specification, section "puf_bit").
+     - spec row puf_bias and the fault puf_wide_inverter, both in the CI run of signoff. Measured on the extracted udslice_puf_bit: 0.535 ones over 200 mismatch samples at tt, 0.07 with the fault, and a built-in offset of -0.514 mV on N1's gate at tt (``make puf-study``). The layout is mirror-symmetric except at the crossing of Q and QB, the RBL via and the EVAL via stack (the specification, section "puf_bit").
    * - 2
      - Precharging every row at once set the peak current: 1.70 mA at 4 by 8 during precharge against 0.16 to 0.24 mA per row evaluation, with 56 mV of VDDQ droop.
      - high
      - row_drv gates PRE with SEL into PRE_N_R, so each row is precharged just before its own evaluation.
-     - row_drv's logic (built, LVS clean in the CI run; its logic check is pending on the characteriser) and the spec row peak_ratio. Pending: droop bench (``udslice:spec:peak_ratio``). The macro's read bench precharges and evaluates row 0 alone, and its row macro_disturb finds no bit of rows 1 to 3 changed at tt and ss in the CI run of signoff.
+     - row_drv, LVS clean in the CI run of signoff. Its function (PRE_N_R is ``!(SEL & PRE)``, EVAL_R ``SEL & EVAL`` and RWL ``SEL & RD``) is judged by signoff's logic check, which compares what the transistors of udslice_row_drv do in ngspice with its Verilog model and Liberty function. signoff's liberty and arcs checks judge its Liberty in ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib``. None of these checks has a row on the pending list. ``tests/test_logic.py`` evaluates the parser that writes the functions into both views on ``!(SEL & PRE)`` and ``SEL & EVAL`` over every input state. ``tests/test_models.py`` simulates the extracted cell again at tt and compares it with the committed Liberty in delay, transition, energy, pin capacitance and leakage, for PRE to PRE_N_R and RD to RWL with SEL high. The spec row peak_ratio is pending with the droop bench (``udslice:spec:peak_ratio``). The macro's read bench precharges and evaluates row 0 alone, and its row macro_disturb finds no bit of rows 1 to 3 changed at tt and ss in the CI run of signoff.
    * - 3
      - A droop figure taken on VDD only passes by construction, because the bit cells draw from VDDQ and return on VSS while the reference latch array draws everything from VDD.
      - high
@@ -43,7 +43,7 @@ First review
    * - 6
      - With PRE_N driven only to VDD and VDDQ 0.5 V above VDD at ss and 125 C, every bit drew 3.7 uA, and at power-up with VDDQ first every precharge PMOS was on.
      - medium
-     - VDDQ never exceeds VDD, VDD rises first, the PRE_N_R stage of row_drv runs from VDDQ, and the rsil link from VDD exists only when VDDQ is internal.
+     - VDDQ never exceeds VDD, VDD rises first, the PRE_N_R stage of row_drv runs from VDDQ, and the rsil link from VDD exists only when VDDQ is internal. The plan later dropped the rsil link, and VDDQ is always a macro pin.
      - row_drv's PRE_N_R pull-ups have their sources on VDDQ and bodies on VDD, which signoff's lvs check matches in the CI run and a netlist test asserts. With VDDQ equal to VDD, an idle bit draws 32.7 pA from VDDQ and 1.51 pA from VDD at ss and 125 C, and at power-up with VDD first its VDDQ current peaks at 9.05 nA (``make puf-study``). With VDDQ first, the PMOS junctions to the VDD well are forward-biased and only the supplies limit the current.
    * - 7
      - The kit's LVS deck extracts a tap only where a tie text marks it and a via array yields no device, so the peer comparison compared empty lists and would pass a swapped or wrong-layer cell.
@@ -126,5 +126,5 @@ Cases found while building
    * - 17
      - A row of more than 32 columns loads RWL with more than row_drv's max_capacitance of 0.13 pF, at about 3.9 fF a column, while the tiler draws up to 64 columns.
      - medium
-     - row_drv in drive 2 for rows of more than 32 columns, with its Liberty load index and max_capacitance scaled by its drive.
-     - Pending: row_drv in drive 2 (``request:cell:row_drv_2``).
+     - row_drv in drive 2 (udslice_row_drv_2) for rows of more than 32 columns, with its Liberty load index and max_capacitance scaled by its drive.
+     - Pending: row_drv in drive 2 (``request:cell:udslice_row_drv_2``).

@@ -3,6 +3,8 @@ udslice specification
 
 udslice draws a macro of physically unclonable bits, random bits and a tamper mesh for IHP SG13G2 from slices of one fixed pitch. Every slice is a row cell on the site ``udslice_site`` (defined in ``lef/udslice_site.lef``), so that slices abut in any order and rows flip about their shared rails. This page holds the only copy of every number of the pitch, the slices and the primitives. Rule names are those of "SG13G2 Layout Rules" (Rev. 0.4), and each value comes from the project's rule table (``udslice/rules.py``), which a test compares with the kit's own DRC deck settings.
 
+Every cell of the library carries the prefix ``udslice_`` in every view and in signoff's configuration (udslice_row_drv, udslice_puf_bit), because the kit's cells share the prefix ``sg13g2_`` and a chip GDS that merges both libraries cannot hold two cells of one name. A cell drawn later in another drive strength takes the kit's suffix ``_1``, ``_2`` or ``_4``. Files are named by the cell (``build/gds/udslice_row_drv.gds``, ``lef/udslice_row_drv.lef``, ``verilog/udslice_row_drv.v``). The Python modules and the command line keep the short names (``.venv/bin/python -m udslice between row_drv``), and so does this page where it describes a slice's circuit.
+
 Pitch
 -----
 
@@ -28,7 +30,7 @@ All slice edges lie on a 0.48 um grid in x and y. Rows alternate between orienta
      - both pass DRC alone and in every abutted pair at this width, so guard_tap does not grow
    * - VSS and VDD rails
      - Metal1, 0.48 um wide, centred on the bottom and top edges
-     - as planned
+     - each rail is shared by the two rows that abut at that edge, one N and one FS, and half its width lies in each
    * - VDDQ strap
      - Metal3, 0.48 um wide, centred at y = 1.92 um, in every slice
      - every slice, guard_tap and end_cap included, carries the strap edge to edge as a VDDQ pin (see below)
@@ -37,10 +39,10 @@ All slice edges lie on a 0.48 um grid in x and y. Rows alternate between orienta
      - 0.24 um leaves Mn.b between PRE_N and EVAL and Mn.e to the strap
    * - Column line RBL
      - Metal2, 0.24 um wide, at x = 1.92 um
-     - as planned
+     - joins by abutment from row to row and into col_sense, on the axis about which puf_bit is mirror-symmetric, so that it couples alike to both halves of the latch
    * - Tamper mesh
      - Metal4 at x = 0.96 and 2.88 um, Metal5 at y = 0.96 and 2.88 um, 0.24 um wide
-     - as planned
+     - no slice uses Metal4 or Metal5, so the mesh can cover every bit slice. Two tracks in each direction carry the two interleaved mesh nets, so that a cut, or a short between them or to a rail, changes what their far ends see. The tracks lie 1.92 um apart across abutted slices and flipped rows.
    * - NWell
      - from y = 1.92 um to the top edge, across the whole slice width
      - merges with the neighbours in the row and with the flipped row above
@@ -71,32 +73,32 @@ The areas below are those of signoff's lvs check (figure ``CELL.area_um2``) in t
 .. list-table::
    :header-rows: 1
 
-   * - Slice
+   * - Cell
      - LEF class
      - Size (um)
      - Area (um2)
      - Ports
-   * - guard_tap
+   * - udslice_guard_tap
      - CORE WELLTAP
      - 0.96 by 3.84
      - 3.69
      - VDD VSS VDDQ
-   * - end_cap
+   * - udslice_end_cap
      - ENDCAP PRE
      - 0.96 by 3.84
      - 3.69
      - VDD VSS VDDQ
-   * - row_drv
+   * - udslice_row_drv
      - CORE
      - 6.72 by 3.84
      - 25.80
      - VDD VSS VDDQ SEL PRE EVAL RD PRE_N_R EVAL_R RWL
-   * - puf_bit
+   * - udslice_puf_bit
      - CORE
      - 3.84 by 3.84
      - 14.75
      - VDD VSS VDDQ PRE_N EVAL RWL RBL
-   * - col_sense
+   * - udslice_col_sense
      - CORE
      - 3.84 by 3.84
      - 14.75
@@ -217,11 +219,11 @@ Bench and rows
 
 The bench ``benches/puf_bias.sp`` precharges until 1.0 ns, raises PRE_N by 1.05 ns and EVAL from 1.10 to 1.15 ns, and reads the latch at 2.4 ns with RBL held at vdd and RWL low. It prints ``ones`` (1 when Q ends above QB), the differential voltage 100 ps into the evaluation (``dv_100p``), and the time from EVAL at vdd/2 until Q and QB are vdd/2 apart (``t_split_ns``).
 
-Besides the locked row puf_bias, the project has its own row ``puf_split`` in ``signoff/udslice.toml``: at tt and ss, every one of 200 mismatch samples must split within 1.0 ns, well before the bench reads the bit 1.275 ns after EVAL. It also gives signoff's logic check a binding row at a typical and a slow corner for the bench that stands in for puf_bit's logic.
+Besides the locked row puf_bias, the project has its own row ``puf_split`` in ``signoff/udslice.toml``: at tt and ss, every one of 200 mismatch samples must split within 1.0 ns, well before the bench reads the bit 1.275 ns after EVAL. It also gives signoff's logic check a binding row at a typical and a slow corner for the bench that stands in for the logic of udslice_puf_bit.
 
 The fault ``tests/faults/puf_wide_inverter.patch`` widens inverter_q to 0.45 um in the sizing table. Its layout still passes the kit's DRC, because the latch row has room for a 0.45 um NMOS under y = 1.61 um.
 
-``make puf-study`` measures the extracted cell without mismatch and writes ``reports/puf_bit.md``. It finds the built-in offset by sweeping a source in series with N1's gate, and the idle and power-up currents of one bit driven by one row_drv, each with its own supply sources.
+You measure the extracted cell without mismatch with ``make puf-study``, which writes ``reports/puf_bit.md``. It finds the built-in offset by sweeping a source in series with N1's gate, and the idle and power-up currents of one bit driven by one row_drv, each with its own supply sources.
 
 Results
 ~~~~~~~
@@ -321,7 +323,7 @@ xn joins its NMOS and PMOS drains through Metal2, so that Metal1 stays free for 
 Read bench
 ~~~~~~~~~~
 
-The read bench reads a puf_bit through col_sense on the netlists of ``signoff extract``, at every corner of the limits file. You run it with ``make read-bench``, which calls ``python -m udslice read-bench`` and writes ``reports/read_bench.md``. Each corner is one ngspice transient with two columns of the 4 by 8 macro, one for each bit value. A column holds four puf_bit on one RBL and one col_sense. Every row of a column holds the column's bit, which a 20 mV source in series with N1's gate sets (negative for 1, positive for 0), and row 0 is read while rows 1 to 3 sit at puf_bit's idle levels. The phase sources are ideal, at the corner's vdd, with 50 ps edges. Row 0 precharges until 1.0 ns and evaluates at 1.10 ns as in puf_bias. PCH_N rises at 2.2 ns, RWL and SAE rise at 2.3 ns, SAE falls at 3.3 ns, RWL falls at 3.5 ns and PCH_N falls again at 3.6 ns. Q of col_sense starts at the level opposite to the one it must capture, so col_sense must switch during every read. The read port pulls RBL low when Q of puf_bit is 1, so Q of col_sense must equal the level of QB.
+The read bench reads a puf_bit through col_sense on their netlists from ``signoff extract`` (``udslice_puf_bit.spice`` and ``udslice_col_sense.spice``), at every corner of the limits file. You run it with ``make read-bench``, which calls ``python -m udslice read-bench`` and writes ``reports/read_bench.md``. Each corner is one ngspice transient with two columns of the 4 by 8 macro, one for each bit value. A column holds four puf_bit on one RBL and one col_sense. Every row of a column holds the column's bit, which a 20 mV source in series with N1's gate sets (negative for 1, positive for 0), and row 0 is read while rows 1 to 3 sit at puf_bit's idle levels. The phase sources are ideal, at the corner's vdd, with 50 ps edges. Row 0 precharges until 1.0 ns and evaluates at 1.10 ns as in puf_bias. PCH_N rises at 2.2 ns, RWL and SAE rise at 2.3 ns, SAE falls at 3.3 ns, RWL falls at 3.5 ns and PCH_N falls again at 3.6 ns. Q of col_sense starts at the level opposite to the one it must capture, so col_sense must switch during every read. The read port pulls RBL low when Q of puf_bit is 1, so Q of col_sense must equal the level of QB.
 
 A read passes when RBL lies on the bit's side of vdd/2 as SAE falls, Q ends within 0.1 vdd of its expected rail at 4.5 ns, and row 0 still holds its bit. A failed read is a failed row of the report, and the command exits non-zero. A failed ngspice run, a missing or garbled waveform, and a latch that has not resolved by the time RWL rises stop the bench with an error. The report has one row for each corner and bit value:
 
@@ -368,7 +370,9 @@ The committed ``reports/read_bench.md`` holds the bench's table. Every read pass
 Liberty and Verilog
 -------------------
 
-The Liberty files ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` come from the project's characteriser, which runs ngspice on the netlist that ``signoff extract`` writes for each cell (Magic's extraction with wiring capacitance), with the kit's models at the corners of the limits file. ``make models`` builds both under ``build/lib`` and the Verilog models under ``build/verilog``. ``make commit-models`` copies them to ``lib/`` and ``verilog/``, and signoff's rebuilt check requires the committed files to equal the rebuilt ones within 1% or 0.5 ps.
+The Liberty files ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` come from the project's characteriser, which runs ngspice on the netlist that ``signoff extract`` writes for each cell (``build/extracted/udslice_row_drv.spice``, Magic's extraction with wiring capacitance), with the kit's models at the corners of the limits file. row_drv is ``cell (udslice_row_drv)`` in Liberty and ``module udslice_row_drv`` in Verilog. You build both Liberty files under ``build/lib`` and the Verilog models under ``build/verilog`` with ``make models``, and copy them to ``lib/`` and ``verilog/`` with ``make commit-models``. signoff's rebuilt check requires the committed files to equal the rebuilt ones within 1% or 0.5 ps.
+
+No open characteriser is installed, so the project writes its own in ``udslice/characteriser``. CharLib is configured in YAML and drives ngspice through a modified PySpice, which its documented install takes from a git repository instead of a package registry. lctime characterises a cell against a template Liberty file and recognises the cell's function from its transistors. The project needs one ngspice process with one thread for each run, in its worker's folder, an output stage on the second supply VDDQ, a timing group for every side state, and the energy and capacitance definitions of signoff's arcs check. These were less work to write than to configure around either tool.
 
 Every logic cell is characterised with these conventions.
 
@@ -439,13 +443,13 @@ One ngspice run loads the kit's models once and runs a transient for each of its
 
 Each corner's decks are queued with the largest first, so that every corner ends on short decks. ``make models`` prints a line as each cell and corner finishes, with the decks done and left, and then the runs, transients, CPU seconds and time points of each kind of deck.
 
-puf_bit has no logic function. Its Liberty entry has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. The transient's step is at most 20 ps. At tt every charge lies within 0.12% of a run with a 1 ps step (``test_step_against_fine_step`` in ``tests/test_bit_figures.py``). Its Verilog module has ports with their directions and drives nothing.
+puf_bit has no logic function. Its Liberty cell, udslice_puf_bit, has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. The transient's step is at most 20 ps. At tt every charge lies within 0.12% of a run with a 1 ps step (``test_step_against_fine_step`` in ``tests/test_bit_figures.py``). Its Verilog module has ports with their directions and drives nothing.
 
-The Verilog model of a logic cell has the Liberty function of each output and a specify block. Each path delay is the greatest ``cell_rise`` and ``cell_fall`` over the arc's side states at slew index 3 and load index 3 (0.1 ns, 0.006 pF). guard_tap and end_cap have modules with supply ports only, and enter Liberty with their area alone.
+The Verilog model of a logic cell has the Liberty function of each output and a specify block. Each path delay is the greatest ``cell_rise`` and ``cell_fall`` over the arc's side states at slew index 3 and load index 3 (0.1 ns, 0.006 pF). udslice_guard_tap and udslice_end_cap have Verilog modules with supply ports only, and enter Liberty with their area alone.
 
 The grid was chosen with ``make between``, which simulates the midpoint of every grid cell and compares it with the table interpolated bilinearly. The result is in ``reports/between_tt.md`` and ``reports/between_ss.md``.
 
-.. list-table:: Worst error between grid points, row_drv (``make between`` on the Liberty of commit c0570b5, every side state simulated at 49 midpoints)
+.. list-table:: Worst error between grid points, udslice_row_drv (``make between`` on the Liberty of commit c0570b5, every side state simulated at 49 midpoints)
    :header-rows: 1
 
    * - Table
@@ -464,13 +468,13 @@ The grid was chosen with ``make between``, which simulates the midpoint of every
      - 2.73%
      - 2.86%
 
-At tt, 0.1 ns input slew and 0.006 pF load, row_drv compares with the kit's cells of nearest drive as follows. The row_drv figures are from ``lib/udslice_tt.lib`` of commit c0570b5 and the kit's from its own typical Liberty at 1.20 V and 25 C, both interpolated at that point.
+At tt, 0.1 ns input slew and 0.006 pF load, udslice_row_drv compares with the kit's cells of nearest drive as follows. The udslice_row_drv figures are from ``lib/udslice_tt.lib`` of commit c0570b5 and the kit's from its own typical Liberty at 1.20 V and 25 C, both interpolated at that point.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - row_drv, RD to RWL
+     - udslice_row_drv, RD to RWL
      - sg13g2_buf_1, A to X
      - sg13g2_and2_1, A to X
    * - rise delay
@@ -503,7 +507,7 @@ row_drv's RWL stage has a 0.70 um PMOS, and its rising edge is slower than that 
 Latch cells
 ~~~~~~~~~~~
 
-col_sense is a static latch on the read bit line. Q follows RBL while SAE is high and holds while SAE is low, and a PMOS pulls RBL up to VDD while PCH_N is low. Its Liberty entry has the form of the kit's sg13g2_dlhq_1. It holds a ``latch (IQ, IQN)`` group with ``enable : "SAE"`` and ``data_in : "RBL"``, pin Q has the function ``IQ``, and SAE is marked ``clock : true``. PCH_N has no arc.
+col_sense is a static latch on the read bit line. Q follows RBL while SAE is high and holds while SAE is low, and a PMOS pulls RBL up to VDD while PCH_N is low. Its Liberty cell, udslice_col_sense, has the form of the kit's sg13g2_dlhq_1. It holds a ``latch (IQ, IQN)`` group with ``enable : "SAE"`` and ``data_in : "RBL"``, pin Q has the function ``IQ``, and SAE is marked ``clock : true``. PCH_N has no arc.
 
 .. list-table::
    :header-rows: 1
@@ -605,15 +609,15 @@ The Verilog model of col_sense holds Q in a ``reg`` that an ``always`` block loa
 Results
 '''''''
 
-The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 ns on both pins. The col_sense figures are interpolated in the committed ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` (``make models`` on the netlist of ``signoff extract``), and the sg13g2_dlhq_1 figures in the kit's typical (1.20 V, 25 C) and slow (1.08 V, 125 C) Liberty, whose constraint index has 0.0186 and 0.516 ns around that point. col_sense has 14.75 um2 of area against 30.84 um2 for sg13g2_dlhq_1.
+The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 ns on both pins. The udslice_col_sense figures are interpolated in the committed ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` (``make models`` on the netlist of ``signoff extract``), and the sg13g2_dlhq_1 figures in the kit's typical (1.20 V, 25 C) and slow (1.08 V, 125 C) Liberty, whose constraint index has 0.0186 and 0.516 ns around that point. udslice_col_sense has 14.75 um2 of area against 30.84 um2 for sg13g2_dlhq_1.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - col_sense tt
+     - udslice_col_sense tt
      - sg13g2_dlhq_1 tt
-     - col_sense ss
+     - udslice_col_sense ss
      - sg13g2_dlhq_1 ss
    * - enable to Q rise
      - 161.7 ps
@@ -662,7 +666,7 @@ The tiler places the slices into a macro of R rows by C bit columns and routes i
 
    .venv/bin/python -m udslice macro --rows 4 --cols 8 --out build/macro
 
-and ``make views`` builds the default 4 by 8 macro and a 3 by 9 macro beside the slices (``make macro ROWS=16 COLS=32`` builds another size). R and C are whole numbers from 1 to 64. Any other value stops the tiler with a message that names it. The macro is named ``udslice_macro_RxC``.
+``make views`` builds the default 4 by 8 macro and a 3 by 9 macro beside the slices, and ``make macro ROWS=16 COLS=32`` builds another size. R and C are whole numbers from 1 to 64. Any other value stops the tiler with a message that names it. The macro is named ``udslice_macro_RxC``.
 
 .. list-table::
    :header-rows: 1
@@ -670,7 +674,7 @@ and ``make views`` builds the default 4 by 8 macro and a 3 by 9 macro beside the
    * - File under the output folder
      - Contents
    * - ``udslice_macro_RxC.gds``
-     - the layout, with one cell for each slice placed by reference
+     - the layout, with one cell for each slice (udslice_puf_bit and the others) placed by reference
    * - ``udslice_macro_RxC.cdl``
      - the schematic, written from the array description (the slice netlists and the net on each port of each instance), never from the layout
    * - ``udslice_macro_RxC.lef``
@@ -729,7 +733,7 @@ From three rows up, the width is therefore 15.84 + 3.84 C + 0.96 floor((C - 1) /
 
 The periphery is a fixed cost, so the area per bit falls with size. The floorplan leaves room for the TRNG row of the core release. That row stands between the last bit row and the top ring, whose guard_tap cells leave Metal2 free for its EQ and TRIM lines to a second channel above.
 
-Above 32 columns, a row's RWL loads row_drv with more than the 0.13 pF of its Liberty's max_capacitance, at about 3.9 fF a column (3.18 fF of puf_bit's RWL pin and about 0.7 fF of Metal3). The tiler draws such macros, but they need row_drv in drive 2, which is not drawn yet and is on the pending list.
+Above 32 columns, a row's RWL loads row_drv with more than the 0.13 pF of its Liberty's max_capacitance, at about 3.9 fF a column (3.18 fF of puf_bit's RWL pin and about 0.7 fF of Metal3). The tiler draws such macros, but they need row_drv in drive 2 (udslice_row_drv_2), which is not drawn yet and is on the pending list.
 
 Connections
 ~~~~~~~~~~~
@@ -856,7 +860,7 @@ The figures are from the CI run of ``signoff run`` at this change. Without misma
 Rail check
 ~~~~~~~~~~
 
-No signal may run on or enter a rail band or the strap track. ``make rails`` (``python -m udslice rails``) checks every built slice and the macro. It flattens the GDS, joins Metal1 to Metal4 through their vias with klayout.db, and names each net by its labels. A net is a supply net when all its labels are VDD, VSS or VDDQ. Every other net, labelled or not, is a signal net. The check reports each Metal1 of a signal net inside a rail band (0.48 um wide, on each row edge) and each Metal3 of a signal net on the strap track (0.48 um wide, at y = 1.92 um in each row), with the net, the band and the place. A signal shorted to a rail is placed at its drawn shapes that join the band, not at the whole rail. A missing or unreadable GDS, a GDS with other than one top cell, an empty row list or a row with no Metal1 rail stops the check.
+No signal may run on or enter a rail band or the strap track. You check every built slice and the macro with ``make rails`` (``python -m udslice rails``). It flattens the GDS, joins Metal1 to Metal4 through their vias with klayout.db, and names each net by its labels. A net is a supply net when all its labels are VDD, VSS or VDDQ. Every other net, labelled or not, is a signal net. The check reports each Metal1 of a signal net inside a rail band (0.48 um wide, on each row edge) and each Metal3 of a signal net on the strap track (0.48 um wide, at y = 1.92 um in each row), with the net, the band and the place. A signal shorted to a rail is placed at its drawn shapes that join the band, not at the whole rail. A missing or unreadable GDS, a GDS with other than one top cell, an empty row list or a row with no Metal1 rail stops the check.
 
 The check cannot see a net with no signal label that is shorted to a supply, because the merged net carries supply labels only. A missing strap or a gap in a rail passes it, and signoff's lef check finds the former.
 

@@ -98,7 +98,7 @@ test: extracted
 bench-route: $(VENV)/ready
 	$(PYTHON) benchmarks/route.py
 
-# Macro benchmark: time and area per bit of the 4 by 8, 16 by 32 and 64 by 64 macros, written under build/bench
+# Macro benchmark: time and area per bit of the 4 by 8 and 16 by 32 macros and of 64 rows at the widest row that row_drv drives, written under build/bench
 bench-macro: $(VENV)/ready
 	$(PYTHON) benchmarks/macro.py
 

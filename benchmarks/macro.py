@@ -12,7 +12,8 @@ from udslice import macro  # noqa: E402
 from udslice.errors import UdsliceError  # noqa: E402
 from udslice.kit import kit_root  # noqa: E402
 
-SIZES = ((4, 8), (16, 32), (64, 64))
+# The largest macro takes 64 rows and the widest row that row_drv can drive
+SIZES = ((4, 8), (16, 32), (64, macro.widest()))
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 

@@ -167,9 +167,9 @@ puf_bit holds one physically unclonable bit. Its latch is cross-coupled on VDDQ,
      - Metal3, RWL track, edge to edge
      - read word line
    * - RBL
-     - output
+     - three-state output
      - Metal2, column line at x = 1.92 um, bottom to top edge
-     - pulled low while RWL is high and Q is 1, precharged by col_sense
+     - pulled low while RWL is high and Q is 1, floating while RWL is low, precharged by col_sense
    * - VDD, VSS, VDDQ
      - supply
      - Metal1 rails, Metal3 strap
@@ -271,9 +271,9 @@ col_sense is the column's read latch. It precharges RBL to VDD while PCH_N is lo
      - Layer
      - Function
    * - RBL
-     - input
+     - inout (three-state)
      - Metal2, column line at x = 1.92 um from the top edge, with a branch to the precharge drain
-     - read bit line of the column above, pulled up while PCH_N is low
+     - read bit line of the column above, driven high while PCH_N is low and read by the latch
    * - PCH_N
      - input
      - Metal3, RWL track, edge to edge
@@ -284,7 +284,7 @@ col_sense is the column's read latch. It precharges RBL to VDD while PCH_N is lo
      - latch enable, transparent while high, holding while low
    * - Q
      - output
-     - Metal2 at x = 0.48 um, from the bottom edge to y = 1.825 um
+     - Metal2 at x = 0.48 um, from the bottom edge to y = 2.185 um
      - the captured level of RBL
    * - VDD, VSS, VDDQ
      - supply
@@ -302,14 +302,22 @@ The sizing table ``SIZES`` in ``udslice/slices/col_sense.py`` is read by both th
      - Devices
      - Width (um)
    * - nmos
-     - NI (SAE inverter), NIN and NIE (xn, RBL, c; c, SAE, VSS), NFB and NFE (VSS, Q, d; d, saeb, xn), NO
+     - NI (SAE inverter), NIN and NIE (xn, RBL, c; c, SAE, VSS), NFB and NFE (VSS, Q, d; d, saeb, xn)
      - 0.40
    * - pmos
-     - PIN and PIE (xn, RBL, a; a, saeb, VDD), PFB and PFE (VDD, Q, b; b, SAE, xn), PO, PP (precharge)
+     - PIN and PIE (xn, RBL, a; a, saeb, VDD), PFB and PFE (VDD, Q, b; b, SAE, xn), PP (precharge)
      - 0.50
    * - inverter_pmos
      - PI, the SAE inverter's PMOS
      - 0.30
+   * - output_nmos
+     - NO, the output inverter's NMOS
+     - 0.94
+   * - output_pmos
+     - PO, the output inverter's PMOS
+     - 1.20
+
+The output inverter drives Q into the routing of a block, so it is sized against sg13g2_dlhq_1, whose output inverter has 0.74 and 1.12 um. The two output widths fill the room that the layout leaves, as the next section explains.
 
 Layout
 ~~~~~~
@@ -318,7 +326,9 @@ One NMOS island next to the VSS rail and one PMOS island under the VDD rail hold
 
 A seventh PMOS does not fit the width, because every PFET gate must lie 0.30 um inside the pSD band (pSD.i) and the band ends at the slice's sides. PI therefore stands at the bottom of the PMOS band on the right, under the precharge. Its gate column runs down into a poly bridge over the NMOS island that joins the two NMOS gates on SAE, so SAE needs only one gate head on Metal1 for these three gates. The clocks of the two clocked stages change places between NMOS and PMOS: each split column has a head for its NMOS part and one for its PMOS part, and saeb and SAE reach them at different heights.
 
-xn joins its NMOS and PMOS drains through Metal2, so that Metal1 stays free for the clocks between the islands. RBL's branch to the precharge drain runs over the VDD rail, and every Metal2 shape but the column line keeps 0.21 um (Mn.b) from the top side, where a cell of the row above may end its own column line.
+Left of the Q column, both islands reach towards the middle of the cell, so that the output inverter on the xn column is wider than the other devices. The NMOS reach ends 0.94 um above the island's bottom and the PMOS reach starts 1.20 um below the island's top, and each has a contact column for Q on the left and one for its supply on the right. Between the reaches sit the xn gate head and, above it, the Q gate head with Q's Via1 to its pin. Each is placed at the least distance that M1.b, Gat.b and Cnt.e allow, from the supply line of the NMOS reach, from each other and from the supply line of the PMOS reach, so the sum of the two output widths cannot grow further in this pitch. The Q column stands 0.03 um further right than Cnt.f alone would put it, to keep Gat.d from the wider Activ.
+
+xn joins its NMOS and PMOS drains through Metal2, so that Metal1 stays free for the clocks between the islands. The Metal2 line steps right above the SAE clock's Metal2, so that its upper Via1 keeps M1.b from the VDD line of the PMOS reach. RBL's branch to the precharge drain runs over the VDD rail, and every Metal2 shape but the column line keeps 0.21 um (Mn.b) from the top side, where a cell of the row above may end its own column line.
 
 Read bench
 ~~~~~~~~~~
@@ -349,7 +359,7 @@ A read passes when RBL lies on the bit's side of vdd/2 as SAE falls, Q ends with
 
 ``tests/test_read_bench.py`` runs the bench at tt and ss and compares each discharge with C_RBL (vdd/2) / I_read. C_RBL is measured from the charge that moves RBL of one column from vdd to vdd/2, and I_read from a DC sweep of one read stack. The simulated time must lie between 0.9 and 1.6 times that figure. It comes out longer because PCH_N and RWL lift RBL above vdd before it falls.
 
-The committed ``reports/read_bench.md`` holds the bench's table. Every read passes:
+The committed ``reports/read_bench.md`` holds the bench's table (``make read-bench`` after col_sense's output inverter was widened). Every read passes:
 
 .. list-table::
    :header-rows: 1
@@ -358,11 +368,11 @@ The committed ``reports/read_bench.md`` holds the bench's table. Every read pass
      - tt
      - ss
    * - RBL discharge, bit 1
-     - 118.3 ps
-     - 195.6 ps
+     - 118.9 ps
+     - 196.6 ps
    * - RBL droop, bit 0
-     - 19.9 mV
-     - 15.2 mV
+     - 22.5 mV
+     - 17.2 mV
    * - Latch split, bit 0 and bit 1
      - 167 and 175 ps
      - 281 and 297 ps
@@ -443,7 +453,7 @@ One ngspice run loads the kit's models once and runs a transient for each of its
 
 Each corner's decks are queued with the largest first, so that every corner ends on short decks. ``make models`` prints a line as each cell and corner finishes, with the decks done and left, and then the runs, transients, CPU seconds and time points of each kind of deck.
 
-puf_bit has no logic function. Its Liberty cell, udslice_puf_bit, has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. Each input capacitance is the charge of that input's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. The transient's step is at most 20 ps. At tt every charge lies within 0.12% of a run with a 1 ps step (``test_step_against_fine_step`` in ``tests/test_bit_figures.py``). Its Verilog module has ports with their directions and drives nothing.
+puf_bit has no logic function. Its Liberty cell, udslice_puf_bit, has pins with their capacitance and no arc, and the idle leakage from VDD and VDDQ with PRE_N high, EVAL and RWL low and RBL held at vdd. RBL is a three-state output (``three_state : "!RWL"``, ``DIRECTION OUTPUT TRISTATE`` in its LEF), because its read stack drives it only while RWL is high. Each input capacitance, and RBL's, is the charge of that pin's own source over a 0.1 ns edge, with the other pins idle; rise and fall are apart. RBL moves from vdd down and back with RWL low, so that its driver is off. The transient's step is at most 20 ps. At tt every charge lies within 0.12% of a run with a 1 ps step (``test_step_against_fine_step`` in ``tests/test_bit_figures.py``). Its Verilog module has ports with their directions and drives nothing.
 
 The Verilog model of a logic cell has the Liberty function of each output and a specify block. Each path delay is the greatest ``cell_rise`` and ``cell_fall`` over the arc's side states at slew index 3 and load index 3 (0.1 ns, 0.006 pF). udslice_guard_tap and udslice_end_cap have Verilog modules with supply ports only, and enter Liberty with their area alone.
 
@@ -507,7 +517,7 @@ row_drv's RWL stage has a 0.70 um PMOS, and its rising edge is slower than that 
 Latch cells
 ~~~~~~~~~~~
 
-col_sense is a static latch on the read bit line. Q follows RBL while SAE is high and holds while SAE is low, and a PMOS pulls RBL up to VDD while PCH_N is low. Its Liberty cell, udslice_col_sense, has the form of the kit's sg13g2_dlhq_1. It holds a ``latch (IQ, IQN)`` group with ``enable : "SAE"`` and ``data_in : "RBL"``, pin Q has the function ``IQ``, and SAE is marked ``clock : true``. PCH_N has no arc.
+col_sense is a static latch on the read bit line. Q follows RBL while SAE is high and holds while SAE is low, and a PMOS pulls RBL up to VDD while PCH_N is low. Its Liberty cell, udslice_col_sense, has the form of the kit's sg13g2_dlhq_1. It holds a ``latch (IQ, IQN)`` group with ``enable : "SAE"`` and ``data_in : "RBL"``, pin Q has the function ``IQ``, and SAE is marked ``clock : true``. RBL is the latch's data input and the precharge's output, so it is ``direction : inout`` with ``three_state : "PCH_N"`` (INOUT in its LEF). It has no ``function``, because signoff takes an inout pin with a function as an output only and then finds no input sequence for the latch's own arcs and constraints. The level that the precharge drives is in the Verilog model and in the sense of the ``three_state_enable`` arc.
 
 .. list-table::
    :header-rows: 1
@@ -527,17 +537,25 @@ col_sense is a static latch on the read bit line. Q follows RBL while SAE is hig
    * - min_pulse_width
      - SAE
      - ``rise_constraint``, the high pulse, the greater of the widths that load either level
+   * - three_state_enable, negative_unate
+     - PCH_N to RBL
+     - ``cell_rise`` and ``rise_transition`` of RBL, from 0 V with only the load on it and SAE low, over the 7 by 5 grid
+   * - three_state_disable, positive_unate
+     - PCH_N to RBL
+     - ``cell_fall``, from PCH_N at vdd/2 until the current into RBL, held at vdd/2 by a source, falls below 10% of its value before the edge, and ``fall_transition``, that current's time from 90% to 10%, over the 7 slews
    * - capacitance
      - RBL, PCH_N, SAE
-     - the mean charge over swing of the pin's edges in the timing run at 0.1 ns and 0.0005 pF, rise and fall apart, with PCH_N high
+     - the mean charge over swing of the pin's edges in the timing run at 0.1 ns and 0.0005 pF, rise and fall apart, with PCH_N high, so that RBL's precharge is off
    * - internal_power
      - Q from RBL (when PCH_N) and from SAE, and on the input pins RBL (when PCH_N&!SAE), PCH_N (when RBL) and SAE
      - the energy beyond leakage, as for the logic cells
    * - leakage_power
-     - the 12 states of RBL, PCH_N, SAE and Q that the latch can hold
-     - static power from VDD and VDDQ at an operating point, with Q steered by a nodeset
+     - the 9 states of RBL, PCH_N, SAE and Q that the latch can hold without contention
+     - static power from VDD and VDDQ at an operating point, with Q steered by a nodeset, and ``cell_leakage_power`` their mean
 
-With PCH_N and RBL low, the supplies pass the precharge current into the driver of RBL. The three states in which this happens are written as the supplies give them (127 uW at tt in ``lib/udslice_tt.lib``), and ``cell_leakage_power`` is the mean of the six states with PCH_N high, because that current is no leakage of the cell. For the same reason the energy of an RBL edge is given for PCH_N high only, and that of a PCH_N edge for RBL high.
+With PCH_N low and RBL held low by another driver, the precharge PMOS fights that driver. This is contention, not leakage, so the three states in which it happens are left out of the leakage tables. A comment in the cell gives their current from the supplies: 106.2 uA at tt and 60.4 uA at ss in ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` (``make models``), and ``tests/test_rbl.py`` simulates it again. signoff judges the cell with ``legal = "PCH_N | RBL"`` in ``signoff/udslice.toml``, so its logic and arcs checks never drive RBL low while PCH_N is low. The energy of an RBL edge is given for PCH_N high only, and that of a PCH_N edge for RBL high.
+
+signoff's arcs check does not simulate the two arcs from PCH_N to RBL: it notes that it does not simulate ``three_state_disable``, and that no input sequence shows ``three_state_enable`` while RBL has no function. ``tests/test_rbl.py`` simulates them again in decks of its own, at 0.1 ns and 0.006 pF and at 0.4 ns and 0.13 pF for the enable, and at 0.1 ns for the disable, each within 5% or 2 ps, and holds the capacitance of RBL in col_sense (PCH_N high) and in puf_bit (RWL low) within 5%. The turn-off is slightly negative at slow PCH_N edges, because the precharge current falls below 10% before PCH_N reaches vdd/2. The Verilog model therefore writes it as 0.
 
 Tables and grids
 ''''''''''''''''
@@ -604,7 +622,7 @@ The sequence of a timing transient starts with SAE high and RBL low. RBL rises a
 Verilog
 '''''''
 
-The Verilog model of col_sense holds Q in a ``reg`` that an ``always`` block loads from RBL while SAE is high. Its path delays are the ``cell_rise`` and ``cell_fall`` at 0.1 ns and 0.006 pF, as for the logic cells. Setup and hold are written in one ``$setuphold`` on the falling edge of SAE, because the hold is negative and only ``$setuphold`` allows a negative limit. Each is the greater of its two tables at 0.1 ns on both pins, and ``$width`` holds the pulse width at 0.1 ns. Note that Yosys rejects ``$width`` under ``read_verilog -specify``, while a plain ``read_verilog`` skips the specify block.
+The Verilog model of col_sense holds Q in a ``reg`` that an ``always`` block loads from RBL while SAE is high. Its path delays are the ``cell_rise`` and ``cell_fall`` at 0.1 ns and 0.006 pF, as for the logic cells. Setup and hold are written in one ``$setuphold`` on the falling edge of SAE, because the hold is negative and only ``$setuphold`` allows a negative limit. Each is the greater of its two tables at 0.1 ns on both pins, and ``$width`` holds the pulse width at 0.1 ns. RBL is an ``inout`` that ``assign RBL = PCH_N ? 1'bz : 1'b1;`` drives, with the path ``(PCH_N => RBL)`` from the enable's ``cell_rise`` at 0.1 ns and 0.006 pF and the disable's ``cell_fall`` at 0.1 ns, written as 0 where it is negative. Note that Yosys rejects ``$width`` under ``read_verilog -specify``, while a plain ``read_verilog`` skips the specify block.
 
 Results
 '''''''
@@ -620,19 +638,19 @@ The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 n
      - udslice_col_sense ss
      - sg13g2_dlhq_1 ss
    * - enable to Q rise
-     - 161.7 ps
+     - 143.6 ps
      - 200.1 ps
-     - 245.2 ps
+     - 216.3 ps
      - 297.9 ps
    * - enable to Q fall
-     - 203.9 ps
+     - 204.9 ps
      - 208.5 ps
-     - 314.2 ps
+     - 311.3 ps
      - 314.2 ps
    * - setup, data rising
-     - 135.4 ps
+     - 145.8 ps
      - 118.3 ps
-     - 171.9 ps
+     - 192.7 ps
      - 179.8 ps
    * - setup, data falling
      - 83.3 ps
@@ -640,22 +658,68 @@ The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 n
      - 130.2 ps
      - 74.2 ps
    * - hold, data rising
-     - -99.0 ps
+     - -114.6 ps
      - -108.6 ps
-     - -130.2 ps
+     - -151.0 ps
      - -164.7 ps
    * - hold, data falling
-     - -36.5 ps
+     - -46.9 ps
      - -35.6 ps
-     - -62.5 ps
+     - -72.9 ps
      - -60.2 ps
    * - least high pulse of the enable
-     - 130.2 ps
+     - 140.6 ps
      - 206.1 ps
-     - 184.9 ps
+     - 190.1 ps
      - 240.9 ps
+   * - PCH_N to RBL rise
+     - 98.3 ps
+     -
+     - 132.6 ps
+     -
 
-``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 135.4 ps and keeps the old one with 94.8 ps.
+The output inverter was widened from 0.40 and 0.50 um to 0.94 and 1.20 um, in the same 14.75 um2. The table below gives Q's edge from SAE at 0.174 ns and 23.4 fF, interpolated in the Liberty of each corner, before (the committed Liberty of commit aeafc6d) and after (``make models`` of this layout). Both transitions now lie within 1.12 times those of sg13g2_dlhq_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SAE to Q
+     - before tt
+     - after tt
+     - sg13g2_dlhq_1 tt
+     - before ss
+     - after ss
+     - sg13g2_dlhq_1 ss
+   * - rise delay
+     - 292.9 ps
+     - 216.8 ps
+     - 272.6 ps
+     - 443.5 ps
+     - 320.9 ps
+     - 406.6 ps
+   * - fall delay
+     - 299.9 ps
+     - 263.8 ps
+     - 273.6 ps
+     - 471.2 ps
+     - 403.4 ps
+     - 414.2 ps
+   * - rise transition
+     - 236.8 ps (2.30 times)
+     - 112.7 ps (1.10 times)
+     - 102.8 ps
+     - 369.5 ps (2.32 times)
+     - 174.9 ps (1.10 times)
+     - 159.0 ps
+   * - fall transition
+     - 163.7 ps (2.09 times)
+     - 88.1 ps (1.12 times)
+     - 78.5 ps
+     - 273.2 ps (2.11 times)
+     - 142.2 ps (1.10 times)
+     - 129.2 ps
+
+``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 145.8 ps and keeps the old one with 102.1 ps, 70% of it.
 
 Macro
 -----
@@ -725,15 +789,15 @@ From three rows up, the width is therefore 15.84 + 3.84 C + 0.96 floor((C - 1) /
      - 10535
      - 20.58
      - 0.67 times
-   * - 64 by 64
-     - 268.32 by 258.72
-     - 69420
-     - 16.95
-     - 0.55 times
+   * - 64 by 38
+     - 165.60 by 258.72
+     - 42844
+     - 17.62
+     - 0.57 times
 
 The periphery is a fixed cost, so the area per bit falls with size. The floorplan leaves room for the TRNG row of the core release. That row stands between the last bit row and the top ring, whose guard_tap cells leave Metal2 free for its EQ and TRIM lines to a second channel above.
 
-Above 32 columns, a row's RWL loads row_drv with more than the 0.13 pF of its Liberty's max_capacitance, at about 3.9 fF a column (3.18 fF of puf_bit's RWL pin and about 0.7 fF of Metal3). The tiler draws such macros, but they need row_drv in drive 2 (udslice_row_drv_2), which is not drawn yet and is on the pending list.
+A row's RWL is driven by one row_drv, whose Liberty allows 0.13 pF (``max_capacitance``). Before it writes a macro's views, the tiler adds up each row's RWL load and stops with an error that names the load, the limit and the widest row that row_drv can drive. A column loads RWL with puf_bit's RWL pin capacitance from the committed Liberty, the greater of tt and ss (3.176 fF, which already holds the Metal3 segment inside puf_bit), and 0.2 fF of wire beyond it (``RWL_WIRE`` in ``udslice/macro.py``). The extracted 4 by 8 macro gives 21.42 to 21.49 fF of wire on each row's RWL, at most 1.44 fF more than eight puf_bit cells alone (2.506 fF each), so at most 0.18 fF a column for the taps and row_drv's stub. ``tests/test_macro.py`` reads both figures again from the extracted netlists. The widest row is therefore 38 columns (128.3 fF), and 39 columns (131.7 fF) are refused. The tiler still plans wider macros, up to 64 columns, but writes no views of them until row_drv in drive 2 (udslice_row_drv_2), which is on the pending list, is drawn. The row's PRE_N and EVAL lines carry less (2.75 and 2.32 fF of pin capacitance a column at tt).
 
 Connections
 ~~~~~~~~~~~
@@ -824,7 +888,7 @@ The default macro and a 3 by 9 macro are cells of ``signoff/udslice.toml`` with 
 * the abutment of the macro with anything, or how the block's router reaches its pins.
 * antennas, density, and whether a signal lies on a rail band or the strap track. The project's rail check covers the rail bands and the strap track.
 
-The benches ``benches/macro_read.sp`` and ``benches/macro_read_3x9.sp`` are written by ``udslice/macro_bench.py`` (``make macro-bench``) and run on the macro's extracted netlist at tt and ss. Every puf_bit starts from a known value (``.ic`` on Q and QB, a pattern in which every row and every column holds both values). Row 0 is then precharged and evaluated, and EVAL stays high. Each row in turn is selected and read (PCH_N high, RD and SAE high, SAE falls, RD falls). Q of each col_sense is compared with QB of the bit read, because the read port pulls RBL low when Q of puf_bit is 1. The phase sources are ideal, at the corner's vdd, with 50 ps edges.
+The benches ``benches/macro_read.sp`` and ``benches/macro_read_3x9.sp`` are written by ``udslice/bench/macro_bench.py`` (``make macro-bench``) and run on the macro's extracted netlist at tt and ss. Every puf_bit starts from a known value (``.ic`` on Q and QB, a pattern in which every row and every column holds both values). Row 0 is then precharged and evaluated, and EVAL stays high. Each row in turn is selected and read (PCH_N high, RD and SAE high, SAE falls, RD falls). Q of each col_sense is compared with QB of the bit read, because the read port pulls RBL low when Q of puf_bit is 1. The phase sources are ideal, at the corner's vdd, with 50 ps edges.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from udslice import puf_study
+from udslice.bench import netlists, puf_study
 from udslice.characteriser import bit, liberty, measure, spice
 from udslice.errors import UdsliceError
 
@@ -57,7 +57,8 @@ def test_describe_missing_netlist_fails(tmp_path):
 
 # Keep every input capacitance between 1 and 10 fF
 def test_input_capacitance_range(cell, found):
-    assert sorted(found["pins"]) == sorted(cell.inputs) == ["EVAL", "PRE_N", "RWL"]
+    assert sorted(cell.inputs) == ["EVAL", "PRE_N", "RWL"] and cell.measured == cell.inputs + ["RBL"]
+    assert sorted(found["pins"]) == ["EVAL", "PRE_N", "RBL", "RWL"]
     for pin, values in found["pins"].items():
         print(f"{pin}: rise {values['rise_capacitance'] * 1e3:.3f} fF, fall {values['fall_capacitance'] * 1e3:.3f} fF")
         assert 0.001 < values["rise_capacitance"] < 0.010
@@ -71,7 +72,7 @@ def test_rwl_capacitance_from_current_charge(tt, found, tmp_path):
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PRE_N": "vdd", "EVAL": "0", "RWL": "rwl", "RBL": "vdd"}
     levels = {"t_low": 0.2 * vdd, "t_half": 0.5 * vdd, "t_high": 0.8 * vdd}
     lines = ["* udslice_puf_bit RWL charged by 1 uA"] + spice.model_lines(text, tt)
-    lines += [f".include {NETLIST}", f".temp {tt.temp:g}", puf_study.instance("x0", text, "udslice_puf_bit", nets),
+    lines += [f".include {NETLIST}", f".temp {tt.temp:g}", netlists.instance("x0", text, "udslice_puf_bit", nets),
               f"vvdd vdd 0 {vdd}", f"iin 0 rwl {current}", ".ic v(rwl)=0", ".tran 5p 8n"]
     lines += [f".meas tran {name} WHEN v(rwl)={level:.4f} RISE=1" for name, level in levels.items()]
     log = spice.run("\n".join(lines + [".end"]) + "\n", tmp_path / "charge", "RWL charge")
@@ -117,10 +118,14 @@ def test_rise_capacitance_follows_idle_level(cell, tt, tmp_path, monkeypatch):
         assert pins[pin]["rise_capacitance"] == pytest.approx(0.001)
         assert pins[pin]["fall_capacitance"] == pytest.approx(0.002)
 
+    # Take RBL, held high, like PRE_N
+    assert pins["RBL"]["rise_capacitance"] == pytest.approx(0.002)
+    assert pins["RBL"]["fall_capacitance"] == pytest.approx(0.001)
+
 
 # Compare idle leakage with the bit's supply currents beside a row driver
 def test_idle_leakage_against_row(cell, tt, tmp_path):
-    row_drv = puf_study.read_netlist(EXTRACTED / "udslice_row_drv.spice", "udslice_row_drv")
+    row_drv = netlists.read_netlist(EXTRACTED / "udslice_row_drv.spice", "udslice_row_drv")
     currents = puf_study.idle_currents(NETLIST.read_text(), row_drv, tt, tmp_path / "row")
     beside = (currents["VDD"] + currents["VDDQ"]) * tt.vdd
     alone = bit.idle_leakage(cell, tt, tmp_path / "alone")
@@ -133,7 +138,8 @@ def test_idle_leakage_against_row(cell, tt, tmp_path):
 def test_bit_cell_liberty(cell):
     figures = {"pins": {"PRE_N": {"capacitance": 0.0021, "rise_capacitance": 0.0022, "fall_capacitance": 0.0020},
                         "EVAL": {"capacitance": 0.0031, "rise_capacitance": 0.0032, "fall_capacitance": 0.0030},
-                        "RWL": {"capacitance": 0.0041, "rise_capacitance": 0.0042, "fall_capacitance": 0.0040}},
+                        "RWL": {"capacitance": 0.0041, "rise_capacitance": 0.0042, "fall_capacitance": 0.0040},
+                        "RBL": {"capacitance": 0.0016, "rise_capacitance": 0.0017, "fall_capacitance": 0.0015}},
                "leakage": 16.5e-12}
     library = liberty.read("library (check) {\n" + liberty.bit_cell(cell, figures) + "}\n")
     (group,) = [item for item in library["groups"] if item["name"] == "cell"]
@@ -141,13 +147,19 @@ def test_bit_cell_liberty(cell):
     pins = {item["args"][0]: item["attrs"] for item in group["groups"] if item["name"] == "pin"}
     assert sorted(pins) == ["EVAL", "PRE_N", "RBL", "RWL"]
     for pin, values in figures["pins"].items():
-        assert pins[pin]["direction"] == "input"
+        assert pins[pin]["direction"] == ("output" if pin == "RBL" else "input")
         assert pins[pin]["related_power_pin"] == ("VDDQ" if pin == "PRE_N" else "VDD")
         for name, value in values.items():
             assert float(pins[pin][name]) == pytest.approx(value)
-    assert pins["RBL"]["direction"] == "output"
-    assert pins["RBL"]["related_power_pin"] == "VDD"
-    assert not any("capacitance" in name for name in pins["RBL"])
+    assert pins["RBL"]["three_state"] == "!RWL" and "function" not in pins["RBL"]
+
+
+# Refuse a three-state output without its capacitance
+def test_bit_cell_without_output_capacitance_fails(cell):
+    figures = {"pins": {pin: {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}
+                        for pin in ("PRE_N", "EVAL", "RWL")}, "leakage": 1e-11}
+    with pytest.raises(UdsliceError, match="no capacitance of three-state output RBL"):
+        liberty.bit_cell(cell, figures)
 
 
 # Refuse figures without a pin

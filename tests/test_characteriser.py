@@ -612,3 +612,10 @@ def test_package_lists_characteriser():
 
 def test_package_declares_numpy():
     assert any(re.match(r"numpy\b", requirement) for requirement in pyproject()["project"]["dependencies"])
+
+
+# Read col_sense's tables, passing over its one-dimensional turn-off of RBL
+def test_library_tables_pass_over_turn_off():
+    found = between.library_tables((ROOT / "lib" / "udslice_tt.lib").read_text(), "udslice_col_sense")
+    assert ("PCH_N", "RBL", "", "cell_rise") in found and ("PCH_N", "RBL", "", "cell_fall") not in found
+    assert {key[3] for key in found if key[:2] == ("SAE", "Q")} == set(between.TIMING_TABLES)

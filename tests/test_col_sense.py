@@ -55,7 +55,14 @@ def test_netlist_widths_follow_sizes(monkeypatch, entry, value):
         assert changed == ["PI"]
     else:
         changed = {device.name for device in devices if device.kind == entry and device.width == value}
-        assert changed == {name for name, terminals in TERMINALS.items() if terminals[0] == entry and name != "PI"}
+        assert changed == {name for name, terminals in TERMINALS.items() if terminals[0] == entry and name not in ("PI", "NO", "PO")}
+
+
+# Size the output inverter apart from the rest
+@pytest.mark.parametrize("entry, name", [("output_nmos", "NO"), ("output_pmos", "PO")])
+def test_output_widths_follow_sizes(monkeypatch, entry, name):
+    monkeypatch.setitem(SIZES, entry, 0.7)
+    assert [device.name for device in ColSense().netlist().devices if device.width == 0.7] == [name]
 
 
 # Draw one channel for each transistor, with the table's widths
@@ -65,7 +72,8 @@ def test_channels():
     assert found.count() == len(TERMINALS)
     widths = sorted(round(polygon.bbox().height() / DBU, 3) for polygon in found.each())
     lengths = {round(polygon.bbox().width() / DBU, 3) for polygon in found.each()}
-    expected = sorted(SIZES[terminals[0]] if name != "PI" else SIZES["inverter_pmos"] for name, terminals in TERMINALS.items())
+    special = {"PI": "inverter_pmos", "NO": "output_nmos", "PO": "output_pmos"}
+    expected = sorted(SIZES[special.get(name, terminals[0])] for name, terminals in TERMINALS.items())
     assert widths == expected
     assert lengths == {SIZES["length"]}
 
@@ -120,3 +128,22 @@ def test_refuses_tall_rows(monkeypatch, entry, value):
     monkeypatch.setitem(SIZES, entry, value)
     with pytest.raises(UdsliceError, match="a device row leaves its band"):
         ColSense().draw()
+
+
+# Refuse an output inverter whose heads no longer fit between its reaches, and one narrower than the rest
+@pytest.mark.parametrize("entry, value, cause", [("output_nmos", 0.95, "the output heads do not fit"),
+                                                 ("output_pmos", 1.21, "the output heads do not fit"),
+                                                 ("output_nmos", 0.35, "narrower than the other devices"),
+                                                 ("output_pmos", 1.31, "the output inverter leaves its band")])
+def test_refuses_output_sizes(monkeypatch, entry, value, cause):
+    monkeypatch.setitem(SIZES, entry, value)
+    with pytest.raises(UdsliceError, match=cause):
+        ColSense().draw()
+
+
+# Keep the output inverter at the widest sizes that fit, so the heads touch their spacing rules exactly
+def test_output_sizes_fill_the_room():
+    plan = ColSense()._plan()
+    levels, (top_n, bottom_p) = plan["levels"], plan["output"]
+    print(f"NMOS reach to {top_n:g} um, xn head at {levels['xn']:g}, Q head at {levels['Q']:g}, PMOS reach from {bottom_p:g} um")
+    assert levels["Q"] + rule("Cnt.a") / 2 + rule("M1.c1") + rule("M1.b") == pytest.approx(bottom_p + rule("Cnt.c") - rule("M1.c1"))

@@ -119,6 +119,20 @@ def test_pin_without_metal(case, tmp_path):
     assert "net B: no Metal2 at its pin on the top edge at x = 2.88 um" in found
 
 
+# Tear the stub so that the probe, half a wire width inside the edge, lands in the gap
+def test_pin_with_torn_stub(case, tmp_path):
+    shapes, labels = drawing()
+    x0, y0, x1, y1 = shapes[("B", "top")][1]
+
+    # Split the stub into a sliver at the edge and the rest below a gap
+    sliver, gap = 0.08, 0.04
+    shapes[("B", "top")] = (METAL2, (x0, y1 - sliver, x1, y1))
+    shapes[("B", "rest")] = (METAL2, (x0, y0, x1, y1 - sliver - gap))
+
+    found = problems_of(case, write(tmp_path / "torn.gds", shapes, labels))
+    assert "net B: no Metal2 at its pin on the top edge at x = 2.88 um" in found
+
+
 def test_net_in_child_cell(case, tmp_path):
     shapes, labels = drawing()
     library = gdstk.Library(unit=1e-6, precision=1e-9)

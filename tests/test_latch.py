@@ -83,13 +83,20 @@ def leakage_pairs(cell):
             for index, state in enumerate(latch.latch_states(cell))]
 
 
-def library_text(cell, pulse=None, setup_hold=None):
+def precharge_results(off=0.02e-9):
+    """Precharge runs at every slew: the rise at slew k and load j takes 0.1 (k + 1) + 0.01 j ns, the turn-off off."""
+    return {slew: {"rise": [((0.1 * (k + 1) + 0.01 * j) * 1e-9, 0.05e-9 * (j + 1)) for j in range(len(DELAY_LOADS))],
+                   "off": (off * (k + 1), 0.03e-9)} for k, slew in enumerate(DELAY_SLEWS)}
+
+
+def library_text(cell, pulse=None, setup_hold=None, off=0.02e-9):
     figures = static(cell)
     arcs = latch.arc_tables(cell, timing_results(cell), figures)
     pins = latch.pin_tables(cell, timing_results(cell), figures)
     constraints = latch.constraint_tables(cell, setup_hold or constraint_results(), pulse or pulse_results())
+    precharge = latch.precharge_tables(cell, precharge_results(off))
     return (liberty.header("udslice_tt", TT, "python -m udslice", latches=True)
-            + liberty.latch_cell(cell, arcs, pins, constraints, leakage_pairs(cell)) + "}\n")
+            + liberty.latch_cell(cell, arcs, pins, constraints, leakage_pairs(cell), precharge, VDD) + "}\n")
 
 
 def col_sense_group(text):
@@ -183,6 +190,28 @@ def test_offset_plan_places_data_edge():
     span = latch._span(0.1, 0.01)
     assert closing - span - latch.full_ramp(0.1) / 2 == pytest.approx(latch.START)
     assert stop == pytest.approx(closing + span + latch.full_ramp(0.1) / 2 + latch.SETTLE)
+
+
+@pytest.mark.parametrize("slew", CONSTRAINT_SLEWS)
+def test_pulse_plan_rises_at_start_with_full_width(slew):
+    full = latch.full_ramp(slew)
+    middle, longest, stop = latch.pulse_plan(slew)
+    print(f"slew {slew:g} ns: middle {middle * 1e9:.4g} ns, longest {longest * 1e9:.4g} ns, stop {stop * 1e9:.4g} ns")
+
+    # Shape the longest trial as the search drives it
+    levels, times = latch.pulse_wave(slew, middle, longest)
+    assert levels == [0, 0, 1, 1, 0]
+
+    # Check the rise leaves the low rail at START
+    assert times[1] == pytest.approx(latch.START)
+    assert middle == pytest.approx(latch.START + full / 2)
+
+    # Check the width covers the ramp and the settling time
+    assert longest == pytest.approx(full + latch.SETTLE)
+    assert times[3] - times[1] == pytest.approx(longest)
+
+    # Check the stop leaves time to settle after the fall, within rounding
+    assert stop - times[4] >= latch.SETTLE * (1 - 1e-9)
 
 
 # Decide setup and pulse width from one transient
@@ -383,7 +412,11 @@ def test_latch_liberty_groups(cell):
     assert pins["SAE"]["attrs"]["clock"] == "true" and "clock" not in pins["RBL"]["attrs"]
     kinds = {(timing["attrs"]["related_pin"], timing["attrs"]["timing_type"]) for timing in children(pins["Q"], "timing")}
     assert kinds == {("RBL", "combinational"), ("SAE", "rising_edge")}
-    assert {timing["attrs"]["timing_type"] for timing in children(pins["RBL"], "timing")} == {"setup_falling", "hold_falling"}
+    assert {timing["attrs"]["timing_type"] for timing in children(pins["RBL"], "timing")} == {
+        "setup_falling", "hold_falling", "three_state_enable", "three_state_disable"}
+    assert pins["RBL"]["attrs"]["direction"] == "inout" and pins["RBL"]["attrs"]["three_state"] == "PCH_N"
+    assert "function" not in pins["RBL"]["attrs"]
+    assert all(pins[name]["attrs"]["direction"] == "input" for name in ("PCH_N", "SAE"))
     width, = children(pins["SAE"], "timing")
     assert width["attrs"]["timing_type"] == "min_pulse_width" and width["attrs"]["related_pin"] == "SAE"
     assert not children(pins["PCH_N"], "timing")
@@ -404,7 +437,7 @@ def test_latch_liberty_tables_fit_indices(cell):
                     rows, = [[liberty.numbers(row) for row in table["attrs"]["values"][0]]]
                     assert len(rows) == 1 and len(rows[0]) == len(index_1)
                 count += 1
-    assert count == 8 + 4 + 4 + 1 + 6
+    assert count == 8 + 4 + 4 + 1 + 6 + 4
 
 
 def test_latch_liberty_values(cell):
@@ -423,12 +456,35 @@ def test_latch_liberty_values(cell):
 
 
 def test_latch_liberty_leakage(cell):
-    group = col_sense_group(library_text(cell))
+    # Leave the three states of contention out, and give their current in a comment
+    text = library_text(cell)
+    group = col_sense_group(text)
     states = {item["attrs"]["when"]: float(item["attrs"]["value"]) for item in children(group, "leakage_power")}
-    assert len(states) == 12
-    assert states["!RBL&!PCH_N&SAE&!Q"] == pytest.approx(1e8)
-    quiet = [power * 1e12 for state, power in leakage_pairs(cell) if state["PCH_N"]]
+    assert len(states) == 9
+    assert not [state for state in states if "!RBL" in state and "!PCH_N" in state]
+    quiet = [power * 1e12 for state, power in leakage_pairs(cell) if not latch.contention(cell, state)]
     assert float(group["attrs"]["cell_leakage_power"]) == pytest.approx(numpy.mean(quiet), rel=1e-5)
+    assert f"PCH_N low while RBL is held low: {1e-4 / VDD * 1e6:.4g} to {1e-4 / VDD * 1e6:.4g} uA of contention" in text
+
+
+def test_latch_liberty_precharge_arcs(cell):
+    rbl = child(col_sense_group(library_text(cell)), "pin", "RBL")
+    arcs = {timing["attrs"]["timing_type"]: timing for timing in children(rbl, "timing")}
+    enable, disable = arcs["three_state_enable"], arcs["three_state_disable"]
+    assert enable["attrs"]["related_pin"] == disable["attrs"]["related_pin"] == "PCH_N"
+    assert (enable["attrs"]["timing_sense"], disable["attrs"]["timing_sense"]) == ("negative_unate", "positive_unate")
+    index_1, index_2, rows = liberty.table(child(enable, "cell_rise"))
+    assert (index_1, index_2) == (list(DELAY_SLEWS), list(DELAY_LOADS)) and rows[2][3] == pytest.approx(0.33)
+    assert [group["name"] for group in enable["groups"]] == ["cell_rise", "rise_transition"]
+    assert [group["name"] for group in disable["groups"]] == ["cell_fall", "fall_transition"]
+    assert liberty.numbers(child(disable, "cell_fall")["attrs"]["values"][0][0]) == pytest.approx([0.02 * (k + 1) for k in range(7)])
+
+
+def test_latch_liberty_without_precharge_tables_fails(cell):
+    figures = static(cell)
+    with pytest.raises(UdsliceError, match="RBL is three-state, and no precharge tables were given"):
+        liberty.latch_cell(cell, latch.arc_tables(cell, timing_results(cell), figures), latch.pin_tables(cell, timing_results(cell), figures),
+                           latch.constraint_tables(cell, constraint_results(), pulse_results()), leakage_pairs(cell), None, VDD)
 
 
 def test_latch_liberty_energy_conditions(cell):
@@ -441,9 +497,9 @@ def test_latch_liberty_energy_conditions(cell):
     assert output == {"RBL": "PCH_N", "SAE": None}
 
 
-def test_latch_without_precharge_off_state_fails(cell):
-    with pytest.raises(UdsliceError, match="no leakage with PCH_N high"):
-        liberty.latch_cell(cell, {}, {}, {}, [(state, 1e-9) for state in latch.latch_states(cell) if not state["PCH_N"]])
+def test_latch_without_state_free_of_contention_fails(cell):
+    with pytest.raises(UdsliceError, match="no leakage state without contention"):
+        liberty.latch_cell(cell, {}, {}, {}, [(state, 1e-9) for state in latch.latch_states(cell) if latch.contention(cell, state)])
 
 
 def test_header_holds_latch_templates_only_when_asked():
@@ -470,6 +526,21 @@ def test_latch_module(cell):
     assert "        $setuphold(negedge SAE, RBL, 0.2110, 0.0610);" in lines
     assert "        $width(posedge SAE, 1.1200);" in lines
     assert "    output Q" in lines and "    inout VDDQ," in lines
+    assert "    inout RBL," in lines and "    assign RBL = PCH_N ? 1'bz : 1'b1;" in lines
+    assert "        (PCH_N => RBL) = (0.3200, 0.0600);" in lines
+
+
+def test_latch_module_clamps_a_negative_turn_off(cell):
+    text = verilog.latch_module(col_sense_group(library_text(cell, off=-0.02e-9)), PORT_LIST, "udslice_tt.lib")
+    assert "        (PCH_N => RBL) = (0.3200, 0.0000);" in text.splitlines()
+
+
+def test_latch_module_without_precharge_arc_fails(cell):
+    group = col_sense_group(library_text(cell))
+    rbl = child(group, "pin", "RBL")
+    rbl["groups"] = [item for item in rbl["groups"] if item["attrs"].get("timing_type") != "three_state_disable"]
+    with pytest.raises(UdsliceError, match="0 three_state_disable arcs of RBL"):
+        verilog.latch_module(group, PORT_LIST, "udslice_tt.lib")
 
 
 @pytest.mark.parametrize("rising_first", [True, False])
@@ -663,3 +734,90 @@ def test_setup_from_liberty_captures_and_short_one_does_not(tmp_path, simulate):
           f"at {0.7 * value * 1e3:.1f} ps it ends at {values['held1']:.3f} V")
     assert values["held0"] > 0.9 * VDD
     assert values["held1"] < 0.1 * VDD
+
+
+# Precharge of RBL: the enable arc's edge and the turn-off of the held pin's current
+def precharge_waves(cell, vdd, current, rise_at=1.0e-9, full=0.1e-9):
+    time = numpy.linspace(0.0, 8e-9, 8001)
+    waves = {"time": time}
+    pin = numpy.interp(time, [0, latch.START, latch.START + full, 8e-9], [vdd, vdd, 0, 0])
+    rising = numpy.interp(time, [0, latch.START, latch.START + full, 8e-9], [0, 0, vdd, vdd])
+    for index in range(len(latch.DELAY_LOADS)):
+        waves[f"v(pch_n_{index})"] = pin
+        waves[f"v(rbl_{index})"] = numpy.interp(time, [0, rise_at, rise_at + 0.5e-9, 8e-9], [0, 0, vdd, vdd])
+    index = len(latch.DELAY_LOADS)
+    waves[f"v(pch_n_{index})"] = rising
+    waves[f"i(vrbl_{index})"] = current(time)
+    return waves
+
+
+def test_precharge_measures_rise_and_turn_off(cell):
+    # Let the held current fall linearly from 100 uA to 0 over 1 ns after the precharge pin's middle
+    middle = latch.START + 0.05e-9
+    waves = precharge_waves(cell, VDD, lambda time: -1e-4 * numpy.clip(1 - (time - middle) / 1e-9, 0, 1))
+    found = latch.measure_precharge(cell, VDD, waves, 8e-9)
+    delay, transition = found["rise"][0]
+    print(f"rise {delay * 1e12:.2f} ps, {transition * 1e12:.2f} ps; off {found['off'][0] * 1e12:.2f} ps, {found['off'][1] * 1e12:.2f} ps")
+    assert delay == pytest.approx(1.25e-9 - middle, abs=2e-12) and transition == pytest.approx(0.3e-9, abs=2e-12)
+    assert found["off"][0] == pytest.approx(0.9e-9, abs=2e-12) and found["off"][1] == pytest.approx(0.8e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("floor, fails", [(0.099, False), (0.101, True)])
+def test_precharge_current_just_past_its_share(cell, floor, fails):
+    # Let the held current settle just under or just over the off share of its start
+    middle = latch.START + 0.05e-9
+    waves = precharge_waves(cell, VDD, lambda time: -1e-4 * numpy.clip(1 - (time - middle) / 1e-9, floor, 1))
+    if fails:
+        with pytest.raises(measure.MeasureError, match="never falls below 0.1"):
+            latch.measure_precharge(cell, VDD, waves, 8e-9)
+    else:
+        latch.measure_precharge(cell, VDD, waves, 8e-9)
+
+
+def test_precharge_without_current_fails(cell):
+    waves = precharge_waves(cell, VDD, lambda time: numpy.zeros_like(time))
+    with pytest.raises(measure.MeasureError, match="no precharge current"):
+        latch.measure_precharge(cell, VDD, waves, 8e-9)
+
+
+def test_precharge_that_never_rises_fails(cell):
+    waves = precharge_waves(cell, VDD, lambda time: -1e-4 * (time < 2e-9), rise_at=9e-9)
+    with pytest.raises(measure.MeasureError):
+        latch.measure_precharge(cell, VDD, waves, 8e-9)
+
+
+def test_precharge_tables_missing_slew_fails(cell):
+    row = {"rise": [(1e-10, 1e-10)] * len(latch.DELAY_LOADS), "off": (1e-11, 5e-11)}
+    results = {slew: row for slew in latch.DELAY_SLEWS[1:]}
+    with pytest.raises(UdsliceError, match="no precharge run at slew 0.01"):
+        latch.precharge_tables(cell, results)
+
+
+@pytest.mark.parametrize("state, fights", [({"RBL": 0, "PCH_N": 0, "SAE": 0, "Q": 0}, True),
+                                           ({"RBL": 1, "PCH_N": 0, "SAE": 0, "Q": 0}, False),
+                                           ({"RBL": 0, "PCH_N": 1, "SAE": 1, "Q": 0}, False)])
+def test_contention_states(cell, state, fights):
+    assert latch.contention(cell, state) == fights
+
+
+# Hold Q's transitions within 1.2 times those of sg13g2_dlhq_1, from the committed and the kit's Liberty
+KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+
+def q_tables(text, cell, related):
+    pin = child(child(liberty.read(text), "cell", cell), "pin", "Q")
+    timing = next(item for item in children(pin, "timing") if item["attrs"]["related_pin"] == related)
+    return {name: liberty.table(child(timing, name)) for name in ("rise_transition", "fall_transition")}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_q_transitions_against_dlhq_1(corner):
+    from udslice.kit import kit_root
+
+    ours = q_tables((ROOT / "lib" / f"udslice_{corner}.lib").read_text(), "udslice_col_sense", "SAE")
+    kit = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY[corner]
+    theirs = q_tables(kit.read_text(), "sg13g2_dlhq_1", "GATE")
+    for name in ("rise_transition", "fall_transition"):
+        mine, kits = (measure.interpolate(*tables[name], 0.174, 0.0234) for tables in (ours, theirs))
+        print(f"{corner} {name} at 0.174 ns and 23.4 fF: {mine * 1e3:.1f} ps against dlhq_1's {kits * 1e3:.1f} ps, {mine / kits:.2f} times")
+        assert mine <= 1.2 * kits

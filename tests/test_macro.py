@@ -7,7 +7,8 @@ import sys
 
 import pytest
 
-from udslice import macro, macro_bench, rails, router
+from udslice import macro, rails, router
+from udslice.bench import macro_bench
 from udslice.errors import UdsliceError
 
 from conftest import ROOT
@@ -197,6 +198,7 @@ def test_fault_rwl_on_vddq_is_a_tiler_patch_that_the_rails_check_sees(tmp_path):
     assert text.startswith("Deliberate test bug")
     assert re.findall(r"^\+\+\+ b/(\S+)", text, re.M) == ["udslice/macro.py"]
     shutil.copytree(ROOT / "udslice", tmp_path / "udslice", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "lib", tmp_path / "lib")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
     result = subprocess.run([sys.executable, "-m", "udslice", "macro", "--rows", "4", "--cols", "8", "--out", "out"],
                             cwd=tmp_path, capture_output=True, text=True)
@@ -264,3 +266,78 @@ def test_bench_counts_errors(tmp_path, wrong, turned):
     assert float(figures["read_errors"]) == len(wrong)
     assert float(figures["disturbed"]) == (1 if turned else 0)
     assert float(figures["unsplit"]) == 0
+
+
+# RWL load against row_drv's limit
+def _liberty_figure(text, cell, pin, name):
+    body = text[text.index(f"cell ({cell})"):]
+    body = body[body.index(f"pin ({pin})"):]
+    return float(re.search(rf"\b{name} : ([0-9.eE+-]+);", body).group(1))
+
+
+def test_widest_row_by_hand():
+    # Sum puf_bit's RWL pin and the wire a column, at the heavier corner, against the lighter limit
+    texts = [(ROOT / "lib" / f"udslice_{corner}.lib").read_text() for corner in ("tt", "ss")]
+    column = max(_liberty_figure(text, "udslice_puf_bit", "RWL", "capacitance") for text in texts) + macro.RWL_WIRE
+    limit = min(_liberty_figure(text, "udslice_row_drv", "RWL", "max_capacitance") for text in texts)
+    print(f"{column * 1e3:.3f} fF a column against {limit * 1e3:g} fF: {macro.widest()} columns")
+    assert macro.rwl_budget() == (pytest.approx(column), pytest.approx(limit))
+    assert macro.widest() == int(limit // column)
+    assert 20 < macro.widest() < 64
+
+
+def test_widest_row_is_drawn_and_one_more_column_stops(tmp_path, udslice_cli):
+    widest = macro.widest()
+    macro.check_rwl_load(widest)
+    with pytest.raises(UdsliceError) as error:
+        macro.check_rwl_load(widest + 1)
+    print(error.value)
+    load = (widest + 1) * macro.rwl_budget()[0] * 1e3
+    assert f"loads RWL with {load:.1f} fF" in str(error.value)
+    assert "max_capacitance of 130 fF" in str(error.value) and f"at most {widest} columns" in str(error.value)
+    result = udslice_cli("macro", "--rows", "1", "--cols", str(widest + 1), "--out", "macro")
+    assert result.returncode == 2 and f"at most {widest} columns" in result.stderr
+    assert not (tmp_path / "macro" / f"udslice_macro_1x{widest + 1}.gds").exists()
+
+
+def _corner_lib(folder, corner, pin, limit):
+    text = (ROOT / "lib" / "udslice_tt.lib").read_text()
+    text = re.sub(r"(pin \(RWL\) \{\s*direction : input;\s*related_power_pin : VDD;\s*related_ground_pin : VSS;\s*)capacitance : [0-9.e-]+;",
+                  rf"\g<1>capacitance : {pin};", text, count=1)
+    text = text.replace("max_capacitance : 0.13;", f"max_capacitance : {limit};")
+    (folder / f"udslice_{corner}.lib").write_text(text)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_budget_takes_the_worst_corner_either_way(tmp_path, order):
+    _corner_lib(tmp_path, order[0], 0.004, 0.12)
+    _corner_lib(tmp_path, order[1], 0.003, 0.14)
+    assert macro.rwl_budget(tmp_path) == (pytest.approx(0.004 + macro.RWL_WIRE), pytest.approx(0.12))
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_bit", "garbled"])
+def test_budget_without_a_good_liberty_stops(tmp_path, damage):
+    text = (ROOT / "lib" / "udslice_tt.lib").read_text()
+    if damage == "no_bit":
+        (tmp_path / "udslice_tt.lib").write_text(text.replace("cell (udslice_puf_bit)", "cell (other_bit)"))
+    elif damage == "garbled":
+        (tmp_path / "udslice_tt.lib").write_text(text.replace("max_capacitance : 0.13;", "max_capacitance : wide;"))
+    with pytest.raises(UdsliceError, match="udslice_puf_bit|no Liberty|max_capacitance"):
+        macro.check_rwl_load(8, tmp_path)
+
+
+def test_rwl_wire_covers_the_extracted_macro():
+    # Read each row's RWL wire from the extracted 4 by 8 macro, less eight puf_bit cells' own
+    def wire(path, net):
+        total = 0.0
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].startswith("C") and net in fields[1:3]:
+                total += float(fields[3])
+        return total
+
+    folder = ROOT / "build" / "extracted"
+    own = wire(folder / "udslice_puf_bit.spice", "RWL")
+    extra = [(wire(folder / "udslice_macro_4x8.spice", f"rwl_{row}") - 8 * own) / 8 for row in range(4)]
+    print(f"puf_bit's own RWL wire {own * 1e15:.3f} fF; beyond it a column {', '.join(f'{value * 1e15:.3f}' for value in extra)} fF")
+    assert own > 0 and all(0 < value * 1e12 <= macro.RWL_WIRE < 2 * value * 1e12 for value in extra)

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from udslice import puf_study
+from udslice.bench import puf_study
 from udslice.slices.puf_bit import SIZES, PufBit
 
 def schematic(split):

@@ -1,11 +1,10 @@
 # puf_bit study tests
 
 import pathlib
-import re
 
 import pytest
 
-from udslice import puf_study
+from udslice.bench import netlists, puf_study
 from udslice.characteriser import measure, spice
 from udslice.errors import UdsliceError
 
@@ -19,14 +18,14 @@ LOAD = "rtest bit_vddq 0 1meg"
 def bit():
     path = EXTRACTED / "udslice_puf_bit.spice"
     assert path.is_file(), f"{path} is missing: run make extracted first"
-    return puf_study.read_netlist(path, "udslice_puf_bit")
+    return netlists.read_netlist(path, "udslice_puf_bit")
 
 
 @pytest.fixture(scope="module")
 def row_drv():
     path = EXTRACTED / "udslice_row_drv.spice"
     assert path.is_file(), f"{path} is missing: run make extracted first"
-    return puf_study.read_netlist(path, "udslice_row_drv")
+    return netlists.read_netlist(path, "udslice_row_drv")
 
 
 def latch_nmos(text, gate, drain):
@@ -78,7 +77,7 @@ def test_gate_source_moves_n1_only(bit):
     lines = bit.splitlines()
     n1 = latch_nmos(bit, "qb", "q")
     index = lines.index(n1)
-    edited = puf_study.gate_source(bit, 0.0125).splitlines()
+    edited = netlists.gate_source(bit, 0.0125).splitlines()
     expected = lines[:index] + [moved(n1, "qb_swept"), "vswept qb_swept qb 0.0125"] + lines[index + 1:]
     assert edited == expected
     print(f"gate_source edits line {index + 1} of {len(lines)}")
@@ -87,7 +86,7 @@ def test_gate_source_moves_n1_only(bit):
 # Refuse a netlist with no N1
 def test_gate_source_without_device_fails(bit):
     with pytest.raises(UdsliceError, match="holds 0 sg13_lv_nmos"):
-        puf_study.gate_source(without(bit, latch_nmos(bit, "qb", "q")), 0.01)
+        netlists.gate_source(without(bit, latch_nmos(bit, "qb", "q")), 0.01)
 
 
 # Refuse a netlist with two devices in N1's place
@@ -95,7 +94,7 @@ def test_gate_source_with_two_devices_fails(bit):
     n1 = latch_nmos(bit, "qb", "q")
     doubled = bit.replace(n1 + "\n", f"{n1}\nXtwin{n1[n1.index(' '):]}\n")
     with pytest.raises(UdsliceError, match="holds 2 sg13_lv_nmos"):
-        puf_study.gate_source(doubled, 0.01)
+        netlists.gate_source(doubled, 0.01)
 
 
 # Refuse N1 continued on a + line
@@ -103,7 +102,7 @@ def test_gate_source_with_continued_device_fails(bit):
     n1 = latch_nmos(bit, "qb", "q")
     continued = bit.replace(n1, n1.replace(" sg13_lv_nmos ", " sg13_lv_nmos\n+ "))
     with pytest.raises(UdsliceError, match="continued on a \\+ line"):
-        puf_study.gate_source(continued, 0.01)
+        netlists.gate_source(continued, 0.01)
 
 
 # Join ports in the netlist's own order
@@ -111,14 +110,14 @@ def test_instance_follows_port_order():
     text = ".subckt udslice_puf_bit RBL RWL EVAL PRE_N VDDQ VSS VDD\n.ends\n"
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vddq", "PRE_N": "pre_n", "EVAL": "eval", "RWL": "rwl", "RBL": "rbl",
             "SPARE": "spare"}
-    assert puf_study.instance("x1", text, "udslice_puf_bit", nets) == "x1 rbl rwl eval pre_n vddq 0 vdd udslice_puf_bit"
+    assert netlists.instance("x1", text, "udslice_puf_bit", nets) == "x1 rbl rwl eval pre_n vddq 0 vdd udslice_puf_bit"
 
 
 # Refuse a port with no net
 def test_instance_without_port_fails(bit):
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vddq", "PRE_N": "pre_n", "EVAL": "eval", "RWL": "rwl"}
     with pytest.raises(UdsliceError, match="ports RBL"):
-        puf_study.instance("x1", bit, "udslice_puf_bit", nets)
+        netlists.instance("x1", bit, "udslice_puf_bit", nets)
 
 
 # Check the sense and scale of the offset against a planted source on N2's gate. A higher gate on N2 pulls QB down
@@ -207,20 +206,6 @@ def test_power_up_peak_takes_larger(monkeypatch, bit, row_drv, tt, tmp_path, pea
     monkeypatch.setattr(spice, "run", lambda deck, folder, title: log)
     found = puf_study.power_up(bit, row_drv, tt, tmp_path)
     assert found == {"VDD peak": 5e-6, "VDD final": 1e-12, "VDDQ peak": 5e-6, "VDDQ final": 1e-12}
-
-
-# Refuse a missing netlist
-def test_read_missing_netlist_fails(tmp_path):
-    with pytest.raises(UdsliceError, match="absent.spice"):
-        puf_study.read_netlist(tmp_path / "absent.spice", "udslice_puf_bit")
-
-
-# Refuse a netlist without the cell
-def test_read_netlist_without_cell_fails(tmp_path):
-    path = tmp_path / "udslice_row_drv.spice"
-    path.write_text((EXTRACTED / "udslice_row_drv.spice").read_text())
-    with pytest.raises(UdsliceError, match=re.escape(str(path)) + ".*no subcircuit udslice_puf_bit"):
-        puf_study.read_netlist(path, "udslice_puf_bit")
 
 
 # Refuse a garbled printed value

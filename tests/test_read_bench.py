@@ -7,7 +7,8 @@ import shutil
 import numpy
 import pytest
 
-from udslice import puf_study, read_bench
+from udslice.bench import puf_study, read_bench
+from udslice.bench.netlists import instance
 from udslice.characteriser import engine, measure, spice
 from udslice.errors import UdsliceError
 from udslice.slices.col_sense import ColSense
@@ -110,7 +111,7 @@ def read_current(text, corner, folder):
     path.write_text(text)
     lines = [f"* read stack at {corner.name}"] + spice.model_lines(text, corner)
     lines += [f".include {path}", f".temp {corner.temp:g}", engine.OPTIONS,
-              puf_study.instance("xbit", text, "udslice_puf_bit", nets), f"vvdd vdd 0 {spice.number(vdd)}",
+              instance("xbit", text, "udslice_puf_bit", nets), f"vvdd vdd 0 {spice.number(vdd)}",
               f"vrbl rbl 0 {spice.number(vdd)}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vrbl {spice.number(vdd / 2)} {spice.number(vdd)} {spice.number(vdd / 60)}",
               "wrdata stack.txt i(vrbl)", ".endc", ".end"]
@@ -135,9 +136,9 @@ def rbl_capacitance(texts, corner, folder):
     lines += [f".temp {corner.temp:g}", engine.OPTIONS, f"vvdd vdd 0 {spice.number(vdd)}"]
     for number in range(read_bench.ROWS):
         nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PRE_N": "0", "EVAL": "0", "RWL": "0", "RBL": "rbl"}
-        lines.append(puf_study.instance(f"xbit{number}", texts["udslice_puf_bit"], "udslice_puf_bit", nets))
+        lines.append(instance(f"xbit{number}", texts["udslice_puf_bit"], "udslice_puf_bit", nets))
     nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "RBL": "rbl", "PCH_N": "vdd", "SAE": "vdd", "Q": "q"}
-    lines.append(puf_study.instance("xsense", texts["udslice_col_sense"], "udslice_col_sense", nets))
+    lines.append(instance("xsense", texts["udslice_col_sense"], "udslice_col_sense", nets))
     lines += [f"vrbl rbl 0 {spice.ramp([vdd, vdd, vdd / 2, vdd / 2], [0, 0.5e-9, 1.5e-9, 2e-9])}", ".tran 1p 2n",
               ".meas tran charge INTEG i(vrbl) FROM=0.4n TO=1.9n", ".end"]
     title = f"RBL capacitance at {corner.name}"

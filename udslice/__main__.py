@@ -6,7 +6,8 @@ import re
 import sys
 import time
 
-from . import characteriser, connectivity, lef, macro_bench, peer, pitch, puf_study, rails, read_bench, router
+from . import characteriser, connectivity, lef, peer, pitch, rails, router
+from .bench import macro_bench, netlists, puf_study, read_bench
 from . import macro as tiler
 from .characteriser import between as between_check
 from .characteriser import liberty as liberty_files
@@ -171,8 +172,8 @@ def route(arguments):
 def puf_report(arguments):
     """Offset, idle and power-up currents of the extracted puf_bit, as a Markdown report."""
     started = time.monotonic()
-    bit = puf_study.read_netlist(arguments.netlists / "udslice_puf_bit.spice", "udslice_puf_bit")
-    drv = puf_study.read_netlist(arguments.netlists / "udslice_row_drv.spice", "udslice_row_drv")
+    bit = netlists.read_netlist(arguments.netlists / "udslice_puf_bit.spice", "udslice_puf_bit")
+    drv = netlists.read_netlist(arguments.netlists / "udslice_row_drv.spice", "udslice_row_drv")
     corners = spice.corners(arguments.limits)
     folder = arguments.out
     rows = {}

@@ -9,7 +9,7 @@ SITE = "udslice_site"
 # Supplies with the layer and use that the pitch fixes; signals enter on Metal2, or on Metal3 along a row track
 SUPPLIES = {"VDD": ("Metal1", "POWER"), "VSS": ("Metal1", "GROUND"), "VDDQ": ("Metal3", "POWER")}
 SIGNAL_LAYERS = ("Metal2", "Metal3")
-DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT")
 
 
 def number(value):

@@ -2,9 +2,11 @@
 
 import dataclasses
 import math
+import pathlib
 import re
 
 from . import connectivity, lef, router
+from .characteriser import liberty
 from .errors import UdsliceError
 from .geometry import Part, box, snap, write_gds
 from .netlist import Instance, Subckt, write_cdl
@@ -32,6 +34,13 @@ STRIPE_SPACE = 0.48
 # Channel below the rows, and least width of the one beside them, in grid steps: a straight wire across two steps holds Mn.d
 BOTTOM_STEPS = 2
 
+# Committed Liberty of every corner, which gives puf_bit's RWL pin capacitance and row_drv's max_capacitance
+LIBERTY = pathlib.Path(__file__).resolve().parents[1] / "lib"
+
+# RWL wire a column in pF beyond the Metal3 segment that puf_bit's pin capacitance already holds: the extracted
+# 4 by 8 macro gives 1.44 fF a row more than eight puf_bit cells alone, for the taps and row_drv's stub
+RWL_WIRE = 0.2e-3
+
 
 def whole(name, value, most):
     """A size of the macro as an int from 1 to most, or an error that names it."""
@@ -42,6 +51,44 @@ def whole(name, value, most):
     if not 1 <= number <= most:
         raise UdsliceError(f"{name} {number} is outside 1 to {most}")
     return number
+
+
+def _pin(cell, name):
+    found = [group for group in cell["groups"] if group["name"] == "pin" and group["args"][:1] == [name]]
+    return found[0]["attrs"] if len(found) == 1 else {}
+
+
+def rwl_budget(folder=LIBERTY):
+    """RWL load of one column and row_drv's max_capacitance, both in pF, the worst over the Liberty in folder."""
+    paths = sorted(pathlib.Path(folder).glob("udslice_*.lib"))
+    if not paths:
+        raise UdsliceError(f"no Liberty udslice_*.lib in {folder}, so the RWL load cannot be judged")
+    loads, limits = [], []
+    for path in paths:
+        try:
+            cells = {group["args"][0]: group for group in liberty.read(path.read_text())["groups"] if group["name"] == "cell"}
+            loads.append(float(_pin(cells["udslice_puf_bit"], "RWL")["capacitance"]))
+            limits.append(float(_pin(cells["udslice_row_drv"], "RWL")["max_capacitance"]))
+        except (KeyError, ValueError, IndexError, UdsliceError) as error:
+            raise UdsliceError(f"{path}: no RWL capacitance of udslice_puf_bit or max_capacitance of udslice_row_drv "
+                               f"({type(error).__name__}: {error})") from None
+    return max(loads) + RWL_WIRE, min(limits)
+
+
+def widest(folder=LIBERTY):
+    """Most columns whose RWL load row_drv can drive."""
+    column, limit = rwl_budget(folder)
+    return int(limit / column + 1e-9)
+
+
+def check_rwl_load(cols, folder=LIBERTY):
+    """Stop when a row of cols columns loads RWL beyond row_drv's max_capacitance."""
+    column, limit = rwl_budget(folder)
+    load = cols * column
+    if load > limit + 1e-12:
+        raise UdsliceError(f"a row of {cols} columns loads RWL with {load * 1e3:.1f} fF ({column * 1e3:.2f} fF a column), "
+                           f"over row_drv's max_capacitance of {limit * 1e3:.0f} fF; udslice_row_drv drives at most "
+                           f"{widest(folder)} columns until a stronger drive is drawn")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -439,6 +486,7 @@ class Macro:
 
     def write_views(self, out, generator):
         """GDS, CDL and LEF under out: (gds, cdl, lef) paths."""
+        check_rwl_load(self.cols)
         gds = self.write_gds(out / f"{self.name}.gds")
         cdl = write_cdl(self.netlist(), out / f"{self.name}.cdl", generator, "the array description")
         lef = out / f"{self.name}.lef"

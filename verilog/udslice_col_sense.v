@@ -4,7 +4,7 @@ module udslice_col_sense (
     inout VDD,
     inout VSS,
     inout VDDQ,
-    input RBL,
+    inout RBL,
     input PCH_N,
     input SAE,
     output Q
@@ -14,11 +14,13 @@ module udslice_col_sense (
         if (SAE)
             IQ <= RBL;
     assign Q = IQ;
+    assign RBL = PCH_N ? 1'bz : 1'b1;
     // Delays at input slew 0.1 ns and load 0.006 pF, limits at slew 0.1 ns of both pins
     specify
-        (RBL => Q) = (0.1612, 0.1767);
-        (SAE => Q) = (0.1617, 0.2039);
-        $setuphold(negedge SAE, RBL, 0.1354, -0.0365);
-        $width(posedge SAE, 0.1302);
+        (RBL => Q) = (0.1465, 0.1758);
+        (SAE => Q) = (0.1436, 0.2049);
+        (PCH_N => RBL) = (0.0983, 0.0000);
+        $setuphold(negedge SAE, RBL, 0.1458, -0.0469);
+        $width(posedge SAE, 0.1406);
     endspecify
 endmodule

@@ -57,6 +57,9 @@ def _latch_decks(cell, corner):
     found.append(("setuphold", None, functools.partial(latch.setup_hold, cell, corner), 12 * searches))
     found.append(("pulse", None, functools.partial(latch.pulse, cell, corner), 4 * searches))
     found.append(("latchleak", None, functools.partial(latch.leakage, cell, corner), 1))
+    if cell.three_state:
+        found += [("precharge", slew, functools.partial(latch.precharge, cell, corner, slew), len(latch.DELAY_LOADS))
+                  for slew in latch.DELAY_SLEWS]
     return [Task(cell.name, corner.name, kind, call, weight, slew=slew) for kind, slew, call, weight in found]
 
 
@@ -184,10 +187,10 @@ def _logic_cell(cell, corner, mine):
 
 def _latch_cell(cell, corner, mine):
     """Liberty text of a latch from its tasks and their results at one corner."""
-    found = {"latch": {}, "setuphold": None, "pulse": None, "latchleak": None}
+    found = {"latch": {}, "precharge": {}, "setuphold": None, "pulse": None, "latchleak": None}
     for task, result in mine:
-        if task.kind == "latch":
-            found["latch"][task.slew] = result
+        if task.kind in ("latch", "precharge"):
+            found[task.kind][task.slew] = result
         else:
             found[task.kind] = result
     static = {latch.state_key(cell, state): power for state, power in found["latchleak"]}
@@ -200,7 +203,15 @@ def _latch_cell(cell, corner, mine):
               f"{constraints[kind, False].max():.4f} ns falling", flush=True)
     print(f"{cell.name} at {corner.name}: least pulse width of {cell.enable} "
           f"{', '.join(f'{value:.4f}' for value in constraints['pulse'])} ns", flush=True)
-    return liberty.latch_cell(cell, arcs, pins, constraints, found["latchleak"])
+    precharge = latch.precharge_tables(cell, found["precharge"]) if cell.three_state else None
+    if precharge is not None:
+        print(f"{cell.name} at {corner.name}: {cell.precharge} to {cell.data} rise {precharge['cell_rise'].min():.4f} to "
+              f"{precharge['cell_rise'].max():.4f} ns, off {precharge['cell_fall'].min():.4f} to {precharge['cell_fall'].max():.4f} ns", flush=True)
+    fights = [power / corner.vdd for state, power in found["latchleak"] if latch.contention(cell, state)]
+    if fights:
+        print(f"{cell.name} at {corner.name}: {cell.precharge} low against {cell.data} held low draws "
+              f"{min(fights) * 1e6:.1f} to {max(fights) * 1e6:.1f} uA, left out of the leakage", flush=True)
+    return liberty.latch_cell(cell, arcs, pins, constraints, found["latchleak"], precharge, corner.vdd)
 
 
 def default_jobs():

@@ -24,7 +24,8 @@ def library_tables(text, cell_name):
     for pin in (group for group in cell["groups"] if group["name"] == "pin"):
         for timing in (group for group in pin["groups"] if group["name"] == "timing"):
             for table in timing["groups"]:
-                if table["name"] not in TIMING_TABLES:
+                # Pass over tables without a load index, such as a three-state turn-off, which the grid cannot hold
+                if table["name"] not in TIMING_TABLES or "index_2" not in table["attrs"]:
                     continue
                 index_1, index_2, rows = liberty.table(table)
                 key = (timing["attrs"]["related_pin"], pin["args"][0], timing["attrs"].get("when", ""), table["name"])

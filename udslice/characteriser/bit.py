@@ -28,6 +28,12 @@ class BitCell:
     supplies: dict
     area: float
     netlist: pathlib.Path
+    three_state: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def measured(self):
+        """Inputs, and held ports that float while their driver is off, whose capacitance is measured."""
+        return self.inputs + [port for port in self.ports if port in self.held and port in self.three_state]
 
 
 def describe(name, netlist):
@@ -40,7 +46,8 @@ def describe(name, netlist):
     if unset:
         raise UdsliceError(f"{name}: no idle level or held level for {', '.join(unset)}")
     inputs = [port for port in signals if port in piece.idle]
-    return BitCell(name, order, inputs, dict(piece.idle), dict(piece.held), dict(piece.input_supplies), piece.area, netlist)
+    return BitCell(name, order, inputs, dict(piece.idle), dict(piece.held), dict(piece.input_supplies), piece.area, netlist,
+                   dict(piece.three_state))
 
 
 # Deck
@@ -49,10 +56,11 @@ def _level(cell, corner, port):
 
 
 def capacitance_deck(cell, corner):
-    """One instance for each input, each with its own sources; that input rises and falls, the rest stay idle."""
+    """One instance for each measured pin, each with its own sources; that pin moves away from its idle or held
+    level and back, the rest stay idle, so that a three-state output's driver stays off."""
     lines = deck_header(f"udslice pin capacitance of {cell.name} at {corner.name}", corner, [cell.netlist])
     measures = []
-    for index, pin in enumerate(cell.inputs):
+    for index, pin in enumerate(cell.measured):
         nodes, sources = [], []
         for port in cell.ports:
             node = f"{port}_{index}"
@@ -61,7 +69,7 @@ def capacitance_deck(cell, corner):
                 continue
             nodes.append(node)
             if port == pin:
-                start, end = (0.0, corner.vdd) if not cell.idle[pin] else (corner.vdd, 0.0)
+                start, end = (corner.vdd, 0.0) if _level(cell, corner, pin) else (0.0, corner.vdd)
                 edge = full_ramp(CAP_SLEW)
                 waveform = spice.ramp([start, start, end, end, start, start], [0, RISE_AT, RISE_AT + edge, FALL_AT, FALL_AT + edge, 8e-9])
                 sources.append(f"v{node} {node} 0 {waveform}")
@@ -85,7 +93,7 @@ def figures(cell, corner, folder, usage=None):
     pins = {}
     for pin, edge, name in measures:
         # Take the edge that raises the pin as rise_capacitance, whatever the idle level is
-        rising = (edge == "first") != bool(cell.idle[pin])
+        rising = (edge == "first") != bool(_level(cell, corner, pin))
         key = "rise_capacitance" if rising else "fall_capacitance"
         pins.setdefault(pin, {})[key] = abs(printed[name]) / corner.vdd * 1e12
     for pin, values in pins.items():

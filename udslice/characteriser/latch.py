@@ -45,6 +45,7 @@ class LatchCell:
     precharge: str
     area: float
     netlist: pathlib.Path
+    three_state: str = None
 
     @property
     def inputs(self):
@@ -77,7 +78,10 @@ def describe(name, netlist):
     strangers = [port for port in order if port not in spice.SUPPLIES and port not in (output, enable, data, precharge)]
     if strangers:
         raise UdsliceError(f"{name}: ports {', '.join(strangers)} have no role in the latch")
-    return LatchCell(name, order, output, enable, data, precharge, piece.area, netlist)
+    three_state = piece.three_state.get(data)
+    if three_state is not None and three_state != precharge:
+        raise UdsliceError(f"{name}: {data} floats while {three_state}, and the characteriser handles only {precharge} high")
+    return LatchCell(name, order, output, enable, data, precharge, piece.area, netlist, three_state)
 
 
 # Deck text
@@ -488,6 +492,80 @@ def pulse(cell, corner, folder, usage=None):
 
     values = bisect(searches, decide)
     return {key: value * 1e9 for key, value in zip(keys, values)}
+
+
+# Precharge of the data pin: PCH_N low drives it high, PCH_N high lets it float
+PRECHARGE_OFF_SHARE = 0.1
+
+
+def contention(cell, state):
+    """True in a state where the precharge drives the data pin high while something outside holds it low."""
+    return not state[cell.precharge] and not state[cell.data]
+
+
+def precharge_deck(cell, corner, slew):
+    """A deck at one slew: one instance for each delay load whose data pin starts at 0 V and is precharged, and one
+    whose data pin a source holds at vdd/2 while the precharge turns off."""
+    vdd, full = corner.vdd, full_ramp(slew)
+    falling, rising = _pwl(*_wave(1, [(START, False)], slew), vdd), _pwl(*_wave(0, [(START, True)], slew), vdd)
+    lines = _header(cell, corner, f"{cell.name} {corner.name} precharge slew {slew:g} ns")
+    for index, load in enumerate(DELAY_LOADS + (None,)):
+        waveforms = {cell.enable: "0", cell.precharge: f"pwl({falling if load else rising})",
+                     cell.data: "pwl(0 0)" if load else spice.number(vdd / 2)}
+        lines += _instance(cell, corner, index, waveforms, None)
+        data = _node(cell.data, index)
+        if load:
+            # Leave the data pin to its load alone, starting from 0 V
+            lines = [line for line in lines if not line.startswith(f"v{data} ")]
+            lines += [f"cl{data} {data} 0 {spice.number(load * 1e-12)}", f".ic v({data})=0"]
+    stop = START + full + 0.4e-9 + SETTLE_RESISTANCE * DELAY_LOADS[-1] * 1e-12
+    count = len(DELAY_LOADS) + 1
+    saved = [f"v({_node(cell.precharge, index)})" for index in range(count)]
+    saved += [f"v({_node(cell.data, index)})" for index in range(len(DELAY_LOADS))] + [f"i(v{_node(cell.data, len(DELAY_LOADS))})"]
+    lines += _control(saved) + _transient(stop, 0, saved) + [".endc", ".end"]
+    return "\n".join(lines) + "\n", saved, stop
+
+
+def measure_precharge(cell, vdd, waves, stop):
+    """Delay and transition of the data pin's rise at each delay load, and the time from the precharge pin's
+    middle until the held pin's current falls below PRECHARGE_OFF_SHARE of its start, with its 90 to 10% time."""
+    time, found = waves["time"], {"rise": []}
+    for index in range(len(DELAY_LOADS)):
+        pin, data = waves[f"v({_node(cell.precharge, index)})"], waves[f"v({_node(cell.data, index)})"]
+        measure.settled(time, data, vdd, vdd, stop, SETTLED)
+        found["rise"].append(measure.edge(time, pin, data, vdd, START, False, True, THRESHOLDS, stop))
+    index = len(DELAY_LOADS)
+    current = numpy.abs(waves[f"i(v{_node(cell.data, index)})"])
+    middle = measure.crossing(time, waves[f"v({_node(cell.precharge, index)})"], vdd / 2, True, after=START, before=stop)
+    start = float(numpy.interp(START, time, current))
+    if start <= 0:
+        raise measure.MeasureError(f"{cell.name}: no precharge current into the held {cell.data} before {cell.precharge} rises")
+    times = {}
+    for share in (0.9, PRECHARGE_OFF_SHARE):
+        passes = measure.crossings(time, current, share * start, False, after=START, before=stop)
+        if not passes:
+            raise measure.MeasureError(f"{cell.name}: the precharge current never falls below {share:g} of its start")
+        times[share] = passes[-1]
+    found["off"] = (times[PRECHARGE_OFF_SHARE] - middle, times[PRECHARGE_OFF_SHARE] - times[0.9])
+    return found
+
+
+def precharge(cell, corner, slew, folder, usage=None):
+    deck, saved, stop = precharge_deck(cell, corner, slew)
+    spice.run(deck, folder, f"{cell.name} {corner.name} precharge slew {slew:g} ns", usage)
+    return measure_precharge(cell, corner.vdd, read_waves(folder, 0, saved, usage), stop)
+
+
+def precharge_tables(cell, results):
+    """Rise delay and transition of the data pin over the delay grid, and its turn-off over the slews, in ns."""
+    missing = [slew for slew in DELAY_SLEWS if slew not in results]
+    if missing:
+        raise UdsliceError(f"{cell.name}: no precharge run at slew {', '.join(f'{slew:g}' for slew in missing)} ns")
+    rows = [results[slew] for slew in DELAY_SLEWS]
+    return {"cell_rise": numpy.array([[delay for delay, _ in row["rise"]] for row in rows]) * 1e9,
+            "rise_transition": numpy.array([[slope for _, slope in row["rise"]] for row in rows]) * 1e9,
+            "cell_fall": numpy.array([row["off"][0] for row in rows]) * 1e9,
+            "fall_transition": numpy.array([row["off"][1] for row in rows]) * 1e9}
 
 
 # Leakage of every state that the latch can hold: the output follows the data while the enable is high

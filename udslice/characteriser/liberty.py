@@ -6,7 +6,7 @@ import re
 from ..errors import UdsliceError
 from ..logic import condition
 from .cells import LOADS, SLEWS, THRESHOLDS
-from .latch import CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS
+from .latch import CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, contention
 from . import spice
 
 
@@ -104,6 +104,7 @@ ENERGY = f"latch_energy_{len(DELAY_SLEWS)}x{len(DELAY_LOADS)}"
 PASSIVE = f"latch_passive_{len(DELAY_SLEWS)}"
 CONSTRAINT = f"constraint_{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}"
 WIDTH = f"width_{len(CONSTRAINT_SLEWS)}"
+TURN_OFF = f"latch_turn_off_{len(DELAY_SLEWS)}"
 
 
 def _latch_templates():
@@ -117,6 +118,7 @@ def _latch_templates():
         f"  lu_table_template ({CONSTRAINT}) {{", "    variable_1 : constrained_pin_transition;",
         "    variable_2 : related_pin_transition;", f"    index_1 (\"{constraint}\");", f"    index_2 (\"{constraint}\");", "  }",
         f"  lu_table_template ({WIDTH}) {{", "    variable_1 : constrained_pin_transition;", f"    index_1 (\"{constraint}\");", "  }",
+        f"  lu_table_template ({TURN_OFF}) {{", "    variable_1 : input_net_transition;", f"    index_1 (\"{slews}\");", "  }",
     ]
 
 
@@ -140,6 +142,15 @@ def bit_cell(cell, figures):
             pin = figures["pins"][port]
             text += (f"    pin ({port}) {{\n      direction : input;\n      related_power_pin : {supply};\n"
                      f"      related_ground_pin : VSS;\n      capacitance : {pin['capacitance']:.6g};\n"
+                     f"      rise_capacitance : {pin['rise_capacitance']:.6g};\n"
+                     f"      fall_capacitance : {pin['fall_capacitance']:.6g};\n    }}\n")
+        elif port in cell.three_state:
+            if port not in figures["pins"]:
+                raise UdsliceError(f"{cell.name}: no capacitance of three-state output {port} to write")
+            pin = figures["pins"][port]
+            text += (f"    pin ({port}) {{\n      direction : output;\n      three_state : \"{cell.three_state[port]}\";\n"
+                     f"      related_power_pin : {supply};\n      related_ground_pin : VSS;\n"
+                     f"      capacitance : {pin['capacitance']:.6g};\n"
                      f"      rise_capacitance : {pin['rise_capacitance']:.6g};\n"
                      f"      fall_capacitance : {pin['fall_capacitance']:.6g};\n    }}\n")
         else:
@@ -201,19 +212,25 @@ def _state_text(cell, state):
     return condition({pin: state[pin] for pin in cell.inputs + [cell.output]})
 
 
-def latch_cell(cell, arcs, pins, constraints, leakage):
+def latch_cell(cell, arcs, pins, constraints, leakage, precharge=None, vdd=None):
     """A latch in the form of the kit's sg13g2_dlhq_1: arcs[pin] holds the tables of the enable and data arcs,
-    pins[pin] the pin figures, constraints the setup, hold and pulse width tables, leakage (state, W) pairs."""
-    # Take the cell's figure over the states with the precharge off: with the precharge on and the data pin
-    # driven low, the supplies pass the precharge current into the data pin's driver, which is no leakage
-    quiet = [power for state, power in leakage if state[cell.precharge]]
+    pins[pin] the pin figures, constraints the setup, hold and pulse width tables, leakage (state, W) pairs, and
+    precharge the tables of the precharge pin to the data pin where the data pin is three-state."""
+    # Leave out the states in which the precharge drives the data pin against a driver that holds it low: their
+    # current is contention, which the comment gives at vdd
+    quiet = [(state, power) for state, power in leakage if not contention(cell, state)]
+    fights = [power for state, power in leakage if contention(cell, state)]
     if not quiet:
-        raise UdsliceError(f"{cell.name}: no leakage with {cell.precharge} high")
-    text = (f"  cell ({cell.name}) {{\n    area : {cell.area:g};\n"
-            f"    cell_leakage_power : {sum(quiet) / len(quiet) * 1e12:.6g};\n")
-
-    # Write every state as the supplies give it, the precharge current included where it flows
-    for state, power in leakage:
+        raise UdsliceError(f"{cell.name}: no leakage state without contention")
+    text = f"  cell ({cell.name}) {{\n"
+    if fights:
+        if not vdd:
+            raise UdsliceError(f"{cell.name}: no supply voltage to give the contention current at")
+        text += (f"    /* {cell.precharge} low while {cell.data} is held low: {min(fights) / vdd * 1e6:.4g} to "
+                 f"{max(fights) / vdd * 1e6:.4g} uA of contention from the supplies, not in leakage_power */\n")
+    text += (f"    area : {cell.area:g};\n"
+             f"    cell_leakage_power : {sum(power for _, power in quiet) / len(quiet) * 1e12:.6g};\n")
+    for state, power in quiet:
         text += (f"    leakage_power () {{\n      when : \"{_state_text(cell, state)}\";\n"
                  f"      value : {power * 1e12:.6g};\n    }}\n")
     text += _pg_pins(cell.ports, 4)
@@ -221,9 +238,14 @@ def latch_cell(cell, arcs, pins, constraints, leakage):
 
     # Write the inputs, with the data pin's constraints and each pin's energy of edges that move no output
     hidden_when = {cell.data: f"{cell.precharge}&!{cell.enable}", cell.precharge: cell.data, cell.enable: None}
+    if cell.three_state and precharge is None:
+        raise UdsliceError(f"{cell.name}: {cell.data} is three-state, and no precharge tables were given")
     for pin in cell.inputs:
         figures = pins[pin]
-        text += (f"    pin ({pin}) {{\n      direction : input;\n" + ("      clock : true;\n" if pin == cell.enable else "")
+        direction = "inout" if pin == cell.data and cell.three_state else "input"
+        text += (f"    pin ({pin}) {{\n      direction : {direction};\n"
+                 + (f"      three_state : \"{cell.three_state}\";\n" if direction == "inout" else "")
+                 + ("      clock : true;\n" if pin == cell.enable else "")
                  + f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
                  f"      max_transition : {DELAY_SLEWS[-1]:g};\n      capacitance : {figures['capacitance']:.6g};\n"
                  f"      rise_capacitance : {figures['rise_capacitance']:.6g};\n"
@@ -238,6 +260,15 @@ def latch_cell(cell, arcs, pins, constraints, leakage):
         if pin == cell.enable:
             text += (f"      timing () {{\n        related_pin : \"{cell.enable}\";\n        timing_type : min_pulse_width;\n"
                      + _row("rise_constraint", WIDTH, constraints["pulse"], 8, CONSTRAINT_SLEWS) + "      }\n")
+        if direction == "inout":
+            text += (f"      timing () {{\n        related_pin : \"{cell.precharge}\";\n        timing_sense : negative_unate;\n"
+                     f"        timing_type : three_state_enable;\n"
+                     + _table("cell_rise", DELAY, precharge["cell_rise"], 8, DELAY_SLEWS, DELAY_LOADS)
+                     + _table("rise_transition", DELAY, precharge["rise_transition"], 8, DELAY_SLEWS, DELAY_LOADS) + "      }\n"
+                     f"      timing () {{\n        related_pin : \"{cell.precharge}\";\n        timing_sense : positive_unate;\n"
+                     f"        timing_type : three_state_disable;\n"
+                     + _row("cell_fall", TURN_OFF, precharge["cell_fall"], 8, DELAY_SLEWS)
+                     + _row("fall_transition", TURN_OFF, precharge["fall_transition"], 8, DELAY_SLEWS) + "      }\n")
         when = f"        when : \"{hidden_when[pin]}\";\n" if hidden_when[pin] else ""
         text += (f"      internal_power () {{\n{when}"
                  + _row("rise_power", PASSIVE, figures["rise_hidden"], 8, DELAY_SLEWS)

@@ -40,6 +40,9 @@ class Slice:
     latch = {}
     precharge = {}
 
+    # A pin that floats while its expression is true, in Liberty's three_state form
+    three_state = {}
+
     # A cell with no function: the level of each input while it is idle, of each port held by its neighbours,
     # and the supply that drives each input other than VDD
     idle = {}

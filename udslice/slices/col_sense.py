@@ -1,5 +1,7 @@
 # col_sense slice
 
+import math
+
 from ..errors import UdsliceError
 from ..geometry import box, snap
 from ..netlist import Mos, Subckt
@@ -7,14 +9,14 @@ from ..rules import rule
 from .base import Pin, Slice
 
 # Sizing table in um, read by both the netlist and the drawing
-SIZES = {"nmos": 0.40, "pmos": 0.50, "inverter_pmos": 0.30, "length": 0.13}
+SIZES = {"nmos": 0.40, "pmos": 0.50, "inverter_pmos": 0.30, "output_nmos": 0.94, "output_pmos": 1.20, "length": 0.13}
 
 # Offsets in um above the lowest head level, and small shifts of vias and pads. Each keeps Gat.b between a head and
 # the end of a split gate, M1.b or Mn.b between neighbouring pads, or M1.d and Mn.d on a lone pad; the kit's DRC
 # holds them.
-LEVELS = {"T2": 0.42, "T3": 0.72, "T4": 0.97, "T5": 1.52}
-TRIMS = {"xn_via": 0.02, "xn_upper": 0.23, "clock_via": 0.065, "clock_pad": 0.075, "bridge_pad": 0.225,
-         "bridge_m2": 0.345, "rbl_pad": 0.045, "rbl_drain": 0.05, "rbl_pad_top": 0.03, "pch_via": 0.215, "pch_m2": 0.195}
+LEVELS = {"T2": 0.42, "T4": 0.97, "T5": 1.52}
+TRIMS = {"xn_via": 0.02, "clock_via": 0.065, "clock_pad": 0.075, "bridge_pad": 0.225,
+         "bridge_m2": 0.345, "rbl_pad": 0.075, "rbl_drain": 0.05, "rbl_pad_top": 0.06, "pch_via": 0.215, "pch_m2": 0.195}
 
 
 class ColSense(Slice):
@@ -25,6 +27,7 @@ class ColSense(Slice):
     # Q follows RBL while SAE is high and holds while SAE is low; PCH_N pulls RBL up to VDD while low
     latch = {"Q": {"enable": "SAE", "data": "RBL"}}
     precharge = {"RBL": "PCH_N"}
+    three_state = {"RBL": "PCH_N"}
 
     # Netlist description
     def netlist(self):
@@ -44,8 +47,8 @@ class ColSense(Slice):
             Mos("PFB", "pmos", "VDD", "Q", "b", "VDD", p, length),
             Mos("PFE", "pmos", "b", "SAE", "xn", "VDD", p, length),
             # Output inverter
-            Mos("NO", "nmos", "Q", "xn", "VSS", "VSS", n, length),
-            Mos("PO", "pmos", "Q", "xn", "VDD", "VDD", p, length),
+            Mos("NO", "nmos", "Q", "xn", "VSS", "VSS", SIZES["output_nmos"], length),
+            Mos("PO", "pmos", "Q", "xn", "VDD", "VDD", SIZES["output_pmos"], length),
             # Precharge of RBL while PCH_N is low
             Mos("PP", "pmos", "RBL", "PCH_N", "VDD", "VDD", p, length),
         ]
@@ -56,9 +59,10 @@ class ColSense(Slice):
         """Every coordinate of the drawing, from the rule table and the pitch, as one table.
 
         One NMOS and one PMOS island hold six gate columns each, from the left: xn, Q, the feedback clock, RBL,
-        the input clock, and the SAE inverter (NMOS) or the precharge (PMOS). The SAE inverter's PMOS stands apart
-        at the bottom of the PMOS band on the right, and its gate column runs down into a poly bridge that joins
-        the NMOS gates on SAE.
+        the input clock, and the SAE inverter (NMOS) or the precharge (PMOS). Left of the Q column both islands
+        reach towards the middle, so that the output inverter is wider than the rest. Between the two reaches sit
+        the xn head and then the Q head. The SAE inverter's PMOS stands apart at the bottom of the PMOS band on the
+        right, and its gate column runs down into a poly bridge that joins the NMOS gates on SAE.
         """
         pitch = self.pitch
         length, contact, enc = SIZES["length"], rule("Cnt.a"), rule("Cnt.c")
@@ -71,7 +75,8 @@ class ColSense(Slice):
         columns = {"c4": snap(x + enc + contact / 2)}
         columns["g6"] = snap(columns["c4"] + contact / 2 + to_gate)
         columns["c3"] = snap(columns["g6"] + length + to_gate + contact / 2)
-        columns["g5"] = snap(columns["c3"] + contact / 2 + to_gate)
+        # Keep the Q column Gat.d clear of the output inverter's wider Activ
+        columns["g5"] = snap(columns["c3"] + contact / 2 + max(to_gate, enc + rule("Gat.d")))
         columns["g4"] = snap(columns["g5"] + length + space)
         columns["c2"] = snap(columns["g4"] + length + to_gate + contact / 2)
         columns["g3"] = snap(columns["c2"] + contact / 2 + to_gate)
@@ -95,10 +100,16 @@ class ColSense(Slice):
         pmos_top = pitch.well_top
         plan["nmos"] = (snap(nmos_top - SIZES["nmos"]), nmos_top)
         plan["pmos"] = (snap(pmos_top - SIZES["pmos"]), pmos_top)
+        plan["output"] = (snap(plan["nmos"][0] + SIZES["output_nmos"]), snap(pmos_top - SIZES["output_pmos"]))
+        plan["reach"] = snap(columns["c3"] + contact / 2 + enc)
         # The NMOS island may reach under the VSS rail, but keeps Act.b from its mirror image in the row below
         if plan["nmos"][0] < rule("Act.b") / 2 - 1e-9 or plan["nmos"][1] > pitch.nmos_top + 1e-9 \
                 or plan["pmos"][0] < pitch.pmos_bottom - 1e-9:
             raise UdsliceError(f"{self.name}: a device row leaves its band")
+        if plan["output"][0] > pitch.nmos_top + 1e-9 or plan["output"][1] < pitch.pmos_bottom - 1e-9:
+            raise UdsliceError(f"{self.name}: the output inverter leaves its band")
+        if plan["output"][0] < nmos_top - 1e-9 or plan["output"][1] > plan["pmos"][0] + 1e-9:
+            raise UdsliceError(f"{self.name}: the output inverter is narrower than the other devices")
 
         # Head levels between the rows: the lowest and highest keep Cnt.e from the rows, the rest are spread so that
         # each head keeps Gat.b from the split gate ends and M1.b between the Metal1 tracks
@@ -107,6 +118,19 @@ class ColSense(Slice):
         plan["levels"] = {"T1": low, **{name: snap(low + offset) for name, offset in LEVELS.items()}, "TH": high}
         if plan["levels"]["T5"] >= high:
             raise UdsliceError(f"{self.name}: the gate heads do not fit between the device rows")
+
+        # Output heads: xn keeps M1.b above the VSS line of the NMOS reach, Q keeps M1.b and Gat.b above xn (the Q
+        # pin's Via1 pad beside xn's head sets it), and the VDD line of the PMOS reach keeps M1.b above Q
+        pad, end, metal = contact / 2 + rule("M1.c1"), rule("M1.c1"), rule("M1.b")
+        line_n, line_p = plan["output"][0] - enc + end, plan["output"][1] + enc - end
+        xn = snap(line_n + metal + pad)
+        apart = columns["g5"] + length - head - (columns["g6"] + head)
+        rise = max(rule("V1.a") / 2 + rule("V1.c1") + metal + pad,
+                   head + math.sqrt(max(space ** 2 - min(apart, space) ** 2, 0.0)))
+        q = snap(xn + math.ceil(rise / 0.005 - 1e-6) * 0.005)
+        if q + pad + metal > line_p + 1e-9:
+            raise UdsliceError(f"{self.name}: the output heads do not fit between the output inverter's reaches")
+        plan["levels"].update(xn=xn, Q=q)
         plan["bridge"] = (snap(nmos_top + to_activ), snap(nmos_top + to_activ + length))
 
         # The inverter's PMOS at the bottom of the PMOS band, with its contacts and gate column
@@ -136,6 +160,12 @@ class ColSense(Slice):
         def cont(x, y):
             rect("Cont", x - half_c, y - half_c, x + half_c, y + half_c)
 
+        def contacts(x, first, last):
+            """As many contacts as Cnt.b allows, spread evenly from centre first to centre last."""
+            count = int((last - first) / (contact + rule("Cnt.b")) + 1e-9) + 1
+            for index in range(count):
+                cont(x, snap(first + (last - first) * index / max(count - 1, 1)))
+
         def via1(x, y):
             rect("Via1", x - cut, y - cut, x + cut, y + cut)
 
@@ -151,18 +181,30 @@ class ColSense(Slice):
 
         # Islands, with contacts: inner nodes at the NMOS top and PMOS bottom, supplies at the far edges
         left, right = p["island"]
+        out_n, out_p = p["output"]
         rect("Activ", left, n0, right, n1)
         rect("Activ", left, p0, right, p1)
         inner_n, inner_p = snap(n1 - enc - half_c), snap(p0 + enc + half_c)
         supply_n, supply_p = snap(n0 + enc + half_c), snap(p1 - enc - half_c)
-        for name in ("c4", "c2", "c0"):
+        for name in ("c2", "c0"):
             cont(col[name], inner_n)
             cont(col[name], inner_p)
-        for name in ("c3", "c1"):
-            cont(col[name], supply_n)
-            cont(col[name], supply_p)
-            rect("Metal1", col[name] - half_c, 0, col[name] + half_c, supply_n + half_c + end, "VSS")
-            rect("Metal1", col[name] - half_c, supply_p - half_c - end, col[name] + half_c, pitch.height, "VDD")
+        cont(col["c1"], supply_n)
+        cont(col["c1"], supply_p)
+        rect("Metal1", col["c1"] - half_c, 0, col["c1"] + half_c, supply_n + half_c + end, "VSS")
+        rect("Metal1", col["c1"] - half_c, supply_p - half_c - end, col["c1"] + half_c, pitch.height, "VDD")
+
+        # Output inverter: both islands reach towards the middle left of the Q column, with contact columns for Q
+        # on c4 (from the inner row, to keep M1.b from the rails) and for the supplies on c3
+        rect("Activ", left, n1, p["reach"], out_n)
+        rect("Activ", left, out_p, p["reach"], p0)
+        vss_top, vdd_bottom = snap(out_n - enc - half_c), snap(out_p + enc + half_c)
+        contacts(col["c4"], inner_n, vss_top)
+        contacts(col["c4"], vdd_bottom, inner_p)
+        contacts(col["c3"], supply_n, vss_top)
+        contacts(col["c3"], vdd_bottom, supply_p)
+        rect("Metal1", col["c3"] - half_c, 0, col["c3"] + half_c, vss_top + half_c + end, "VSS")
+        rect("Metal1", col["c3"] - half_c, vdd_bottom - half_c - end, col["c3"] + half_c, pitch.height, "VDD")
 
         # Gate columns: whole for xn, Q and RBL, split between NMOS and PMOS for the clocks and the precharge
         bottom, top = snap(n0 - rule("Gat.c")), snap(p1 + rule("Gat.c"))
@@ -190,35 +232,37 @@ class ColSense(Slice):
         rect("Metal1", vdd_x - half_c, strip_y - half_c - end, vdd_x + half_c, pitch.height, "VDD")
 
         # Q: drain line up the left side, to Q's gate head and the pin's Via1
-        q = col["c4"]
+        q, level = col["c4"], lv["Q"]
         rect("Metal1", q - half_c, inner_n - half_c - end, q + half_c, inner_p + half_c + end, "Q")
-        q_head = gate_head(None, lv["T3"], "Q", right=col["g5"] + length)
-        rect("Metal1", q - half_c, lv["T3"] - half_c, q_head + half_c, lv["T3"] + half_c, "Q")
-        rect("Metal1", q_head - half_c, lv["T3"] - half_c - end, q_head + half_c, lv["T3"] + half_c + end, "Q")
+        q_head = gate_head(None, level, "Q", right=col["g5"] + length)
+        rect("Metal1", q - half_c, level - half_c, q_head + half_c, level + half_c, "Q")
+        rect("Metal1", q_head - half_c, level - half_c - end, q_head + half_c, level + half_c + end, "Q")
         pin_x = pitch.grid
-        via1(pin_x, lv["T3"])
-        rect("Metal1", pin_x - cut - side, lv["T3"] - cut - cap, pin_x + cut + side, lv["T3"] + cut + cap, "Q")
+        via1(pin_x, level)
+        rect("Metal1", pin_x - cut - side, level - cut - cap, pin_x + cut + side, level + cut + cap, "Q")
 
-        # xn: NMOS drain left to a Via1 beside the supply column, on to the xn gate head; Metal2 up to the PMOS drain
-        xn = col["c2"]
+        # xn: NMOS drain left and up to a Via1 beside the xn gate head; Metal2 up, clear of SAE's, to the PMOS drain
+        xn, level = col["c2"], lv["xn"]
         link = snap(col["c3"] + half_c + rule("M1.b"))
         xn_via = snap(link + TRIMS["xn_via"])
-        xn_gate = gate_head(col["g6"], lv["T1"], "xn")
+        xn_gate = gate_head(col["g6"], level, "xn")
         rect("Metal1", link, inner_n - half_c, xn + half_c + end, inner_n + half_c, "xn")
-        rect("Metal1", link, inner_n - half_c, link + contact, lv["T1"] + half_c, "xn")
-        rect("Metal1", xn_gate - half_c, lv["T1"] - half_c, xn_via + cut + side, lv["T1"] + half_c, "xn")
-        rect("Metal1", xn_gate - half_c, lv["T1"] - half_c - end, xn_gate + half_c, lv["T1"] + half_c + end, "xn")
-        upper = snap(inner_p - TRIMS["xn_upper"])
-        for y in (lv["T1"], upper):
-            via1(xn_via, y)
-            rect("Metal1", xn_via - cut - side, y - cut - cap, xn_via + cut + side, y + cut + cap, "xn")
-        rect("Metal1", link, upper, link + contact, inner_p + half_c, "xn")
-        rect("Metal1", link, inner_p - half_c, xn + half_c + end, inner_p + half_c, "xn")
-        rect("Metal2", xn_via - cut - m2_side, lv["T1"] - cut - m2_cap, xn_via + cut + m2_side, upper + cut + m2_cap, "xn")
+        rect("Metal1", link, inner_n - half_c, link + contact, level + half_c, "xn")
+        rect("Metal1", xn_gate - half_c, level - half_c, xn_via + cut + side, level + half_c, "xn")
+        rect("Metal1", xn_gate - half_c, level - half_c - end, xn_gate + half_c, level + half_c + end, "xn")
+        via1(xn_via, level)
+        rect("Metal1", xn_via - cut - side, level - cut - cap, xn_via + cut + side, level + cut + cap, "xn")
+        upper_x = snap(link + side + cut)
+        via1(upper_x, inner_p)
+        rect("Metal1", upper_x - cut - side, inner_p - cut - cap, upper_x + cut + side, inner_p + cut + cap, "xn")
+        rect("Metal1", upper_x - cut - side, inner_p - half_c, xn + half_c + end, inner_p + half_c, "xn")
+        jog = snap(lv["T4"] + cut + m2_cap + rule("Mn.b"))
+        rect("Metal2", xn_via - cut - m2_side, level - cut - m2_cap, xn_via + cut + m2_side, jog + rule("Mn.a"), "xn")
+        rect("Metal2", xn_via - cut - m2_side, jog, upper_x + cut + m2_side, inner_p + cut + m2_cap, "xn")
 
         # saeb: the NMOS drain straight up to the inverter PMOS's drain, and across at T2 to both saeb gate heads
         drain_x = col["c0"]
-        rect("Metal1", drain_x - half_c, inner_n - half_c - end, saeb_x + half_c, strip_y + half_c + end, "saeb")
+        rect("Metal1", min(drain_x, saeb_x) - half_c, inner_n - half_c - end, max(drain_x, saeb_x) + half_c, strip_y + half_c + end, "saeb")
         low_head = gate_head(col["g4"], lv["T2"], "saeb")
         rect("Metal1", low_head - half_c, lv["T2"] - half_c, drain_x, lv["T2"] + half_c, "saeb")
         rect("Metal1", low_head - half_c, lv["T2"] - half_c - end, low_head + half_c, lv["T2"] + half_c + end, "saeb")
@@ -272,12 +316,12 @@ class ColSense(Slice):
     # Pins and obstructions
     def _q_pin(self):
         p = self._plan()
-        x, top = self.pitch.grid, p["levels"]["T3"] + rule("V1.a") / 2 + rule("Mn.c1")
+        x, top = self.pitch.grid, p["levels"]["Q"] + rule("V1.a") / 2 + rule("Mn.c1")
         return box(x - rule("Mn.a") / 2, 0, x + rule("Mn.a") / 2, top)
 
     def pins(self):
         pins = self.supply_pins()
-        pins.append(Pin("RBL", "INPUT", "SIGNAL", "Metal2",
+        pins.append(Pin("RBL", "INOUT", "SIGNAL", "Metal2",
                         [shape for layer, shape, net in self._shapes() if layer == "Metal2" and net == "RBL"]))
         pins.append(Pin("PCH_N", "INPUT", "SIGNAL", "Metal3", [self.row_line("RWL")]))
         pins.append(Pin("SAE", "INPUT", "SIGNAL", "Metal3", [self.row_line("EVAL")]))

@@ -59,6 +59,7 @@ class PufBit(Slice):
     lef_class = "CORE"
     idle = {"PRE_N": 1, "EVAL": 0, "RWL": 0}
     held = {"RBL": 1}
+    three_state = {"RBL": "!RWL"}
     input_supplies = {"PRE_N": "VDDQ"}
 
     # Describe the netlist
@@ -182,7 +183,7 @@ class PufBit(Slice):
     def pins(self):
         pins = self.supply_pins()
         pins += [Pin(name, "INPUT", "SIGNAL", "Metal3", [self.row_line(name)]) for name in ("PRE_N", "EVAL", "RWL")]
-        pins.append(Pin("RBL", "OUTPUT", "SIGNAL", "Metal2", [self._column_line(), self._rbl_tab()]))
+        pins.append(Pin("RBL", "OUTPUT TRISTATE", "SIGNAL", "Metal2", [self._column_line(), self._rbl_tab()]))
         return pins
 
     def obstructions(self):

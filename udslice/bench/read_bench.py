@@ -6,9 +6,10 @@ import re
 
 import numpy
 
+from ..characteriser import engine, measure, spice
+from ..errors import UdsliceError
 from . import puf_study
-from .characteriser import engine, measure, spice
-from .errors import UdsliceError
+from .netlists import gate_source, instance, read_netlist
 
 COMMAND = "python -m udslice read-bench"
 ROWS = 4
@@ -62,23 +63,16 @@ class Read:
 
 
 # Netlists
-def _read(path, cell):
-    text = puf_study.read_netlist(path, cell)
-    ports = spice.ports(text, cell)
-    if set(ports) != PORTS[cell] or len(ports) != len(PORTS[cell]):
-        raise UdsliceError(f"{path}: ports {' '.join(ports)} of {cell} differ from {' '.join(sorted(PORTS[cell]))}")
-    return text
-
-
 def read_netlists(folder):
     """The texts of udslice_puf_bit.spice and udslice_col_sense.spice in folder."""
     folder = pathlib.Path(folder)
-    return {cell: _read(folder / f"{cell}.spice", cell) for cell in ("udslice_puf_bit", "udslice_col_sense")}
+    return {cell: read_netlist(folder / f"{cell}.spice", cell, PORTS[cell])
+            for cell in ("udslice_puf_bit", "udslice_col_sense")}
 
 
 def variant(text, volts, name):
     """puf_bit with volts in series with N1's gate, renamed to name so that both variants fit in one deck."""
-    edited = puf_study.gate_source(text, volts)
+    edited = gate_source(text, volts)
     flags = re.IGNORECASE | re.MULTILINE
     edited, heads = re.subn(r"^(\.subckt\s+)udslice_puf_bit(?=\s)", rf"\g<1>{name}", edited, flags=flags)
     edited, tails = re.subn(r"^(\.ends)([ \t]+udslice_puf_bit)?[ \t]*$", rf"\g<1> {name}", edited, flags=flags)
@@ -153,10 +147,10 @@ def deck(texts, corner, folder):
                 nets.update(PRE_N="pre_n", EVAL="eval", RWL="rwl")
             else:
                 nets.update(PRE_N="pre_n_idle", EVAL="eval_idle", RWL="0")
-            lines.append(puf_study.instance(f"xbit{bit}_{row}", cells[names[bit]], names[bit], nets))
+            lines.append(instance(f"xbit{bit}_{row}", cells[names[bit]], names[bit], nets))
         nets = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "RBL": f"rbl_{bit}", "PCH_N": "pch_n", "SAE": "sae",
                 "Q": f"q_{bit}"}
-        lines.append(puf_study.instance(f"xsense{bit}", texts["udslice_col_sense"], "udslice_col_sense", nets))
+        lines.append(instance(f"xsense{bit}", texts["udslice_col_sense"], "udslice_col_sense", nets))
 
     # Start Q opposite to the level it must capture, so that col_sense switches and kicks RBL, which droops RBL
     # more and slows its discharge

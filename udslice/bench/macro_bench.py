@@ -1,6 +1,6 @@
 # Macro read bench deck
 
-from .macro import Macro
+from ..macro import Macro
 
 # Phases in ns: row 0 is precharged and evaluated, then every row is read in turn
 EDGE = 0.05

@@ -535,14 +535,6 @@ def test_latch_module_clamps_a_negative_turn_off(cell):
     assert "        (PCH_N => RBL) = (0.3200, 0.0000);" in text.splitlines()
 
 
-def test_latch_module_without_precharge_arc_fails(cell):
-    group = col_sense_group(library_text(cell))
-    rbl = child(group, "pin", "RBL")
-    rbl["groups"] = [item for item in rbl["groups"] if item["attrs"].get("timing_type") != "three_state_disable"]
-    with pytest.raises(UdsliceError, match="0 three_state_disable arcs of RBL"):
-        verilog.latch_module(group, PORT_LIST, "udslice_tt.lib")
-
-
 @pytest.mark.parametrize("rising_first", [True, False])
 def test_latch_module_takes_greater_constraint(cell, rising_first):
     results = constraint_results()
@@ -560,11 +552,13 @@ def test_latch_module_without_latch_group_fails(cell):
         verilog.latch_module(group, PORT_LIST, "udslice_tt.lib")
 
 
-def test_latch_module_without_setup_fails(cell):
+@pytest.mark.parametrize("kind, cause", [("setup_falling", "0 setup_falling arcs"),
+                                         ("three_state_disable", "0 three_state_disable arcs of RBL")])
+def test_latch_module_without_arc_fails(cell, kind, cause):
     group = col_sense_group(library_text(cell))
     rbl = child(group, "pin", "RBL")
-    rbl["groups"] = [item for item in rbl["groups"] if item["attrs"].get("timing_type") != "setup_falling"]
-    with pytest.raises(UdsliceError, match="0 setup_falling arcs"):
+    rbl["groups"] = [item for item in rbl["groups"] if item["attrs"].get("timing_type") != kind]
+    with pytest.raises(UdsliceError, match=cause):
         verilog.latch_module(group, PORT_LIST, "udslice_tt.lib")
 
 

@@ -136,19 +136,13 @@ def bit_cell(cell, figures):
         if port in spice.SUPPLIES:
             continue
         supply = cell.supplies.get(port, "VDD")
-        if port in cell.inputs:
+        if port in cell.inputs or port in cell.three_state:
+            kind = "input" if port in cell.inputs else "three-state output"
             if port not in figures["pins"]:
-                raise UdsliceError(f"{cell.name}: no capacitance of input {port} to write")
+                raise UdsliceError(f"{cell.name}: no capacitance of {kind} {port} to write")
             pin = figures["pins"][port]
-            text += (f"    pin ({port}) {{\n      direction : input;\n      related_power_pin : {supply};\n"
-                     f"      related_ground_pin : VSS;\n      capacitance : {pin['capacitance']:.6g};\n"
-                     f"      rise_capacitance : {pin['rise_capacitance']:.6g};\n"
-                     f"      fall_capacitance : {pin['fall_capacitance']:.6g};\n    }}\n")
-        elif port in cell.three_state:
-            if port not in figures["pins"]:
-                raise UdsliceError(f"{cell.name}: no capacitance of three-state output {port} to write")
-            pin = figures["pins"][port]
-            text += (f"    pin ({port}) {{\n      direction : output;\n      three_state : \"{cell.three_state[port]}\";\n"
+            floats = f"      three_state : \"{cell.three_state[port]}\";\n" if kind != "input" else ""
+            text += (f"    pin ({port}) {{\n      direction : {'input' if kind == 'input' else 'output'};\n{floats}"
                      f"      related_power_pin : {supply};\n      related_ground_pin : VSS;\n"
                      f"      capacitance : {pin['capacitance']:.6g};\n"
                      f"      rise_capacitance : {pin['rise_capacitance']:.6g};\n"

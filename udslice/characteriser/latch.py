@@ -93,8 +93,9 @@ def _node(port, index):
     return f"{port}_{index}".lower()
 
 
-def _instance(cell, corner, index, waveforms, load):
-    """Lines of one instance: its own supplies, a source on every input with the given waveform, and the output load."""
+def _instance(cell, corner, index, waveforms, load, free=None):
+    """Lines of one instance: its own supplies, a source on every input with the given waveform, and the output load.
+    An input in free has a load capacitor of its value in pF instead of a source, and starts at 0 V."""
     lines, nodes = [], []
     for port in cell.ports:
         if port in spice.GROUNDS:
@@ -107,6 +108,8 @@ def _instance(cell, corner, index, waveforms, load):
         elif port == cell.output:
             if load is not None:
                 lines.append(f"cl{node} {node} 0 {spice.number(load * 1e-12)}")
+        elif free and port in free:
+            lines += [f"cl{node} {node} 0 {spice.number(free[port] * 1e-12)}", f".ic v({node})=0"]
         else:
             lines.append(f"v{node} {node} 0 {waveforms[port]}")
     return [f"x{index} {' '.join(nodes)} {cell.name}"] + lines
@@ -494,7 +497,7 @@ def pulse(cell, corner, folder, usage=None):
     return {key: value * 1e9 for key, value in zip(keys, values)}
 
 
-# Precharge of the data pin: PCH_N low drives it high, PCH_N high lets it float
+# Precharge of the data pin: the precharge pin low drives it high, high lets it float
 PRECHARGE_OFF_SHARE = 0.1
 
 
@@ -509,15 +512,10 @@ def precharge_deck(cell, corner, slew):
     vdd, full = corner.vdd, full_ramp(slew)
     falling, rising = _pwl(*_wave(1, [(START, False)], slew), vdd), _pwl(*_wave(0, [(START, True)], slew), vdd)
     lines = _header(cell, corner, f"{cell.name} {corner.name} precharge slew {slew:g} ns")
-    for index, load in enumerate(DELAY_LOADS + (None,)):
-        waveforms = {cell.enable: "0", cell.precharge: f"pwl({falling if load else rising})",
-                     cell.data: "pwl(0 0)" if load else spice.number(vdd / 2)}
-        lines += _instance(cell, corner, index, waveforms, None)
-        data = _node(cell.data, index)
-        if load:
-            # Leave the data pin to its load alone, starting from 0 V
-            lines = [line for line in lines if not line.startswith(f"v{data} ")]
-            lines += [f"cl{data} {data} 0 {spice.number(load * 1e-12)}", f".ic v({data})=0"]
+    for index, load in enumerate(DELAY_LOADS):
+        lines += _instance(cell, corner, index, {cell.enable: "0", cell.precharge: f"pwl({falling})"}, None, {cell.data: load})
+    held = {cell.enable: "0", cell.precharge: f"pwl({rising})", cell.data: spice.number(vdd / 2)}
+    lines += _instance(cell, corner, len(DELAY_LOADS), held, None)
     stop = START + full + 0.4e-9 + SETTLE_RESISTANCE * DELAY_LOADS[-1] * 1e-12
     count = len(DELAY_LOADS) + 1
     saved = [f"v({_node(cell.precharge, index)})" for index in range(count)]

@@ -88,7 +88,7 @@ def check_rwl_load(cols, folder=LIBERTY):
     if load > limit + 1e-12:
         raise UdsliceError(f"a row of {cols} columns loads RWL with {load * 1e3:.1f} fF ({column * 1e3:.2f} fF a column), "
                            f"over row_drv's max_capacitance of {limit * 1e3:.0f} fF; udslice_row_drv drives at most "
-                           f"{widest(folder)} columns until a stronger drive is drawn")
+                           f"{int(limit / column + 1e-9)} columns until a stronger drive is drawn")
 
 
 @dataclasses.dataclass(frozen=True)

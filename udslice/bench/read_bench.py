@@ -8,13 +8,13 @@ import numpy
 
 from ..characteriser import engine, measure, spice
 from ..errors import UdsliceError
+from ..slices import SLICES
 from . import puf_study
 from .netlists import gate_source, instance, read_netlist
 
 COMMAND = "python -m udslice read-bench"
 ROWS = 4
-PORTS = {"udslice_puf_bit": {"VDD", "VSS", "VDDQ", "PRE_N", "EVAL", "RWL", "RBL"},
-         "udslice_col_sense": {"VDD", "VSS", "VDDQ", "RBL", "PCH_N", "SAE", "Q"}}
+PORTS = {cell: set(SLICES[cell]().netlist().ports) for cell in ("udslice_puf_bit", "udslice_col_sense")}
 
 # Set each bit with 20 mV in series with N1's gate, negative for 1. That is about one sigma of a latch NMOS in the
 # kit's mismatch model (19.7 mV at 0.30 by 0.13 um) and about 40 times the built-in offset of reports/puf_bit.md,

@@ -1,0 +1,296 @@
+# col_sense constraints at every load on Q
+
+import concurrent.futures
+import pathlib
+
+import pytest
+
+from udslice.characteriser import latch, liberty, measure, spice
+from udslice.characteriser.engine import full_ramp
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "udslice.limits.toml"
+NETLIST = ROOT / "build" / "extracted" / "udslice_col_sense.spice"
+CELL = "udslice_col_sense"
+CORNERS = ("tt", "ss")
+
+# Slew of RBL and SAE in ns, and the loads on Q in pF below max_capacitance, which joins them
+SLEW = 0.1
+LOADS = (0.0005, 0.006, 0.028)
+
+# Tolerance against the Liberty
+PERCENT = 5.0
+PICOSECONDS = 2.0
+
+# Trial times in s. SAE falls (setup, hold) or rises (pulse) through vdd/2 at EVENT, or at EVENT + LEAD where a
+# reference edge leads it by LEAD. A pulse trial first closes SAE on the old level at PRESET and moves RBL at SHIFT.
+# Each output is judged SETTLE plus SETTLE_RESISTANCE times its load after the last edge.
+EVENT = 0.8e-9
+LEAD = 1.2e-9
+PRESET = 0.2e-9
+SHIFT = 0.5e-9
+SETTLE = 0.5e-9
+SETTLE_RESISTANCE = 10e3
+STEP = 10e-12
+
+# Loads of the first window run, the rest in a second, so that the light loads end early
+LIGHT = 0.006
+
+
+def ramp_wave(start, edges, vdd, pulse=None):
+    """A PWL text that starts at level start and turns over at each (middle, rising) of edges, on straight ramps,
+    then gives a high pulse of (middle, width) as the characteriser draws it."""
+    half = full_ramp(SLEW) / 2
+    points = [(0.0, start)]
+    for middle, rising in edges:
+        points += [(middle - half, 1 - int(rising)), (middle + half, int(rising))]
+    if pulse:
+        levels, times = latch.pulse_wave(SLEW, *pulse)
+        points += list(zip(times[1:], levels[1:]))
+    return "pwl(" + " ".join(f"{spice.number(time)} {spice.number(level * vdd)}" for time, level in points) + ")"
+
+
+# Trials: RBL and SAE edges of one value (setup lead, hold lag or pulse width, in s), and the time it is judged from
+def trial(kind, rising, value, event=EVENT):
+    """(RBL edges, SAE edges, SAE pulse or None, the time the output delay runs from, the last edge)."""
+    if kind == "setup":
+        return [(event - value, rising)], [(event, False)], None, event - value, event
+    if kind == "hold":
+        return [(event + value, rising)], [(event, False)], None, event + value, max(event, event + value)
+    if kind == "pulse":
+        return [(SHIFT, rising)], [(PRESET, False)], (event, value), event, event + value
+    raise ValueError(f"no trial of kind {kind}")
+
+
+def reference_trial(kind, rising):
+    """A trial whose edge lies far from the closing enable: (sources, the enable's middle as it closes)."""
+    if kind == "setup":
+        return trial(kind, rising, LEAD, EVENT + LEAD), EVENT + LEAD
+    return trial(kind, rising, LEAD), EVENT + LEAD
+
+
+def judged_at(last, load):
+    return last + SETTLE + SETTLE_RESISTANCE * load * 1e-12
+
+
+def run_trials(corner, folder, title, trials):
+    """One transient of every (kind, rising, load, sources) of trials, each an instance of col_sense on shared
+    supplies with PCH_N high; returns the time and the output of each."""
+    vdd, text = corner.vdd, NETLIST.read_text()
+    order = spice.ports(text, CELL)
+    lines = [f"* {title}"] + spice.model_lines(text, corner)
+    lines += [f".include {NETLIST}", f".temp {corner.temp:g}", f"vvdd vdd 0 {spice.number(vdd)}"]
+    stop = 0.0
+    for index, (kind, rising, load, sources) in enumerate(trials):
+        rbl, sae, pulse, _, last = sources
+        nodes = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PCH_N": "vdd", "RBL": f"rbl{index}", "SAE": f"sae{index}",
+                 "Q": f"q{index}"}
+        lines += [f"x{index} {' '.join(nodes[port] for port in order)} {CELL}",
+                  f"vrbl{index} rbl{index} 0 {ramp_wave(1 - int(rising), rbl, vdd)}",
+                  f"vsae{index} sae{index} 0 {ramp_wave(1, sae, vdd, pulse)}",
+                  f"cq{index} q{index} 0 {spice.number(load * 1e-12)}"]
+        stop = max(stop, judged_at(last, load))
+    saved = [f"v(q{index})" for index in range(len(trials))]
+    lines += [".options method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12", f"save {' '.join(saved)}",
+              f"tran {spice.number(STEP)} {spice.number(stop)} 0 {spice.number(STEP)}",
+              f"wrdata waves.txt {' '.join(saved)}", ".endc", ".end"]
+    print(f"{title}: {len(trials)} trials", flush=True)
+    spice.run("\n".join(lines) + "\n", folder, title)
+    waves = measure.read_wrdata(folder / "waves.txt")
+    missing = [name for name in saved if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"{title}: no waveform {', '.join(missing[:3])}")
+    return waves["time"], [waves[name] for name in saved]
+
+
+# Liberty figures at the trial slews, in ns
+def cell_group(text):
+    found = [group for group in liberty.read(text)["groups"] if group["name"] == "cell" and group["args"] == [CELL]]
+    if len(found) != 1:
+        raise measure.MeasureError(f"the Liberty holds {len(found)} cells {CELL}")
+    return found[0]
+
+
+def pin(group, name):
+    found = [child for child in group["groups"] if child["name"] == "pin" and child["args"] == [name]]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{CELL} has {len(found)} pins {name}")
+    return found[0]
+
+
+def constraint(timing, table):
+    found = [group for group in timing["groups"] if group["name"] == table]
+    if len(found) != 1:
+        raise measure.MeasureError(f"a {timing['attrs'].get('timing_type')} arc has {len(found)} {table} tables")
+    attrs = found[0]["attrs"]
+    index_1 = liberty.numbers(attrs["index_1"][0][0])
+    if "index_2" not in attrs:
+        return measure.interpolate(index_1, [0.0, 1.0], [[value] * 2 for value in liberty.numbers(attrs["values"][0][0])],
+                                   SLEW, 0.0)
+    index_1, index_2, rows = liberty.table(found[0])
+    return measure.interpolate(index_1, index_2, rows, SLEW, SLEW)
+
+
+def liberty_figures(text):
+    """{(kind, rising): ns} for setup and hold of each RBL edge and for the pulse width, and Q's max_capacitance."""
+    group = cell_group(text)
+    figures = {}
+    for kind in ("setup", "hold"):
+        arcs = [timing for timing in pin(group, "RBL")["groups"]
+                if timing["name"] == "timing" and timing["attrs"].get("timing_type") == f"{kind}_falling"]
+        if len(arcs) != 1:
+            raise measure.MeasureError(f"RBL has {len(arcs)} {kind}_falling arcs")
+        for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+            figures[kind, rising] = constraint(arcs[0], table)
+    arcs = [timing for timing in pin(group, "SAE")["groups"]
+            if timing["name"] == "timing" and timing["attrs"].get("timing_type") == "min_pulse_width"]
+    if len(arcs) != 1:
+        raise measure.MeasureError(f"SAE has {len(arcs)} min_pulse_width arcs")
+    figures["pulse", None] = constraint(arcs[0], "rise_constraint")
+    limit = pin(group, "Q")["attrs"].get("max_capacitance")
+    if limit is None:
+        raise measure.MeasureError("Q has no max_capacitance")
+    return figures, float(limit)
+
+
+def greater_of(ends):
+    """The window outcome of the greater of several widths: it passes at an end only where every width does."""
+    return tuple(all(end[side] for end in ends) for side in range(2))
+
+
+def window(figure):
+    """The values in s just inside the tolerance below and above a Liberty figure in ns."""
+    tolerance = max(abs(figure) * PERCENT / 100, PICOSECONDS / 1000)
+    return (figure - tolerance) * 1e-9, (figure + tolerance) * 1e-9
+
+
+# Decisions by the specification's criteria
+def passes(kind, rising, time, output, vdd, sources, load, reference):
+    *_, moved, last = sources
+    end = judged_at(last, load)
+    if kind == "hold":
+        return latch.hold_passes(time, output, vdd, 1 - int(rising), 0.0, end)
+    return latch.setup_passes(time, output, vdd, rising, moved, reference, end)
+
+
+def check_corner(corner, folder, figures, loads):
+    """{(kind, rising, load): (passes at the low end, passes at the high end)} of every window around the Liberty."""
+    vdd = corner.vdd
+
+    # Take the reference delay of setup and pulse trials from one run
+    anchored = [(kind, rising, load) for kind in ("setup", "pulse") for rising in (True, False) for load in loads]
+    trials = [(kind, rising, load, reference_trial(kind, rising)[0]) for kind, rising, load in anchored]
+    time, outputs = run_trials(corner, folder / "reference", f"{CELL} {corner.name} references", trials)
+    references = {}
+    for (kind, rising, load), output in zip(anchored, outputs):
+        sources, closing = reference_trial(kind, rising)
+        name = f"{corner.name} {kind} of RBL {'rising' if rising else 'falling'} with Q at {load * 1000:g} fF"
+        references[kind, rising, load] = latch._reference(time, output, vdd, rising, sources[3], closing,
+                                                          full_ramp(SLEW), name)
+
+    # Run both ends of every window, the light loads in one transient and the rest in another
+    found = {}
+    for part, chosen in (("light", [load for load in loads if load <= LIGHT]), ("heavy", [load for load in loads if load > LIGHT])):
+        keys = [(kind, rising, load) for kind in ("setup", "hold", "pulse") for rising in (True, False) for load in chosen]
+        trials = []
+        for kind, rising, load in keys:
+            for value in window(figures[kind, rising if kind != "pulse" else None]):
+                trials.append((kind, rising, load, trial(kind, rising, value)))
+        time, outputs = run_trials(corner, folder / part, f"{CELL} {corner.name} windows at {part} loads", trials)
+        for number, key in enumerate(keys):
+            ends = []
+            for end in range(2):
+                kind, rising, load, sources = trials[2 * number + end]
+                ends.append(passes(kind, rising, time, outputs[2 * number + end], vdd, sources, load,
+                                   references.get(key)))
+            found[key] = tuple(ends)
+    return found
+
+
+@pytest.fixture(scope="module")
+def windows(tmp_path_factory):
+    """Figures and window outcomes of both corners, each corner in its own folder and thread."""
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
+    corners = {corner.name: corner for corner in spice.corners(LIMITS)}
+    missing = [name for name in CORNERS if name not in corners]
+    assert not missing, f"{LIMITS} has no corner {', '.join(missing)}"
+    figures = {}
+    for name in CORNERS:
+        path = ROOT / "lib" / f"udslice_{name}.lib"
+        assert path.is_file(), f"{path} is missing"
+        figures[name] = liberty_figures(path.read_text())
+    base = tmp_path_factory.mktemp("q_load")
+    with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
+        jobs = {name: pool.submit(check_corner, corners[name], base / name, figures[name][0],
+                                  LOADS + (figures[name][1],)) for name in CORNERS}
+        return {name: (figures[name], job.result()) for name, job in jobs.items()}
+
+
+CASES = [(corner, kind, rising, index) for corner in CORNERS for kind in ("setup", "hold")
+         for rising in (True, False) for index in range(len(LOADS) + 1)]
+CASES += [(corner, "pulse", None, index) for corner in CORNERS for index in range(len(LOADS) + 1)]
+
+
+# Hold each setup, hold and pulse width within the tolerance of the Liberty at every load up to max_capacitance
+@pytest.mark.parametrize("corner, kind, rising, index", CASES)
+def test_constraint_holds_at_every_load(windows, corner, kind, rising, index):
+    (figures, limit), found = windows[corner]
+    load = (LOADS + (limit,))[index]
+    low, high = window(figures[kind, rising])
+    if kind == "pulse":
+        # The Liberty gives the greater width of the two levels
+        outcome = greater_of([found["pulse", level, load] for level in (True, False)])
+        what = "least SAE pulse"
+    else:
+        outcome = found[kind, rising, load]
+        what = f"{kind} of RBL {'rising' if rising else 'falling'}"
+    print(f"{what} at {corner} with Q at {load * 1000:g} fF: {'passes' if outcome[0] else 'fails'} at "
+          f"{low * 1e12:.1f} ps and {'passes' if outcome[1] else 'fails'} at {high * 1e12:.1f} ps "
+          f"(Liberty {figures[kind, rising] * 1000:.1f} ps)")
+    assert outcome[1], f"{what} is more than {PERCENT:g}% or {PICOSECONDS:g} ps over the Liberty"
+    assert not outcome[0], f"{what} is more than {PERCENT:g}% or {PICOSECONDS:g} ps under the Liberty"
+
+
+# The helpers themselves, without ngspice
+@pytest.mark.parametrize("figure, low, high", [(0.1, 95.0, 105.0), (0.0399, 37.9, 41.9), (0.0401, 38.095, 42.105),
+                                               (-0.06, -63.0, -57.0)])
+def test_window_takes_the_greater_tolerance(figure, low, high):
+    ends = window(figure)
+    assert ends[0] * 1e12 == pytest.approx(low) and ends[1] * 1e12 == pytest.approx(high)
+
+
+@pytest.mark.parametrize("ends, outcome", [([(False, True), (True, True)], (False, True)),
+                                           ([(True, True), (False, True)], (False, True)),
+                                           ([(False, False), (False, True)], (False, False)),
+                                           ([(False, True), (False, False)], (False, False))])
+def test_greater_width_decides_in_either_order(ends, outcome):
+    assert greater_of(ends) == outcome
+
+
+def test_liberty_figures_of_the_committed_library():
+    figures, limit = liberty_figures((ROOT / "lib" / "udslice_tt.lib").read_text())
+    assert set(figures) == {("setup", True), ("setup", False), ("hold", True), ("hold", False), ("pulse", None)}
+    assert limit > 0.05
+
+
+@pytest.mark.parametrize("damage, cause", [
+    (lambda text: text.replace("cell (udslice_col_sense)", "cell (udslice_other)"), "0 cells"),
+    (lambda text: text.replace("min_pulse_width", "minimum_period"), "0 min_pulse_width"),
+    (lambda text: text.replace("hold_falling", "hold_rising"), "0 hold_falling"),
+    (lambda text: text.replace("max_capacitance", "max_fanout"), "no max_capacitance"),
+])
+def test_liberty_figures_refuse_a_damaged_library(damage, cause):
+    text = damage((ROOT / "lib" / "udslice_tt.lib").read_text())
+    with pytest.raises(measure.MeasureError, match=cause):
+        liberty_figures(text)
+
+
+def test_liberty_figures_refuse_a_garbled_table():
+    text = (ROOT / "lib" / "udslice_tt.lib").read_text()
+    start = text.index("cell (udslice_col_sense)")
+    at = text.index("setup_falling", start)
+    at = text.index("values", at)
+    garbled = text[:at] + text[at:].replace("0.", "x.", 1)
+    with pytest.raises(Exception, match="not a list of numbers"):
+        liberty_figures(garbled)

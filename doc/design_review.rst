@@ -128,3 +128,8 @@ Cases found while building
      - medium
      - row_drv in drive 2 (udslice_row_drv_2) for rows of more than 32 columns, with its Liberty load index and max_capacitance scaled by its drive.
      - Pending: row_drv in drive 2 (``request:cell:udslice_row_drv_2``).
+   * - 18
+     - col_sense held its level through Q, so its setup grew with Q's load far beyond the Liberty, which STA applies at every load.
+     - high
+     - Q from q2, outside a loop of two inverters.
+     - ``tests/test_q_load.py``

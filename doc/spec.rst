@@ -272,7 +272,7 @@ col_sense is the column's read latch. It precharges RBL to VDD while PCH_N is lo
      - Function
    * - RBL
      - inout (three-state)
-     - Metal2, column line at x = 1.92 um from the top edge, with a branch to the precharge drain
+     - Metal2, column line at x = 1.92 um from the top edge, with a branch to the precharge drain and the RBL gates
      - read bit line of the column above, driven high while PCH_N is low and read by the latch
    * - PCH_N
      - input
@@ -291,7 +291,9 @@ col_sense is the column's read latch. It precharges RBL to VDD while PCH_N is lo
      - Metal1 rails, Metal3 strap
      - VDDQ only passes over the cell
 
-The latch is static. A clocked inverter drives the inner node xn from RBL while SAE is high, a second clocked inverter drives xn from Q while SAE is low, and an inverter drives Q from xn. An inverter on SAE gives the inner clock saeb. RBL meets only the gates of the input stage, so the latch never discharges a floating bit line.
+The latch is static. A clocked inverter drives the inner node xn from RBL while SAE is high. Two inverters take xn to qi and qi to q2, and while SAE is low a transmission gate closes the loop from q2 back to xn. An inverter on SAE gives the inner clock saeb. RBL meets only the gates of the input stage, so the latch never discharges a floating bit line.
+
+The output inverter drives Q from q2 and stands outside the loop, so no load on Q reaches a storage node. Because Q follows q2, two inverters behind xn, Q moves only once the loop has decided, and setup, hold and pulse width stay within 5% of the Liberty at every load up to max_capacitance (see "Constraints").
 
 The sizing table ``SIZES`` in ``udslice/slices/col_sense.py`` is read by both the drawing and the netlist description. Every length is 0.13 um.
 
@@ -302,14 +304,23 @@ The sizing table ``SIZES`` in ``udslice/slices/col_sense.py`` is read by both th
      - Devices
      - Width (um)
    * - nmos
-     - NI (SAE inverter), NIN and NIE (xn, RBL, c; c, SAE, VSS), NFB and NFE (VSS, Q, d; d, saeb, xn)
+     - NI (SAE inverter), NIN and NIE (input stage, RBL next to xn), NT (transmission gate), NB (loop, qi to q2)
      - 0.40
    * - pmos
-     - PIN and PIE (xn, RBL, a; a, saeb, VDD), PFB and PFE (VDD, Q, b; b, SAE, xn), PP (precharge)
+     - PIN and PIE (input stage, RBL next to xn), PB (loop, qi to q2), PP (precharge)
      - 0.50
    * - inverter_pmos
      - PI, the SAE inverter's PMOS
      - 0.30
+   * - pass_pmos
+     - PT, the transmission gate's PMOS
+     - 0.30
+   * - loop_nmos
+     - NL, the NMOS of the loop's inverter from xn to qi
+     - 0.30
+   * - loop_pmos
+     - PL, the PMOS of that inverter
+     - 0.24
    * - output_nmos
      - NO, the output inverter's NMOS
      - 0.94
@@ -317,18 +328,18 @@ The sizing table ``SIZES`` in ``udslice/slices/col_sense.py`` is read by both th
      - PO, the output inverter's PMOS
      - 1.20
 
-The output inverter drives Q into the routing of a block, so it is sized against sg13g2_dlhq_1, whose output inverter has 0.74 and 1.12 um. The two output widths fill the room that the layout leaves, as the next section explains.
+The output inverter drives Q into the routing of a block, so it is sized against sg13g2_dlhq_1, whose output inverter has 0.74 and 1.12 um. The layout limits the widths of the output NMOS and of PL, as the next section explains.
 
 Layout
 ~~~~~~
 
-One NMOS island next to the VSS rail and one PMOS island under the VDD rail hold six gate columns each. From the left they are xn, Q, the feedback clock, RBL, the input clock, and the SAE inverter in the NMOS island or the precharge in the PMOS island. The two clocked stages put their series devices at the least poly space, without a contact between them. The RBL column sits under the column line, so that RBL comes straight down from the bit row above to its gate head.
+One NMOS island next to the VSS rail and one PMOS island under the VDD rail hold six gate columns each. From the left they are q2 (the output inverter), qi, the transmission gate's clock, RBL, the input clock, and the end column, which is SAE for NI in the NMOS island and PCH_N for PP in the PMOS island. The input stage puts its series devices at the least poly space, without a contact between them. The two clocks change places between NMOS and PMOS, so each of their columns has a head for its NMOS part and one for its PMOS part. PT is narrower than the PMOS island, which has a notch above it.
 
-A seventh PMOS does not fit the width, because every PFET gate must lie 0.30 um inside the pSD band (pSD.i) and the band ends at the slice's sides. PI therefore stands at the bottom of the PMOS band on the right, under the precharge. Its gate column runs down into a poly bridge over the NMOS island that joins the two NMOS gates on SAE, so SAE needs only one gate head on Metal1 for these three gates. The clocks of the two clocked stages change places between NMOS and PMOS: each split column has a head for its NMOS part and one for its PMOS part, and saeb and SAE reach them at different heights.
+PI, NL and PL do not fit in the islands, because every PFET gate must lie 0.30 um inside the pSD band (pSD.i) and the band ends at the slice's sides. PI stands in a strip at the bottom of the PMOS band, on the PMOS part of the transmission gate's column, which carries SAE down through the strip. NL and PL stand on the end column between the islands, where a segment of poly on xn lies between NI's part and PP's part. Their sources join the islands' supplies through narrow Activ between the input clock and the end column, so they need no supply contacts. NI's and PP's gate heads stand right of the end column on short poly straps, Gat.b clear of the xn segment. PP's head lies Gat.d below the PMOS island, and PL's gate must stop Gat.b below its strap, which limits PL to 0.24 um.
 
-Left of the Q column, both islands reach towards the middle of the cell, so that the output inverter on the xn column is wider than the other devices. The NMOS reach ends 0.94 um above the island's bottom and the PMOS reach starts 1.20 um below the island's top, and each has a contact column for Q on the left and one for its supply on the right. Between the reaches sit the xn gate head and, above it, the Q gate head with Q's Via1 to its pin. Each is placed at the least distance that M1.b, Gat.b and Cnt.e allow, from the supply line of the NMOS reach, from each other and from the supply line of the PMOS reach, so the sum of the two output widths cannot grow further in this pitch. The Q column stands 0.03 um further right than Cnt.f alone would put it, to keep Gat.d from the wider Activ.
+Left of the qi column, both islands reach towards the middle of the cell, so that the output inverter is wider than the other devices. The NMOS reach ends 0.94 um above the island's bottom and the PMOS reach starts 1.20 um below the island's top, and each has a contact column for Q on the left and one for its supply on the right. Between the reaches sit q2's gate head and Q's Via1 to its pin. The head keeps M1.b from the supply line of the NMOS reach, and PT's head above it keeps M1.b from q2's Via1 and Cnt.e from PI's strip, so the output NMOS is within one grid step of the widest that fits.
 
-xn joins its NMOS and PMOS drains through Metal2, so that Metal1 stays free for the clocks between the islands. The Metal2 line steps right above the SAE clock's Metal2, so that its upper Via1 keeps M1.b from the VDD line of the PMOS reach. RBL's branch to the precharge drain runs over the VDD rail, and every Metal2 shape but the column line keeps 0.21 um (Mn.b) from the top side, where a cell of the row above may end its own column line.
+Metal2 carries the nets that cross each other. q2 joins its NMOS and PMOS drains through a riser left of SAE's Via stack, which steps over the top of SAE's Metal2. xn joins its drains through Metal2 under the column line, and a Via2 takes it from the NMOS drain along the PRE_N track, which col_sense does not otherwise use, to a riser under the loop's gate head. That segment of Metal3 ends well inside the slice and is an obstruction in the LEF. RBL's column line ends in a branch over the VDD rail, which runs to the precharge drain and down a riser right of xn's Metal2 to RBL's gate head. Every Metal2 shape but the column line keeps 0.21 um (Mn.b) from the top side, where a cell of the row above may end its own column line. Metal1 and Metal2 keep half of M1.b and Mn.b from the slice's sides, where a mirrored copy of the slice may abut.
 
 Read bench
 ~~~~~~~~~~
@@ -359,7 +370,7 @@ A read passes when RBL lies on the bit's side of vdd/2 as SAE falls, Q ends with
 
 ``tests/test_read_bench.py`` runs the bench at tt and ss and compares each discharge with C_RBL (vdd/2) / I_read. C_RBL is measured from the charge that moves RBL of one column from vdd to vdd/2, and I_read from a DC sweep of one read stack. The simulated time must lie between 0.9 and 1.6 times that figure. It comes out longer because PCH_N and RWL lift RBL above vdd before it falls.
 
-The committed ``reports/read_bench.md`` holds the bench's table (``make read-bench`` after col_sense's output inverter was widened). Every read passes:
+The committed ``reports/read_bench.md`` holds the bench's table (``make read-bench`` on the present layout). Every read passes. Most of the droop for bit 0 comes from xn, which swings as col_sense switches and couples 0.46 fF into RBL (the netlist of ``signoff extract``) where RBL's riser runs beside xn's Metal2. A taller column divides that step by its larger capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -368,11 +379,11 @@ The committed ``reports/read_bench.md`` holds the bench's table (``make read-ben
      - tt
      - ss
    * - RBL discharge, bit 1
-     - 118.9 ps
-     - 196.6 ps
+     - 120.3 ps
+     - 199.0 ps
    * - RBL droop, bit 0
-     - 22.5 mV
-     - 17.2 mV
+     - 82.1 mV
+     - 72.7 mV
    * - Latch split, bit 0 and bit 1
      - 167 and 175 ps
      - 281 and 297 ps
@@ -551,7 +562,7 @@ col_sense is a static latch on the read bit line. Q follows RBL while SAE is hig
      - the energy beyond leakage, as for the logic cells
    * - leakage_power
      - the 9 states of RBL, PCH_N, SAE and Q that the latch can hold without contention
-     - static power from VDD and VDDQ at an operating point, with Q steered by a nodeset, and ``cell_leakage_power`` their mean
+     - static power from VDD and VDDQ at an operating point, with Q and q2 steered by a nodeset, and ``cell_leakage_power`` their mean
 
 With PCH_N low and RBL held low by another driver, the precharge PMOS fights that driver. This is contention, not leakage, so the three states in which it happens are left out of the leakage tables. A comment in the cell gives their current from the supplies: 106.2 uA at tt and 60.4 uA at ss in ``lib/udslice_tt.lib`` and ``lib/udslice_ss.lib`` (``make models``), and ``tests/test_rbl.py`` simulates it again. signoff judges the cell with ``legal = "PCH_N | RBL"`` in ``signoff/udslice.toml``, so its logic and arcs checks never drive RBL low while PCH_N is low. The energy of an RBL edge is given for PCH_N high only, and that of a PCH_N edge for RBL high.
 
@@ -587,11 +598,13 @@ Each constraint is the least value with which the latch works by a pass criterio
 
 The reference delay of setup is that from RBL to Q with RBL half of both ramps and 0.5 ns ahead of SAE, and that of pulse width is the one from SAE to Q with the longest pulse. Q must cross 50% before SAE starts to fall in these reference runs, or the characterisation stops.
 
-Each constraint is found by bisection. The first run tries both ends of its interval. For setup and hold the ends place RBL half of both ramps and 0.5 ns before and after the fall of SAE, and for pulse width they are 0 and the ramp of SAE plus 0.5 ns. The low end must fail and the high end must pass, or the characterisation stops and names the search. Eight more runs halve the interval, and the table takes the shortest value that passed. A table value therefore lies at most 1/256 of its interval above the edge of the criterion: 4.0 ps at slews of 0.01 ns, 5.2 ps at 0.1 ns and 24.7 ps at 1.6 ns for setup and hold.
+Each constraint is found by bisection. The first run tries both ends of its interval. For setup and hold the ends place RBL half of both ramps and 0.5 ns before and after the fall of SAE, and for pulse width they are 0 and the ramp of SAE plus 0.5 ns. The low end must fail and the high end must pass, or the characterisation stops and names the search. Twelve more runs halve the interval, and the table takes the shortest value that passed. A table value therefore lies at most 1/4096 of its interval above the edge of the criterion: 0.25 ps at slews of 0.01 ns, 0.33 ps at 0.1 ns and 1.55 ps at 1.6 ns for setup and hold.
 
 All the searches of one corner share one ngspice run in each round, and every trial is a transient of its own. ngspice steps every instance of a deck together, so candidates placed side by side as instances cost more. On that schematic netlist at tt, eight setup candidates took 0.8 CPU s as eight transients and 1.8 to 2.0 CPU s as eight instances of one transient.
 
 signoff's arcs check requires the latch to work at each constraint and to be disturbed 30% short of it, so a table that is too cautious fails that check as surely as one that is too bold.
+
+The tables are taken with Q at 0.0005 pF, while STA applies them at every load up to max_capacitance. ``tests/test_q_load.py`` therefore holds setup and hold of both RBL edges and the least SAE pulse to the Liberty at 0.1 ns on both pins with Q at 0.0005, 0.006, 0.028 pF and max_capacitance, at tt and ss, on the netlist of ``signoff extract``. It tries each constraint at the Liberty's value less and plus 5% or 2 ps, whichever is greater, by the criteria above. The latch must fail at the lower value and work at the higher one. The pulse width is judged as the greater of the two levels, as in the table. The test runs the trials of a corner as instances of one transient, in decks of its own with a 10 ps time step.
 
 Runs
 ''''
@@ -607,10 +620,10 @@ Runs
      - one for each load
    * - setuphold, one for each corner
      - one
-     - one for each trial, in each of nine runs
+     - one for each trial, in each of thirteen runs
    * - pulse, one for each corner
-     - two, which start with Q low and with Q high (``.ic``)
-     - one for each slew, in each of nine runs
+     - two, which start with Q low and with Q high (``.ic`` on Q and on q2, the net that holds its complement)
+     - one for each slew, in each of thirteen runs
    * - latchleak
      - every state
      - none (an operating point)
@@ -638,88 +651,78 @@ The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 n
      - udslice_col_sense ss
      - sg13g2_dlhq_1 ss
    * - enable to Q rise
-     - 143.6 ps
+     - 253.1 ps
      - 200.1 ps
-     - 216.3 ps
+     - 403.8 ps
      - 297.9 ps
    * - enable to Q fall
-     - 204.9 ps
+     - 279.2 ps
      - 208.5 ps
-     - 311.3 ps
+     - 437.1 ps
      - 314.2 ps
    * - setup, data rising
-     - 145.8 ps
+     - 137.7 ps
      - 118.3 ps
-     - 192.7 ps
+     - 186.8 ps
      - 179.8 ps
    * - setup, data falling
-     - 83.3 ps
+     - 112.0 ps
      - 44.7 ps
-     - 130.2 ps
+     - 191.1 ps
      - 74.2 ps
    * - hold, data rising
-     - -114.6 ps
+     - -128.3 ps
      - -108.6 ps
-     - -151.0 ps
+     - -176.4 ps
      - -164.7 ps
    * - hold, data falling
-     - -46.9 ps
+     - -95.1 ps
      - -35.6 ps
-     - -72.9 ps
+     - -157.9 ps
      - -60.2 ps
    * - least high pulse of the enable
-     - 140.6 ps
+     - 137.9 ps
      - 206.1 ps
-     - 190.1 ps
+     - 229.0 ps
      - 240.9 ps
    * - PCH_N to RBL rise
-     - 98.3 ps
+     - 98.8 ps
      -
-     - 132.6 ps
+     - 132.2 ps
      -
 
-The output inverter was widened from 0.40 and 0.50 um to 0.94 and 1.20 um, in the same 14.75 um2. The table below gives Q's edge from SAE at 0.174 ns and 23.4 fF, interpolated in the Liberty of each corner, before (the committed Liberty of commit aeafc6d) and after (``make models`` of this layout). Both transitions now lie within 1.12 times those of sg13g2_dlhq_1.
+The table below gives Q's edge from SAE at 0.174 ns and 23.4 fF, interpolated in the Liberty of each corner (``make models``). Both transitions lie within those of sg13g2_dlhq_1, while the delays are 1.18 to 1.26 times longer, because SAE reaches Q through the input stage and three inverters (xn, qi, q2 and Q).
 
 .. list-table::
    :header-rows: 1
 
    * - SAE to Q
-     - before tt
-     - after tt
+     - udslice_col_sense tt
      - sg13g2_dlhq_1 tt
-     - before ss
-     - after ss
+     - udslice_col_sense ss
      - sg13g2_dlhq_1 ss
    * - rise delay
-     - 292.9 ps
-     - 216.8 ps
+     - 322.9 ps
      - 272.6 ps
-     - 443.5 ps
-     - 320.9 ps
+     - 504.1 ps
      - 406.6 ps
    * - fall delay
-     - 299.9 ps
-     - 263.8 ps
+     - 332.7 ps
      - 273.6 ps
-     - 471.2 ps
-     - 403.4 ps
+     - 520.7 ps
      - 414.2 ps
    * - rise transition
-     - 236.8 ps (2.30 times)
-     - 112.7 ps (1.10 times)
+     - 100.7 ps (0.98 times)
      - 102.8 ps
-     - 369.5 ps (2.32 times)
-     - 174.9 ps (1.10 times)
+     - 156.5 ps (0.98 times)
      - 159.0 ps
    * - fall transition
-     - 163.7 ps (2.09 times)
-     - 88.1 ps (1.12 times)
+     - 68.8 ps (0.88 times)
      - 78.5 ps
-     - 273.2 ps (2.11 times)
-     - 142.2 ps (1.10 times)
+     - 112.4 ps (0.87 times)
      - 129.2 ps
 
-``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 145.8 ps and keeps the old one with 102.1 ps, 70% of it.
+``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 137.7 ps and keeps the old one with 96.4 ps, 70% of it.
 
 Macro
 -----

@@ -16,14 +16,24 @@ TERMINALS = {
     "NIE": ("nmos", "c", "SAE", "VSS", "VSS"),
     "PIN": ("pmos", "xn", "RBL", "a", "VDD"),
     "PIE": ("pmos", "a", "saeb", "VDD", "VDD"),
-    "NFB": ("nmos", "VSS", "Q", "d", "VSS"),
-    "NFE": ("nmos", "d", "saeb", "xn", "VSS"),
-    "PFB": ("pmos", "VDD", "Q", "b", "VDD"),
-    "PFE": ("pmos", "b", "SAE", "xn", "VDD"),
-    "NO": ("nmos", "Q", "xn", "VSS", "VSS"),
-    "PO": ("pmos", "Q", "xn", "VDD", "VDD"),
+    "NT": ("nmos", "xn", "saeb", "q2", "VSS"),
+    "PT": ("pmos", "xn", "SAE", "q2", "VDD"),
+    "NL": ("nmos", "qi", "xn", "VSS", "VSS"),
+    "PL": ("pmos", "qi", "xn", "VDD", "VDD"),
+    "NB": ("nmos", "q2", "qi", "VSS", "VSS"),
+    "PB": ("pmos", "q2", "qi", "VDD", "VDD"),
+    "NO": ("nmos", "Q", "q2", "VSS", "VSS"),
+    "PO": ("pmos", "Q", "q2", "VDD", "VDD"),
     "PP": ("pmos", "RBL", "PCH_N", "VDD", "VDD"),
 }
+
+# Devices sized apart from the nmos and pmos entries
+ENTRIES = {"PI": "inverter_pmos", "PT": "pass_pmos", "NL": "loop_nmos", "PL": "loop_pmos", "NO": "output_nmos",
+           "PO": "output_pmos"}
+
+
+def size_of(name):
+    return ENTRIES.get(name, TERMINALS[name][0])
 
 
 def region(shapes):
@@ -46,16 +56,13 @@ def test_netlist_terminals():
 
 
 # Check that the widths follow the sizing table
-@pytest.mark.parametrize("entry, value", [("nmos", 0.45), ("pmos", 0.45), ("inverter_pmos", 0.35)])
-def test_netlist_widths_follow_sizes(monkeypatch, entry, value):
-    monkeypatch.setitem(SIZES, entry, value)
-    devices = ColSense().netlist().devices
-    if entry == "inverter_pmos":
-        changed = [device.name for device in devices if device.width == value]
-        assert changed == ["PI"]
-    else:
-        changed = {device.name for device in devices if device.kind == entry and device.width == value}
-        assert changed == {name for name, terminals in TERMINALS.items() if terminals[0] == entry and name not in ("PI", "NO", "PO")}
+@pytest.mark.parametrize("name, value", [("nmos", 0.45), ("pmos", 0.45), ("inverter_pmos", 0.35), ("pass_pmos", 0.35),
+                                         ("loop_nmos", 0.35), ("loop_pmos", 0.2)])
+def test_netlist_widths_follow_sizes(monkeypatch, name, value):
+    monkeypatch.setitem(SIZES, name, value)
+    changed = {device.name for device in ColSense().netlist().devices if device.width == value}
+    print(f"{name} at {value:g} um: {sorted(changed)}")
+    assert changed == {device for device in TERMINALS if size_of(device) == name}
 
 
 # Size the output inverter apart from the rest
@@ -72,8 +79,7 @@ def test_channels():
     assert found.count() == len(TERMINALS)
     widths = sorted(round(polygon.bbox().height() / DBU, 3) for polygon in found.each())
     lengths = {round(polygon.bbox().width() / DBU, 3) for polygon in found.each()}
-    special = {"PI": "inverter_pmos", "NO": "output_nmos", "PO": "output_pmos"}
-    expected = sorted(SIZES[special.get(name, terminals[0])] for name, terminals in TERMINALS.items())
+    expected = sorted(SIZES[size_of(name)] for name in TERMINALS)
     assert widths == expected
     assert lengths == {SIZES["length"]}
 
@@ -130,20 +136,35 @@ def test_refuses_tall_rows(monkeypatch, entry, value):
         ColSense().draw()
 
 
-# Refuse an output inverter whose heads no longer fit between its reaches, and one narrower than the rest
-@pytest.mark.parametrize("entry, value, cause", [("output_nmos", 0.95, "the output heads do not fit"),
-                                                 ("output_pmos", 1.21, "the output heads do not fit"),
-                                                 ("output_nmos", 0.35, "narrower than the other devices"),
-                                                 ("output_pmos", 1.31, "the output inverter leaves its band")])
-def test_refuses_output_sizes(monkeypatch, entry, value, cause):
-    monkeypatch.setitem(SIZES, entry, value)
+# Refuse an output inverter whose heads no longer fit below PI's strip, and one narrower than the rest
+@pytest.mark.parametrize("name, value, cause", [("output_nmos", 0.95, "the output heads do not fit"),
+                                                ("output_nmos", 0.35, "narrower than the other devices"),
+                                                ("output_pmos", 1.31, "the output inverter leaves its band")])
+def test_refuses_output_sizes(monkeypatch, name, value, cause):
+    monkeypatch.setitem(SIZES, name, value)
     with pytest.raises(UdsliceError, match=cause):
         ColSense().draw()
 
 
-# Keep the output inverter at the widest sizes that fit, so the heads touch their spacing rules exactly
-def test_output_sizes_fill_the_room():
+# Refuse a strip too narrow for its contacts, a loop PMOS that crowds the precharge head and too wide a PT
+@pytest.mark.parametrize("name, value, cause", [("inverter_pmos", 0.25, "a strip is too narrow for its contacts"),
+                                                ("loop_nmos", 0.25, "a strip is too narrow for its contacts"),
+                                                ("loop_pmos", 0.30, "leaves no room for the precharge head"),
+                                                ("pass_pmos", 0.55, "PT is wider than the PMOS island")])
+def test_refuses_strip_sizes(monkeypatch, name, value, cause):
+    monkeypatch.setitem(SIZES, name, value)
+    with pytest.raises(UdsliceError, match=cause):
+        ColSense().draw()
+
+
+# Keep the output NMOS and the loop PMOS within one grid step of the widest sizes that fit
+@pytest.mark.parametrize("name, step, cause", [("output_nmos", 0.01, "the output heads do not fit"),
+                                               ("loop_pmos", 0.005, "leaves no room for the precharge head")])
+def test_sizes_fill_the_room(monkeypatch, name, step, cause):
     plan = ColSense()._plan()
-    levels, (top_n, bottom_p) = plan["levels"], plan["output"]
-    print(f"NMOS reach to {top_n:g} um, xn head at {levels['xn']:g}, Q head at {levels['Q']:g}, PMOS reach from {bottom_p:g} um")
-    assert levels["Q"] + rule("Cnt.a") / 2 + rule("M1.c1") + rule("M1.b") == pytest.approx(bottom_p + rule("Cnt.c") - rule("M1.c1"))
+    levels = plan["levels"]
+    print(f"NMOS reach to {plan['output'][0]:g} um, q2 head at {levels['q2']:g}, PT's head at {levels['sae']:g}, "
+          f"PL to {plan['loop_p'][1]:g}, PP's strap from {plan['straps'][1]:g}")
+    monkeypatch.setitem(SIZES, name, round(SIZES[name] + step, 3))
+    with pytest.raises(UdsliceError, match=cause):
+        ColSense().draw()

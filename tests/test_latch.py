@@ -14,6 +14,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TT = spice.Corner("tt", "tt", 1.2, 25.0)
 VDD = 1.2
 PORTS = "VDD VSS VDDQ RBL PCH_N SAE Q"
+BODY = "X0 saeb SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u"
+
+# Output inverter of a cell whose storage loop runs through the inner net q2
+INVERTER = "X1 Q q2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u\nX2 Q q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u"
 
 # Liberty and netlist of the second simulation
 LIBRARY = ROOT / "lib" / "udslice_tt.lib"
@@ -21,15 +25,22 @@ NETLIST = ROOT / "build" / "extracted" / "udslice_col_sense.spice"
 
 
 # Build netlists, cells and measured runs
-def netlist(tmp_path, ports=PORTS):
+def netlist(tmp_path, ports=PORTS, body=f"{BODY}\n{INVERTER}"):
     path = tmp_path / "udslice_col_sense.spice"
-    path.write_text(f"* udslice_col_sense\n.subckt udslice_col_sense {ports}\nX0 saeb SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u\n.ends\n")
+    path.write_text(f"* udslice_col_sense\n.subckt udslice_col_sense {ports}\n{body}\n.ends\n")
     return path
 
 
 @pytest.fixture
 def cell(tmp_path):
     return latch.describe("udslice_col_sense", netlist(tmp_path))
+
+
+@pytest.fixture
+def plain(tmp_path, monkeypatch):
+    """col_sense as a latch that declares no complement, whose output alone sets its state."""
+    monkeypatch.setattr(ColSense, "latch", {"Q": {"enable": "SAE", "data": "RBL"}})
+    return latch.describe("udslice_col_sense", netlist(tmp_path, body=BODY))
 
 
 def child(group, name, argument=None):
@@ -138,6 +149,26 @@ def test_describe_port_without_role_fails(tmp_path, monkeypatch):
 def test_describe_missing_netlist_fails(tmp_path):
     with pytest.raises(UdsliceError, match="udslice_col_sense.spice"):
         latch.describe("udslice_col_sense", tmp_path / "udslice_col_sense.spice")
+
+
+def test_describe_reads_complement(cell, plain):
+    assert plain.complement is None
+    assert cell.complement == "q2"
+    assert (cell.output, cell.enable, cell.data) == ("Q", "SAE", "RBL")
+
+
+@pytest.mark.parametrize("complement, cause", [
+    ("Q", "complement Q is a port"),
+    ("q", "complement q is a port"),
+    ("SAE", "complement SAE is a port"),
+    ("VDD", "complement VDD is a port"),
+    ("q3", "complement q3 is no net"),
+    ("X1", "complement X1 is no net"),
+])
+def test_describe_bad_complement_fails(tmp_path, monkeypatch, complement, cause):
+    monkeypatch.setattr(ColSense, "latch", {"Q": {"enable": "SAE", "data": "RBL", "complement": complement}})
+    with pytest.raises(UdsliceError, match=cause):
+        latch.describe("udslice_col_sense", netlist(tmp_path))
 
 
 # Plan the timing sequence
@@ -677,6 +708,48 @@ def test_leakage_garbled_value_fails(cell, kit, ngspice, tmp_path):
     ngspice(leakage_printout(cell, garble=0))
     with pytest.raises(measure.MeasureError, match="garbled value"):
         latch.leakage(cell, TT, tmp_path / "run")
+
+
+# Steer the stored level of every instance at the operating point
+def pulse_deck(cell, ngspice, folder):
+    """The deck of one pulse transient with Q low in instance 0 and high in instance 1, run by a fake ngspice."""
+    saved = latch._saved(cell, 2)
+    ngspice(f"printf '{' '.join(['time'] + saved)}\\n0 {' '.join(['0'] * len(saved))}\\n' > waves0.txt")
+    hold = {pin: latch._pwl([level], [0.0], VDD) for pin, level in (("RBL", 1), ("PCH_N", 1), ("SAE", 0))}
+    latch._run_trials(cell, TT, "pulse", 2, [([hold, hold], 1e-9)], folder, None, ic={0: 0, 1: 1})
+    return (folder / "deck.sp").read_text()
+
+
+def test_pulse_deck_sets_q_and_complement(cell, kit, ngspice, tmp_path):
+    lines = [line for line in pulse_deck(cell, ngspice, tmp_path / "run").splitlines() if line.startswith(".ic")]
+    print(f"pulse deck: {lines}")
+    assert lines == [".ic v(q_0)=0 v(x0.q2)=1.2 v(q_1)=1.2 v(x1.q2)=0"]
+
+
+def test_leakage_deck_sets_q_and_complement(cell, kit, ngspice, tmp_path):
+    ngspice(leakage_printout(cell))
+    assert len(latch.leakage(cell, TT, tmp_path / "run")) == 12
+    lines = [line for line in (tmp_path / "run" / "deck.sp").read_text().splitlines() if line.startswith(".nodeset")]
+    print(f"leakage deck: {len(lines)} nodesets, the first {lines[0]!r}")
+
+    # Check each state's nodeset puts q2 on the rail opposite Q
+    levels = [(state["Q"] * VDD, (1 - state["Q"]) * VDD) for state in latch.latch_states(cell)]
+    expected = [f".nodeset v(q_{index})={spice.number(q)} v(x{index}.q2)={spice.number(q2)}" for index, (q, q2) in enumerate(levels)]
+    assert lines == expected
+    assert ".nodeset v(q_1)=1.2 v(x1.q2)=0" in lines
+
+
+def test_decks_without_complement_set_q_only(plain, kit, ngspice, tmp_path):
+    deck = pulse_deck(plain, ngspice, tmp_path / "pulse")
+    assert ".ic v(q_0)=0 v(q_1)=1.2\n" in deck
+
+    # Run the leakage deck of the same cell
+    ngspice(leakage_printout(plain))
+    latch.leakage(plain, TT, tmp_path / "leakage")
+    leak = (tmp_path / "leakage" / "deck.sp").read_text()
+    print(f"decks without a complement: {deck.count('.ic')} .ic line, {leak.count('.nodeset')} nodesets")
+    assert ".nodeset v(q_0)=0\n" in leak and ".nodeset v(q_1)=1.2\n" in leak
+    assert "x0." not in deck and "x0." not in leak and "q2" not in deck + leak
 
 
 @pytest.mark.parametrize("text, cause", [("time v(rbl_0)\n0 0\n", "1 waveforms where 9 were saved"),

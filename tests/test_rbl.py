@@ -7,12 +7,14 @@ import numpy
 import pytest
 
 from udslice.characteriser import liberty, measure, spice
+from udslice.slices import SLICES
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "udslice.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 COL_SENSE = "udslice_col_sense"
 PUF_BIT = "udslice_puf_bit"
+COMPLEMENT = SLICES[COL_SENSE].latch["Q"]["complement"]
 
 # Grid points: the capacitance point with its load on Q, and the enable arc's points (slew ns, load pF)
 SLEW = 0.1
@@ -182,7 +184,8 @@ def col_sense_edges(corner, tmp_path_factory):
     """RBL's capacitance in pF keyed (SAE level, edge), with PCH_N high and the capacitance point's load on Q."""
     vdd = corner.vdd
     levels = {"SAE low": 0.0, "SAE high": vdd}
-    extra = [f"cq_{{index}} q_{{index}} 0 {spice.number(Q_LOAD * 1e-12)}", ".nodeset v(q_{index})=0"]
+    extra = [f"cq_{{index}} q_{{index}} 0 {spice.number(Q_LOAD * 1e-12)}",
+             f".nodeset v(q_{{index}})=0 v(x{{index}}.{COMPLEMENT})={spice.number(vdd)}"]
     instances = [(0.0, {"PCH_N": spice.number(vdd), "SAE": spice.number(level)}, extra) for level in levels.values()]
     folder = tmp_path_factory.mktemp(f"col_sense_{corner.name}")
     found = edge_capacitances(folder, COL_SENSE, corner, f"col_sense RBL capacitance at {corner.name}", instances)
@@ -305,7 +308,7 @@ def test_contention_current(corner, library, tmp_path):
     for index, (sae, q) in enumerate(((0.0, vdd), (vdd, 0.0))):
         body += instance(COL_SENSE, index, {"VDD": spice.number(vdd), "VDDQ": spice.number(vdd), "PCH_N": "0",
                                             "RBL": "0", "SAE": spice.number(sae)})
-        body.append(f".nodeset v(q_{index})={spice.number(q)}")
+        body.append(f".nodeset v(q_{index})={spice.number(q)} v(x{index}.{COMPLEMENT})={spice.number(vdd - q)}")
         names += [f"i(vvdd_{index})", f"i(vvddq_{index})"]
     title = f"col_sense contention at {corner.name}"
     print(f"{title}: running ngspice", flush=True)

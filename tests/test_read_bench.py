@@ -401,7 +401,7 @@ def test_deck_columns(tt, tmp_path):
         assert [fields[6] for fields in bits] == ["rwl", "0", "0", "0"]
         assert {fields[7] for fields in bits} == {f"rbl_{bit}"}
         assert deck.count(f"xsense{bit} vdd 0 vdd rbl_{bit} pch_n sae q_{bit} udslice_col_sense\n") == 1
-    assert ".ic v(q_0)=0 v(q_1)=1.2\n" in deck
+    assert ".ic v(q_0)=0 v(xsense0.q2)=1.2 v(q_1)=1.2 v(xsense1.q2)=0\n" in deck
     written = sorted(path.name for path in tmp_path.iterdir())
     assert written == ["puf_bit_one.spice", "puf_bit_zero.spice", "udslice_col_sense.spice"]
 

@@ -17,10 +17,10 @@ module udslice_col_sense (
     assign RBL = PCH_N ? 1'bz : 1'b1;
     // Delays at input slew 0.1 ns and load 0.006 pF, limits at slew 0.1 ns of both pins
     specify
-        (RBL => Q) = (0.1465, 0.1758);
-        (SAE => Q) = (0.1436, 0.2049);
-        (PCH_N => RBL) = (0.0983, 0.0000);
-        $setuphold(negedge SAE, RBL, 0.1458, -0.0469);
-        $width(posedge SAE, 0.1406);
+        (RBL => Q) = (0.2517, 0.2563);
+        (SAE => Q) = (0.2531, 0.2792);
+        (PCH_N => RBL) = (0.0988, 0.0000);
+        $setuphold(negedge SAE, RBL, 0.1377, -0.0951);
+        $width(posedge SAE, 0.1379);
     endspecify
 endmodule

@@ -16,6 +16,9 @@ COMMAND = "python -m udslice read-bench"
 ROWS = 4
 PORTS = {cell: set(SLICES[cell]().netlist().ports) for cell in ("udslice_puf_bit", "udslice_col_sense")}
 
+# Inner net of col_sense that holds the complement of Q
+COMPLEMENT = SLICES["udslice_col_sense"].latch["Q"]["complement"]
+
 # Set each bit with 20 mV in series with N1's gate, negative for 1. That is about one sigma of a latch NMOS in the
 # kit's mismatch model (19.7 mV at 0.30 by 0.13 um) and about 40 times the built-in offset of reports/puf_bit.md,
 # so row 0 splits like a typical mismatch sample and the layout does not decide the bit.
@@ -153,8 +156,9 @@ def deck(texts, corner, folder):
         lines.append(instance(f"xsense{bit}", texts["udslice_col_sense"], "udslice_col_sense", nets))
 
     # Start Q opposite to the level it must capture, so that col_sense switches and kicks RBL, which droops RBL
-    # more and slows its discharge
-    lines.append(f".ic v(q_0)=0 v(q_1)={spice.number(vdd)}")
+    # more and slows its discharge. The latch stores its level inside, so its complement net is set as well.
+    lines.append(f".ic v(q_0)=0 v(xsense0.{COMPLEMENT})={spice.number(vdd)} v(q_1)={spice.number(vdd)} "
+                 f"v(xsense1.{COMPLEMENT})=0")
 
     saved = vectors()
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"save {' '.join(saved)}",

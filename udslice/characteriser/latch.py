@@ -2,6 +2,7 @@
 
 import dataclasses
 import pathlib
+import re
 
 import numpy
 
@@ -28,7 +29,7 @@ GLITCH_SHARE = 0.1
 PUSH_OUT = 0.1
 
 # Searches: bisection rounds after the two ends, and the time allowed beyond both ramps for Q to settle
-ROUNDS = 8
+ROUNDS = 12
 SETTLE = 0.5e-9
 
 # Window of an edge that moves no output, beyond its ramp
@@ -46,6 +47,7 @@ class LatchCell:
     area: float
     netlist: pathlib.Path
     three_state: str = None
+    complement: str = None
 
     @property
     def inputs(self):
@@ -63,8 +65,19 @@ class LatchCell:
         return state
 
 
+def _inner_nets(netlist, name):
+    """Names of every net that the body of name's subcircuit in the netlist connects, in upper case."""
+    joined = re.sub(r"\n\+", " ", netlist.read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\.ends", joined, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise UdsliceError(f"{netlist}: no body of subcircuit {name}")
+    return {word.upper() for line in match.group(1).splitlines() if not line.startswith("*")
+            for word in line.split()[1:] if "=" not in word}
+
+
 def describe(name, netlist):
-    """A slice with a latch attribute: one output, its enable and data pins, and the pin that precharges the data."""
+    """A slice with a latch attribute: one output, its enable and data pins, the pin that precharges the data, and
+    optionally the inner net that holds the output's complement."""
     piece, order, netlist = extracted_ports(name, netlist)
     latch = getattr(piece, "latch", None) or {}
     if len(latch) != 1:
@@ -81,7 +94,15 @@ def describe(name, netlist):
     three_state = piece.three_state.get(data)
     if three_state is not None and three_state != precharge:
         raise UdsliceError(f"{name}: {data} floats while {three_state}, and the characteriser handles only {precharge} high")
-    return LatchCell(name, order, output, enable, data, precharge, piece.area, netlist, three_state)
+
+    # Check the complement, ignoring case as ngspice does. A net missing from the netlist is refused, because
+    # ngspice drops an .ic or .nodeset on an unknown node without a warning.
+    complement = pins.get("complement")
+    if complement is not None and complement.upper() in (port.upper() for port in order):
+        raise UdsliceError(f"{name}: the latch's complement {complement} is a port of {netlist}, not an inner net")
+    if complement is not None and complement.upper() not in _inner_nets(netlist, name):
+        raise UdsliceError(f"{name}: the latch's complement {complement} is no net of {netlist}")
+    return LatchCell(name, order, output, enable, data, precharge, piece.area, netlist, three_state, complement)
 
 
 # Deck text
@@ -113,6 +134,17 @@ def _instance(cell, corner, index, waveforms, load, free=None):
         else:
             lines.append(f"v{node} {node} 0 {waveforms[port]}")
     return [f"x{index} {' '.join(nodes)} {cell.name}"] + lines
+
+
+def _steered(cell, levels, vdd):
+    """Node settings that store each (instance, level) of levels: the output at its level and the complement at
+    the other rail."""
+    found = []
+    for index, level in levels.items():
+        found.append(f"v({_node(cell.output, index)})={spice.number(level * vdd)}")
+        if cell.complement is not None:
+            found.append(f"v(x{index}.{cell.complement.lower()})={spice.number((1 - level) * vdd)}")
+    return found
 
 
 def _saved(cell, count):
@@ -349,8 +381,7 @@ def _run_trials(cell, corner, title, instances, trials, folder, usage, ic=None):
         first = {pin: f"pwl({vector})" for pin, vector in trials[0][0][index].items()}
         lines += _instance(cell, corner, index, first, CONSTRAINT_LOAD)
     if ic:
-        lines.append(".ic " + " ".join(f"v({_node(cell.output, index)})={spice.number(level * vdd)}"
-                                       for index, level in ic.items()))
+        lines.append(".ic " + " ".join(_steered(cell, ic, vdd)))
     saved = _saved(cell, instances)
     lines += _control(saved)
     for number, (sources, stop) in enumerate(trials):
@@ -577,15 +608,15 @@ def latch_states(cell):
 
 
 def leakage(cell, corner, folder, usage=None):
-    """Static power from the supplies in every latch state, in W, as (state, power) pairs. The output is steered
-    by a nodeset, and a state that does not hold fails."""
+    """Static power from the supplies in every latch state, in W, as (state, power) pairs. The output and any
+    complement are steered by a nodeset, and a state that does not hold fails."""
     vdd, plan = corner.vdd, latch_states(cell)
     title = f"{cell.name} {corner.name} latch leakage"
     lines = _header(cell, corner, title)
     names = []
     for index, state in enumerate(plan):
         lines += _instance(cell, corner, index, {pin: spice.number(state[pin] * vdd) for pin in cell.inputs}, None)
-        lines.append(f".nodeset v({_node(cell.output, index)})={spice.number(state[cell.output] * vdd)}")
+        lines.append(".nodeset " + " ".join(_steered(cell, {index: state[cell.output]}, vdd)))
         names += [f"i(v{_node(supply, index)})" for supply in cell.supplies] + [f"v({_node(cell.output, index)})"]
     lines += [".control", "op", f"print {' '.join(names)}", ".endc", ".end"]
     printed = measure.printed(spice.run("\n".join(lines) + "\n", folder, title, usage), names, title)

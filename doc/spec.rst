@@ -598,7 +598,7 @@ Each constraint is the least value with which the latch works by a pass criterio
 
 The reference delay of setup is that from RBL to Q with RBL half of both ramps and 0.5 ns ahead of SAE, and that of pulse width is the one from SAE to Q with the longest pulse. Q must cross 50% before SAE starts to fall in these reference runs, or the characterisation stops.
 
-Each constraint is found by bisection. The first run tries both ends of its interval. For setup and hold the ends place RBL half of both ramps and 0.5 ns before and after the fall of SAE, and for pulse width they are 0 and the ramp of SAE plus 0.5 ns. The low end must fail and the high end must pass, or the characterisation stops and names the search. Twelve more runs halve the interval, and the table takes the shortest value that passed. A table value therefore lies at most 1/4096 of its interval above the edge of the criterion: 0.25 ps at slews of 0.01 ns, 0.33 ps at 0.1 ns and 1.55 ps at 1.6 ns for setup and hold.
+Each constraint is found by bisection. The first run tries both ends of its interval. For setup and hold the ends place RBL half of both ramps and 0.5 ns before and after the fall of SAE, and for pulse width they are 0 and the ramp of SAE plus 0.5 ns. The low end must fail and the high end must pass, or the characterisation stops and names the search. Ten more runs halve the interval, and the table takes the shortest value that passed. A table value therefore lies at most 1/1024 of its interval above the edge of the criterion: 1.0 ps at slews of 0.01 ns, 1.3 ps at 0.1 ns and 6.2 ps at 1.6 ns for setup and hold.
 
 All the searches of one corner share one ngspice run in each round, and every trial is a transient of its own. ngspice steps every instance of a deck together, so candidates placed side by side as instances cost more. On that schematic netlist at tt, eight setup candidates took 0.8 CPU s as eight transients and 1.8 to 2.0 CPU s as eight instances of one transient.
 
@@ -620,10 +620,10 @@ Runs
      - one for each load
    * - setuphold, one for each corner
      - one
-     - one for each trial, in each of thirteen runs
+     - one for each trial, in each of eleven runs
    * - pulse, one for each corner
      - two, which start with Q low and with Q high (``.ic`` on Q and on q2, the net that holds its complement)
-     - one for each slew, in each of thirteen runs
+     - one for each slew, in each of eleven runs
    * - latchleak
      - every state
      - none (an operating point)
@@ -661,29 +661,29 @@ The figures below are taken at 0.1 ns and 0.006 pF, and the constraints at 0.1 n
      - 437.1 ps
      - 314.2 ps
    * - setup, data rising
-     - 137.7 ps
+     - 138.0 ps
      - 118.3 ps
-     - 186.8 ps
+     - 187.5 ps
      - 179.8 ps
    * - setup, data falling
      - 112.0 ps
      - 44.7 ps
-     - 191.1 ps
+     - 191.4 ps
      - 74.2 ps
    * - hold, data rising
-     - -128.3 ps
+     - -127.6 ps
      - -108.6 ps
-     - -176.4 ps
+     - -175.8 ps
      - -164.7 ps
    * - hold, data falling
      - -95.1 ps
      - -35.6 ps
-     - -157.9 ps
+     - -157.6 ps
      - -60.2 ps
    * - least high pulse of the enable
-     - 137.9 ps
+     - 138.0 ps
      - 206.1 ps
-     - 229.0 ps
+     - 229.2 ps
      - 240.9 ps
    * - PCH_N to RBL rise
      - 98.8 ps
@@ -722,7 +722,7 @@ The table below gives Q's edge from SAE at 0.174 ns and 23.4 fF, interpolated in
      - 112.4 ps (0.87 times)
      - 129.2 ps
 
-``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 137.7 ps and keeps the old one with 96.4 ps, 70% of it.
+``tests/test_latch.py`` simulates the setup of RBL rising at 0.1 ns on both pins again, apart from the characteriser's decks, on the netlist of ``signoff extract``. At tt the latch loads the new level with the table's 138.0 ps and keeps the old one with 96.6 ps, 70% of it.
 
 Macro
 -----

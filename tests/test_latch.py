@@ -761,6 +761,20 @@ def test_timing_with_garbled_waves_fails(cell, kit, ngspice, tmp_path, text, cau
         latch.timing(cell, TT, 0.1, tmp_path / "run")
 
 
+def test_setup_hold_deck_hints_its_operating_point(cell, kit, ngspice, tmp_path):
+    ngspice('echo "Circuit: col_sense"')
+    with pytest.raises(measure.MeasureError):
+        latch.setup_hold(cell, TT, tmp_path / "run")
+    lines = [line for line in (tmp_path / "run" / "deck.sp").read_text().splitlines() if line.startswith((".nodeset", ".ic"))]
+    print(f"setup and hold deck: {lines}")
+    assert lines == [".nodeset v(q_0)=0 v(x0.q2)=1.2"]
+
+
+def test_pulse_deck_sets_no_hint_beside_its_ic(cell, kit, ngspice, tmp_path):
+    deck = pulse_deck(cell, ngspice, tmp_path / "run")
+    assert ".nodeset" not in deck
+
+
 def test_search_run_with_missing_waves_fails(cell, kit, ngspice, tmp_path):
     ngspice('echo "Circuit: col_sense"')
     with pytest.raises(measure.MeasureError, match="no simulation output"):

@@ -7,11 +7,13 @@ import pytest
 
 from udslice.characteriser import latch, liberty, measure, spice
 from udslice.characteriser.engine import full_ramp
+from udslice.slices import SLICES
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "udslice.limits.toml"
 NETLIST = ROOT / "build" / "extracted" / "udslice_col_sense.spice"
 CELL = "udslice_col_sense"
+COMPLEMENT = SLICES[CELL].latch["Q"]["complement"]
 CORNERS = ("tt", "ss")
 
 # Slew of RBL and SAE in ns, and the loads on Q in pF below max_capacitance, which joins them
@@ -80,7 +82,7 @@ def run_trials(corner, folder, title, trials):
     order = spice.ports(text, CELL)
     lines = [f"* {title}"] + spice.model_lines(text, corner)
     lines += [f".include {NETLIST}", f".temp {corner.temp:g}", f"vvdd vdd 0 {spice.number(vdd)}"]
-    stop = 0.0
+    stop, hints = 0.0, []
     for index, (kind, rising, load, sources) in enumerate(trials):
         rbl, sae, pulse, _, last = sources
         nodes = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PCH_N": "vdd", "RBL": f"rbl{index}", "SAE": f"sae{index}",
@@ -89,8 +91,13 @@ def run_trials(corner, folder, title, trials):
                   f"vrbl{index} rbl{index} 0 {ramp_wave(1 - int(rising), rbl, vdd)}",
                   f"vsae{index} sae{index} 0 {ramp_wave(1, sae, vdd, pulse)}",
                   f"cq{index} q{index} 0 {spice.number(load * 1e-12)}"]
+        old = 1 - int(rising)
+        hints += [f"v(q{index})={spice.number(old * vdd)}", f"v(x{index}.{COMPLEMENT})={spice.number((1 - old) * vdd)}"]
         stop = max(stop, judged_at(last, load))
     saved = [f"v(q{index})" for index in range(len(trials))]
+
+    # Hint each instance's starting state, which SAE high decides, so that the operating point needs no gmin stepping
+    lines += [".nodeset " + " ".join(hints)]
     lines += [".options method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", f"save {' '.join(saved)}",
               f"tran {spice.number(STEP)} {spice.number(stop)} 0 {spice.number(STEP)}",

@@ -20,7 +20,7 @@ module udslice_col_sense (
         (RBL => Q) = (0.2517, 0.2563);
         (SAE => Q) = (0.2531, 0.2792);
         (PCH_N => RBL) = (0.0988, 0.0000);
-        $setuphold(negedge SAE, RBL, 0.1377, -0.0951);
-        $width(posedge SAE, 0.1379);
+        $setuphold(negedge SAE, RBL, 0.1380, -0.0951);
+        $width(posedge SAE, 0.1380);
     endspecify
 endmodule

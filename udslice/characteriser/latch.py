@@ -29,7 +29,7 @@ GLITCH_SHARE = 0.1
 PUSH_OUT = 0.1
 
 # Searches: bisection rounds after the two ends, and the time allowed beyond both ramps for Q to settle
-ROUNDS = 12
+ROUNDS = 10
 SETTLE = 0.5e-9
 
 # Window of an edge that moves no output, beyond its ramp
@@ -382,6 +382,10 @@ def _run_trials(cell, corner, title, instances, trials, folder, usage, ic=None):
         lines += _instance(cell, corner, index, first, CONSTRAINT_LOAD)
     if ic:
         lines.append(".ic " + " ".join(_steered(cell, ic, vdd)))
+    else:
+        # Hint the operating point, which ngspice otherwise finds only by gmin stepping. The enable starts high in
+        # these trials, so the state is unique and a trial that starts at the other level still converges to it.
+        lines.append(".nodeset " + " ".join(_steered(cell, {index: 0 for index in range(instances)}, vdd)))
     saved = _saved(cell, instances)
     lines += _control(saved)
     for number, (sources, stop) in enumerate(trials):

@@ -604,7 +604,7 @@ All the searches of one corner share one ngspice run in each round, and every tr
 
 signoff's arcs check requires the latch to work at each constraint and to be disturbed 30% short of it, so a table that is too cautious fails that check as surely as one that is too bold.
 
-The tables are taken with Q at 0.0005 pF, while STA applies them at every load up to max_capacitance. ``tests/test_q_load.py`` therefore holds setup and hold of both RBL edges and the least SAE pulse to the Liberty at 0.1 ns on both pins with Q at 0.0005, 0.006, 0.028 pF and max_capacitance, at tt and ss, on the netlist of ``signoff extract``. It tries each constraint at the Liberty's value less and plus 5% or 2 ps, whichever is greater, by the criteria above. The latch must fail at the lower value and work at the higher one. The pulse width is judged as the greater of the two levels, as in the table. The test runs the trials of a corner as instances of one transient, in decks of its own with a 10 ps time step.
+The tables are taken with Q at 0.0005 pF, while STA applies them at every load up to max_capacitance. ``tests/test_q_load.py`` therefore holds setup and hold of both RBL edges and the least SAE pulse to the Liberty at 0.1 ns on both pins with Q at 0.0005, 0.006, 0.028 pF and max_capacitance, at tt and ss, on the netlist of ``signoff extract``. It tries each constraint at the Liberty's value less and plus 5% or 2 ps, whichever is greater, by the criteria above. The latch must fail at the lower value and work at the higher one. The pulse width is judged as the greater of the two levels, as in the table. The reference delay of each setup and pulse trial is the Liberty's RBL to Q or SAE to Q delay at 0.1 ns and the trial's load, which signoff's arcs check re-simulates. The test runs the trials of a corner as instances of two transients, one for the loads up to 0.006 pF and one for the rest, with a 10 ps time step, and runs the four decks two at a time.
 
 Runs
 ''''

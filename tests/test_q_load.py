@@ -24,18 +24,18 @@ LOADS = (0.0005, 0.006, 0.028)
 PERCENT = 5.0
 PICOSECONDS = 2.0
 
-# Trial times in s. SAE falls (setup, hold) or rises (pulse) through vdd/2 at EVENT, or at EVENT + LEAD where a
-# reference edge leads it by LEAD. A pulse trial first closes SAE on the old level at PRESET and moves RBL at SHIFT.
-# Each output is judged SETTLE plus SETTLE_RESISTANCE times its load after the last edge.
-EVENT = 0.8e-9
-LEAD = 1.2e-9
-PRESET = 0.2e-9
-SHIFT = 0.5e-9
+# Trial times in s. SAE falls (setup, hold) or rises (pulse) through vdd/2 at EVENT. A pulse trial first closes SAE
+# on the old level at PRESET and moves RBL at SHIFT. Each output is judged SETTLE plus SETTLE_RESISTANCE times its
+# load after the last edge.
+EVENT = 0.6e-9
+PRESET = 0.15e-9
+SHIFT = 0.35e-9
 SETTLE = 0.5e-9
 SETTLE_RESISTANCE = 10e3
 STEP = 10e-12
+OPTIONS = ".options method=gear reltol=1e-4"
 
-# Loads of the first window run, the rest in a second, so that the light loads end early
+# Loads of the light window decks, the rest in heavy ones, so that the light loads end early
 LIGHT = 0.006
 
 
@@ -62,13 +62,6 @@ def trial(kind, rising, value, event=EVENT):
     if kind == "pulse":
         return [(SHIFT, rising)], [(PRESET, False)], (event, value), event, event + value
     raise ValueError(f"no trial of kind {kind}")
-
-
-def reference_trial(kind, rising):
-    """A trial whose edge lies far from the closing enable: (sources, the enable's middle as it closes)."""
-    if kind == "setup":
-        return trial(kind, rising, LEAD, EVENT + LEAD), EVENT + LEAD
-    return trial(kind, rising, LEAD), EVENT + LEAD
 
 
 def judged_at(last, load):
@@ -98,7 +91,7 @@ def run_trials(corner, folder, title, trials):
 
     # Hint each instance's starting state, which SAE high decides, so that the operating point needs no gmin stepping
     lines += [".nodeset " + " ".join(hints)]
-    lines += [".options method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", f"save {' '.join(saved)}",
               f"tran {spice.number(STEP)} {spice.number(stop)} 0 {spice.number(STEP)}",
               f"wrdata waves.txt {' '.join(saved)}", ".endc", ".end"]
@@ -139,26 +132,40 @@ def constraint(timing, table):
     return measure.interpolate(index_1, index_2, rows, SLEW, SLEW)
 
 
+def arc(group, name, related, kind):
+    found = [timing for timing in pin(group, name)["groups"] if timing["name"] == "timing"
+             and timing["attrs"].get("related_pin") == related and timing["attrs"].get("timing_type") == kind]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{name} has {len(found)} {kind} arcs from {related}")
+    return found[0]
+
+
 def liberty_figures(text):
-    """{(kind, rising): ns} for setup and hold of each RBL edge and for the pulse width, and Q's max_capacitance."""
+    """{(kind, rising): ns} for setup and hold of each RBL edge and for the pulse width, Q's max_capacitance, and
+    the reference delay in ns of each setup and pulse trial keyed (kind, rising, load) at every test load."""
     group = cell_group(text)
     figures = {}
     for kind in ("setup", "hold"):
-        arcs = [timing for timing in pin(group, "RBL")["groups"]
-                if timing["name"] == "timing" and timing["attrs"].get("timing_type") == f"{kind}_falling"]
-        if len(arcs) != 1:
-            raise measure.MeasureError(f"RBL has {len(arcs)} {kind}_falling arcs")
+        timing = arc(group, "RBL", "SAE", f"{kind}_falling")
         for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-            figures[kind, rising] = constraint(arcs[0], table)
-    arcs = [timing for timing in pin(group, "SAE")["groups"]
-            if timing["name"] == "timing" and timing["attrs"].get("timing_type") == "min_pulse_width"]
-    if len(arcs) != 1:
-        raise measure.MeasureError(f"SAE has {len(arcs)} min_pulse_width arcs")
-    figures["pulse", None] = constraint(arcs[0], "rise_constraint")
+            figures[kind, rising] = constraint(timing, table)
+    figures["pulse", None] = constraint(arc(group, "SAE", "SAE", "min_pulse_width"), "rise_constraint")
     limit = pin(group, "Q")["attrs"].get("max_capacitance")
     if limit is None:
         raise measure.MeasureError("Q has no max_capacitance")
-    return figures, float(limit)
+
+    # Read the delays from RBL and from SAE to Q, which signoff's arcs check holds to ngspice, as the references
+    references = {}
+    for kind, related, timing_type in (("setup", "RBL", "combinational"), ("pulse", "SAE", "rising_edge")):
+        timing = arc(group, "Q", related, timing_type)
+        for rising, table in ((True, "cell_rise"), (False, "cell_fall")):
+            found = [child for child in timing["groups"] if child["name"] == table]
+            if len(found) != 1:
+                raise measure.MeasureError(f"the {related} to Q arc has {len(found)} {table} tables")
+            index_1, index_2, rows = liberty.table(found[0])
+            for load in LOADS + (float(limit),):
+                references[kind, rising, load] = measure.interpolate(index_1, index_2, rows, SLEW, load)
+    return figures, float(limit), references
 
 
 def greater_of(ends):
@@ -181,43 +188,39 @@ def passes(kind, rising, time, output, vdd, sources, load, reference):
     return latch.setup_passes(time, output, vdd, rising, moved, reference, end)
 
 
-def check_corner(corner, folder, figures, loads):
-    """{(kind, rising, load): (passes at the low end, passes at the high end)} of every window around the Liberty."""
-    vdd = corner.vdd
-
-    # Take the reference delay of setup and pulse trials from one run
-    anchored = [(kind, rising, load) for kind in ("setup", "pulse") for rising in (True, False) for load in loads]
-    trials = [(kind, rising, load, reference_trial(kind, rising)[0]) for kind, rising, load in anchored]
-    time, outputs = run_trials(corner, folder / "reference", f"{CELL} {corner.name} references", trials)
-    references = {}
-    for (kind, rising, load), output in zip(anchored, outputs):
-        sources, closing = reference_trial(kind, rising)
-        name = f"{corner.name} {kind} of RBL {'rising' if rising else 'falling'} with Q at {load * 1000:g} fF"
-        references[kind, rising, load] = latch._reference(time, output, vdd, rising, sources[3], closing,
-                                                          full_ramp(SLEW), name)
-
-    # Run both ends of every window, the light loads in one transient and the rest in another
-    found = {}
-    for part, chosen in (("light", [load for load in loads if load <= LIGHT]), ("heavy", [load for load in loads if load > LIGHT])):
-        keys = [(kind, rising, load) for kind in ("setup", "hold", "pulse") for rising in (True, False) for load in chosen]
+def window_jobs(corner, folder, figures, references, loads):
+    """The window decks of one corner, light loads and heavy ones, each as a function that runs its deck and returns
+    {(kind, rising, load): (passes at the low end, passes at the high end)}."""
+    jobs = []
+    parts = (("light", [load for load in loads if load <= LIGHT]), ("heavy", [load for load in loads if load > LIGHT]))
+    for part, chosen in parts:
+        keys = [(kind, rising, load) for kind in ("setup", "hold", "pulse") for rising in (True, False)
+                for load in chosen]
         trials = []
         for kind, rising, load in keys:
             for value in window(figures[kind, rising if kind != "pulse" else None]):
                 trials.append((kind, rising, load, trial(kind, rising, value)))
-        time, outputs = run_trials(corner, folder / part, f"{CELL} {corner.name} windows at {part} loads", trials)
-        for number, key in enumerate(keys):
-            ends = []
-            for end in range(2):
-                kind, rising, load, sources = trials[2 * number + end]
-                ends.append(passes(kind, rising, time, outputs[2 * number + end], vdd, sources, load,
-                                   references.get(key)))
-            found[key] = tuple(ends)
-    return found
+
+        def run(keys=keys, trials=trials, part=part):
+            time, outputs = run_trials(corner, folder / part, f"{CELL} {corner.name} windows at {part} loads", trials)
+            found = {}
+            for number, key in enumerate(keys):
+                ends = []
+                for end in range(2):
+                    kind, rising, load, sources = trials[2 * number + end]
+                    reference = references[key] * 1e-9 if kind != "hold" else None
+                    output = outputs[2 * number + end]
+                    ends.append(passes(kind, rising, time, output, corner.vdd, sources, load, reference))
+                found[key] = tuple(ends)
+            return found
+        jobs.append((part, run))
+    return jobs
 
 
 @pytest.fixture(scope="module")
 def windows(tmp_path_factory):
-    """Figures and window outcomes of both corners, each corner in its own folder and thread."""
+    """Figures and window outcomes of both corners. The heavy decks go first into a pool of two threads, each deck in
+    its own folder."""
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
     corners = {corner.name: corner for corner in spice.corners(LIMITS)}
     missing = [name for name in CORNERS if name not in corners]
@@ -228,10 +231,15 @@ def windows(tmp_path_factory):
         assert path.is_file(), f"{path} is missing"
         figures[name] = liberty_figures(path.read_text())
     base = tmp_path_factory.mktemp("q_load")
-    with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
-        jobs = {name: pool.submit(check_corner, corners[name], base / name, figures[name][0],
-                                  LOADS + (figures[name][1],)) for name in CORNERS}
-        return {name: (figures[name], job.result()) for name, job in jobs.items()}
+    jobs = [(name, part, run) for name in CORNERS
+            for part, run in window_jobs(corners[name], base / name, figures[name][0], figures[name][2],
+                                         LOADS + (figures[name][1],))]
+    jobs.sort(key=lambda job: job[1] != "heavy")
+    found = {name: {} for name in CORNERS}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        for (name, _, _), result in zip(jobs, pool.map(lambda job: job[2](), jobs)):
+            found[name].update(result)
+    return {name: (figures[name][:2], found[name]) for name in CORNERS}
 
 
 CASES = [(corner, kind, rising, index) for corner in CORNERS for kind in ("setup", "hold")
@@ -276,9 +284,17 @@ def test_greater_width_decides_in_either_order(ends, outcome):
 
 
 def test_liberty_figures_of_the_committed_library():
-    figures, limit = liberty_figures((ROOT / "lib" / "udslice_tt.lib").read_text())
+    figures, limit, references = liberty_figures((ROOT / "lib" / "udslice_tt.lib").read_text())
     assert set(figures) == {("setup", True), ("setup", False), ("hold", True), ("hold", False), ("pulse", None)}
     assert limit > 0.05
+    assert set(references) == {(kind, rising, load) for kind in ("setup", "pulse") for rising in (True, False)
+                               for load in LOADS + (limit,)}
+
+    # Expect each reference delay to grow with the load on Q
+    for kind in ("setup", "pulse"):
+        for rising in (True, False):
+            delays = [references[kind, rising, load] for load in LOADS + (limit,)]
+            assert delays == sorted(delays) and delays[0] > 0
 
 
 @pytest.mark.parametrize("damage, cause", [
@@ -286,6 +302,8 @@ def test_liberty_figures_of_the_committed_library():
     (lambda text: text.replace("min_pulse_width", "minimum_period"), "0 min_pulse_width"),
     (lambda text: text.replace("hold_falling", "hold_rising"), "0 hold_falling"),
     (lambda text: text.replace("max_capacitance", "max_fanout"), "no max_capacitance"),
+    (lambda text: text.replace("timing_type : rising_edge", "timing_type : falling_edge"), "0 rising_edge"),
+    (lambda text: text.replace("cell_fall", "fall_power"), "0 cell_fall"),
 ])
 def test_liberty_figures_refuse_a_damaged_library(damage, cause):
     text = damage((ROOT / "lib" / "udslice_tt.lib").read_text())

@@ -628,7 +628,7 @@ Runs
      - every state
      - none (an operating point)
 
-With the netlists of ``signoff extract`` on 2 cores (``taskset -c 0,1``), the col_sense decks took 104.9 CPU s at tt and ss together: 48.4 for setuphold, 35.4 for latch, 19.4 for pulse and 1.7 for latchleak. The characterisation step then took 224.1 s, against 175.1 s for the same step without col_sense, run just before it on the same cores. In the characterisation step of ``.ci/run`` on 2 cores at commit 321ac05 the whole library took 179 s, of which the col_sense decks took 86.8 CPU s.
+In the characterisation step of ``.ci/run`` on a clean clone of commit a1144ff on 2 cores (``taskset -c 0,1``), the whole library took 186.8 s, and the col_sense decks took 125.1 CPU s at tt and ss together: 51.2 for setuphold, 36.2 for latch, 21.2 for pulse, 15.0 for precharge and 1.5 for latchleak.
 
 The sequence of a timing transient starts with SAE high and RBL low. RBL rises and falls with SAE high, and for each level SAE falls, RBL moves while SAE is low and SAE rises to load it. At the smallest load PCH_N also falls and rises with RBL high, and SAE rises and falls once with RBL equal to Q. Every edge has the slew of the grid point. An edge that moves Q has the logic cells' window, and every transient ends with Q within 0.2% of its rail or runs again with twice the window. An edge that should leave Q where it is fails the run if Q moves by more than 10% of the swing.
 

@@ -293,7 +293,7 @@ col_sense is the column's read latch. It precharges RBL to VDD while PCH_N is lo
 
 The latch is static. A clocked inverter drives the inner node xn from RBL while SAE is high. Two inverters take xn to qi and qi to q2, and while SAE is low a transmission gate closes the loop from q2 back to xn. An inverter on SAE gives the inner clock saeb. RBL meets only the gates of the input stage, so the latch never discharges a floating bit line.
 
-The output inverter drives Q from q2 and stands outside the loop, so no load on Q reaches a storage node. Because Q follows q2, two inverters behind xn, Q moves only once the loop has decided, and setup, hold and pulse width stay within 5% of the Liberty at every load up to max_capacitance (see "Constraints").
+The output inverter drives Q from q2 and stands outside the loop, so no load on Q reaches a storage node. Because Q follows q2, two inverters behind xn, Q moves only once the loop has decided, and setup, hold and pulse width stay within 5% of the Liberty at each of the four loads from 0.0005 pF to max_capacitance that the test of "Constraints" tries.
 
 The sizing table ``SIZES`` in ``udslice/slices/col_sense.py`` is read by both the drawing and the netlist description. Every length is 0.13 um.
 

@@ -273,6 +273,18 @@ def test_ports_on_continued_line():
     assert spice.ports(".subckt inv A\n+ Y VDD VSS\n.ends\n", "inv") == ["A", "Y", "VDD", "VSS"]
 
 
+# Find the nets of a subcircuit's body, whatever their case, without its instance names, models, values or parameters
+def test_nets_of_the_body():
+    text = ".subckt inv A Y VDD VSS\n* a comment on net c9\nX0 Y a VSS VSS sg13_lv_nmos\n+ w=0.4u l=0.13u\nX1 Y A VDD VDD sg13_lv_pmos w=0.5u\nC0 Y n1 6.08e-18\n.ends\n"
+    assert spice.nets(text, "inv") == {"Y", "A", "VSS", "VDD", "N1"}
+
+
+@pytest.mark.parametrize("text", ["* empty\n", ".subckt inv A Y\nX0 Y A VSS VSS sg13_lv_nmos\n", ".subckt inv2 A Y\n.ends\n"])
+def test_nets_without_body_fail(text):
+    with pytest.raises(UdsliceError, match="no body of subcircuit inv"):
+        spice.nets(text, "inv")
+
+
 def test_model_lines_by_device():
     ss = spice.Corner("ss", "ss", 1.08, 125.0, "wcs", "wcs")
     text = "X0 a b c d sg13_lv_nmos\nX1 a b rsil\nX2 a b cap_cmim\n"

@@ -136,22 +136,16 @@ def test_refuses_tall_rows(monkeypatch, entry, value):
         ColSense().draw()
 
 
-# Refuse an output inverter whose heads no longer fit below PI's strip, and one narrower than the rest
+# Refuse an output inverter whose heads no longer fit below PI's strip or that is narrower than the rest, a strip
+# too narrow for its contacts, a loop PMOS that crowds the precharge head and too wide a PT
 @pytest.mark.parametrize("name, value, cause", [("output_nmos", 0.95, "the output heads do not fit"),
                                                 ("output_nmos", 0.35, "narrower than the other devices"),
-                                                ("output_pmos", 1.31, "the output inverter leaves its band")])
-def test_refuses_output_sizes(monkeypatch, name, value, cause):
-    monkeypatch.setitem(SIZES, name, value)
-    with pytest.raises(UdsliceError, match=cause):
-        ColSense().draw()
-
-
-# Refuse a strip too narrow for its contacts, a loop PMOS that crowds the precharge head and too wide a PT
-@pytest.mark.parametrize("name, value, cause", [("inverter_pmos", 0.25, "a strip is too narrow for its contacts"),
+                                                ("output_pmos", 1.31, "the output inverter leaves its band"),
+                                                ("inverter_pmos", 0.25, "a strip is too narrow for its contacts"),
                                                 ("loop_nmos", 0.25, "a strip is too narrow for its contacts"),
                                                 ("loop_pmos", 0.30, "leaves no room for the precharge head"),
                                                 ("pass_pmos", 0.55, "PT is wider than the PMOS island")])
-def test_refuses_strip_sizes(monkeypatch, name, value, cause):
+def test_refuses_sizes(monkeypatch, name, value, cause):
     monkeypatch.setitem(SIZES, name, value)
     with pytest.raises(UdsliceError, match=cause):
         ColSense().draw()

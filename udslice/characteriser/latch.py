@@ -2,7 +2,6 @@
 
 import dataclasses
 import pathlib
-import re
 
 import numpy
 
@@ -65,16 +64,6 @@ class LatchCell:
         return state
 
 
-def _inner_nets(netlist, name):
-    """Names of every net that the body of name's subcircuit in the netlist connects, in upper case."""
-    joined = re.sub(r"\n\+", " ", netlist.read_text())
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\.ends", joined, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise UdsliceError(f"{netlist}: no body of subcircuit {name}")
-    return {word.upper() for line in match.group(1).splitlines() if not line.startswith("*")
-            for word in line.split()[1:] if "=" not in word}
-
-
 def describe(name, netlist):
     """A slice with a latch attribute: one output, its enable and data pins, the pin that precharges the data, and
     optionally the inner net that holds the output's complement."""
@@ -100,7 +89,7 @@ def describe(name, netlist):
     complement = pins.get("complement")
     if complement is not None and complement.upper() in (port.upper() for port in order):
         raise UdsliceError(f"{name}: the latch's complement {complement} is a port of {netlist}, not an inner net")
-    if complement is not None and complement.upper() not in _inner_nets(netlist, name):
+    if complement is not None and complement.upper() not in spice.nets(netlist.read_text(), name):
         raise UdsliceError(f"{name}: the latch's complement {complement} is no net of {netlist}")
     return LatchCell(name, order, output, enable, data, precharge, piece.area, netlist, three_state, complement)
 

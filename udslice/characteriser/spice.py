@@ -96,6 +96,21 @@ def ports(netlist_text, cell):
     return [port for port in match.group(1).split() if "=" not in port]
 
 
+def nets(netlist_text, cell):
+    """Names of every net that the body of cell's .subckt connects, in upper case: the words of each device line
+    between its name and its last positional word, which is its model, subcircuit or value."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", joined, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise UdsliceError(f"the netlist holds no body of subcircuit {cell}")
+    found = set()
+    for line in match.group(1).splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and not line.startswith("*"):
+            found.update(word.upper() for word in words[1:-1])
+    return found
+
+
 def number(value):
     return f"{value:.6g}"
 

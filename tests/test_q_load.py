@@ -1,28 +1,18 @@
 # col_sense constraints at every load on Q
 
 import concurrent.futures
-import pathlib
 
 import pytest
 
+from latch_decks import (CELL, LIMITS, NETLIST, PERCENT, PICOSECONDS, ROOT, arc, cell_group, greater_of, pin, ramp_wave,
+                         run_trials, table, width_row, window)
 from udslice.characteriser import latch, liberty, measure, spice
-from udslice.characteriser.engine import full_ramp
-from udslice.slices import SLICES
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "udslice.limits.toml"
-NETLIST = ROOT / "build" / "extracted" / "udslice_col_sense.spice"
-CELL = "udslice_col_sense"
-COMPLEMENT = SLICES[CELL].latch["Q"]["complement"]
 CORNERS = ("tt", "ss")
 
 # Slew of RBL and SAE in ns, and the loads on Q in pF below max_capacitance, which joins them
 SLEW = 0.1
 LOADS = (0.0005, 0.006, 0.028)
-
-# Tolerance against the Liberty
-PERCENT = 5.0
-PICOSECONDS = 2.0
 
 # Trial times in s. SAE falls (setup, hold) or rises (pulse) through vdd/2 at EVENT. A pulse trial first closes SAE
 # on the old level at PRESET and moves RBL at SHIFT. Each output is judged SETTLE plus SETTLE_RESISTANCE times its
@@ -33,23 +23,9 @@ SHIFT = 0.35e-9
 SETTLE = 0.5e-9
 SETTLE_RESISTANCE = 10e3
 STEP = 10e-12
-OPTIONS = ".options method=gear reltol=1e-4"
 
 # Loads of the light window decks, the rest in heavy ones, so that the light loads end early
 LIGHT = 0.006
-
-
-def ramp_wave(start, edges, vdd, pulse=None):
-    """A PWL text that starts at level start and turns over at each (middle, rising) of edges, on straight ramps,
-    then gives a high pulse of (middle, width) as the characteriser draws it."""
-    half = full_ramp(SLEW) / 2
-    points = [(0.0, start)]
-    for middle, rising in edges:
-        points += [(middle - half, 1 - int(rising)), (middle + half, int(rising))]
-    if pulse:
-        levels, times = latch.pulse_wave(SLEW, *pulse)
-        points += list(zip(times[1:], levels[1:]))
-    return "pwl(" + " ".join(f"{spice.number(time)} {spice.number(level * vdd)}" for time, level in points) + ")"
 
 
 # Trials: RBL and SAE edges of one value (setup lead, hold lag or pulse width, in s), and the time it is judged from
@@ -68,76 +44,21 @@ def judged_at(last, load):
     return last + SETTLE + SETTLE_RESISTANCE * load * 1e-12
 
 
-def run_trials(corner, folder, title, trials):
-    """One transient of every (kind, rising, load, sources) of trials, each an instance of col_sense on shared
-    supplies with PCH_N high; returns the time and the output of each."""
-    vdd, text = corner.vdd, NETLIST.read_text()
-    order = spice.ports(text, CELL)
-    lines = [f"* {title}"] + spice.model_lines(text, corner)
-    lines += [f".include {NETLIST}", f".temp {corner.temp:g}", f"vvdd vdd 0 {spice.number(vdd)}"]
-    stop, hints = 0.0, []
-    for index, (kind, rising, load, sources) in enumerate(trials):
-        rbl, sae, pulse, _, last = sources
-        nodes = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PCH_N": "vdd", "RBL": f"rbl{index}", "SAE": f"sae{index}",
-                 "Q": f"q{index}"}
-        lines += [f"x{index} {' '.join(nodes[port] for port in order)} {CELL}",
-                  f"vrbl{index} rbl{index} 0 {ramp_wave(1 - int(rising), rbl, vdd)}",
-                  f"vsae{index} sae{index} 0 {ramp_wave(1, sae, vdd, pulse)}",
-                  f"cq{index} q{index} 0 {spice.number(load * 1e-12)}"]
-        old = 1 - int(rising)
-        hints += [f"v(q{index})={spice.number(old * vdd)}", f"v(x{index}.{COMPLEMENT})={spice.number((1 - old) * vdd)}"]
-        stop = max(stop, judged_at(last, load))
-    saved = [f"v(q{index})" for index in range(len(trials))]
-
-    # Hint each instance's starting state, which SAE high decides, so that the operating point needs no gmin stepping
-    lines += [".nodeset " + " ".join(hints)]
-    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12", f"save {' '.join(saved)}",
-              f"tran {spice.number(STEP)} {spice.number(stop)} 0 {spice.number(STEP)}",
-              f"wrdata waves.txt {' '.join(saved)}", ".endc", ".end"]
-    print(f"{title}: {len(trials)} trials", flush=True)
-    spice.run("\n".join(lines) + "\n", folder, title)
-    waves = measure.read_wrdata(folder / "waves.txt")
-    missing = [name for name in saved if name not in waves]
-    if missing:
-        raise measure.MeasureError(f"{title}: no waveform {', '.join(missing[:3])}")
-    return waves["time"], [waves[name] for name in saved]
+def instance(kind, rising, load, sources, vdd):
+    """The run_trials entry of one trial: Q starts at the old level, and RBL and SAE move at the test's slew."""
+    rbl, sae, pulse, _, last = sources
+    old = 1 - int(rising)
+    return old, load, ramp_wave(old, rbl, vdd, SLEW), ramp_wave(1, sae, vdd, SLEW, pulse), judged_at(last, load)
 
 
 # Liberty figures at the trial slews, in ns
-def cell_group(text):
-    found = [group for group in liberty.read(text)["groups"] if group["name"] == "cell" and group["args"] == [CELL]]
-    if len(found) != 1:
-        raise measure.MeasureError(f"the Liberty holds {len(found)} cells {CELL}")
-    return found[0]
-
-
-def pin(group, name):
-    found = [child for child in group["groups"] if child["name"] == "pin" and child["args"] == [name]]
-    if len(found) != 1:
-        raise measure.MeasureError(f"{CELL} has {len(found)} pins {name}")
-    return found[0]
-
-
-def constraint(timing, table):
-    found = [group for group in timing["groups"] if group["name"] == table]
-    if len(found) != 1:
-        raise measure.MeasureError(f"a {timing['attrs'].get('timing_type')} arc has {len(found)} {table} tables")
-    attrs = found[0]["attrs"]
-    index_1 = liberty.numbers(attrs["index_1"][0][0])
-    if "index_2" not in attrs:
-        return measure.interpolate(index_1, [0.0, 1.0], [[value] * 2 for value in liberty.numbers(attrs["values"][0][0])],
-                                   SLEW, 0.0)
-    index_1, index_2, rows = liberty.table(found[0])
+def constraint(timing, name):
+    found = table(timing, name)
+    if "index_2" not in found["attrs"]:
+        index_1, values = width_row(found)
+        return measure.interpolate(index_1, [0.0, 1.0], [[value] * 2 for value in values], SLEW, 0.0)
+    index_1, index_2, rows = liberty.table(found)
     return measure.interpolate(index_1, index_2, rows, SLEW, SLEW)
-
-
-def arc(group, name, related, kind):
-    found = [timing for timing in pin(group, name)["groups"] if timing["name"] == "timing"
-             and timing["attrs"].get("related_pin") == related and timing["attrs"].get("timing_type") == kind]
-    if len(found) != 1:
-        raise measure.MeasureError(f"{name} has {len(found)} {kind} arcs from {related}")
-    return found[0]
 
 
 def liberty_figures(text):
@@ -147,8 +68,8 @@ def liberty_figures(text):
     figures = {}
     for kind in ("setup", "hold"):
         timing = arc(group, "RBL", "SAE", f"{kind}_falling")
-        for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-            figures[kind, rising] = constraint(timing, table)
+        for rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
+            figures[kind, rising] = constraint(timing, name)
     figures["pulse", None] = constraint(arc(group, "SAE", "SAE", "min_pulse_width"), "rise_constraint")
     limit = pin(group, "Q")["attrs"].get("max_capacitance")
     if limit is None:
@@ -158,25 +79,11 @@ def liberty_figures(text):
     references = {}
     for kind, related, timing_type in (("setup", "RBL", "combinational"), ("pulse", "SAE", "rising_edge")):
         timing = arc(group, "Q", related, timing_type)
-        for rising, table in ((True, "cell_rise"), (False, "cell_fall")):
-            found = [child for child in timing["groups"] if child["name"] == table]
-            if len(found) != 1:
-                raise measure.MeasureError(f"the {related} to Q arc has {len(found)} {table} tables")
-            index_1, index_2, rows = liberty.table(found[0])
+        for rising, name in ((True, "cell_rise"), (False, "cell_fall")):
+            index_1, index_2, rows = liberty.table(table(timing, name))
             for load in LOADS + (float(limit),):
                 references[kind, rising, load] = measure.interpolate(index_1, index_2, rows, SLEW, load)
     return figures, float(limit), references
-
-
-def greater_of(ends):
-    """The window outcome of the greater of several widths: it passes at an end only where every width does."""
-    return tuple(all(end[side] for end in ends) for side in range(2))
-
-
-def window(figure):
-    """The values in s just inside the tolerance below and above a Liberty figure in ns."""
-    tolerance = max(abs(figure) * PERCENT / 100, PICOSECONDS / 1000)
-    return (figure - tolerance) * 1e-9, (figure + tolerance) * 1e-9
 
 
 # Decisions by the specification's criteria
@@ -202,7 +109,9 @@ def window_jobs(corner, folder, figures, references, loads):
                 trials.append((kind, rising, load, trial(kind, rising, value)))
 
         def run(keys=keys, trials=trials, part=part):
-            time, outputs = run_trials(corner, folder / part, f"{CELL} {corner.name} windows at {part} loads", trials)
+            instances = [instance(*entry, corner.vdd) for entry in trials]
+            time, outputs = run_trials(corner, folder / part, f"{CELL} {corner.name} windows at {part} loads", instances,
+                                       STEP)
             found = {}
             for number, key in enumerate(keys):
                 ends = []

@@ -133,3 +133,8 @@ Cases found while building
      - high
      - Q from q2, outside a loop of two inverters.
      - ``tests/test_q_load.py``
+   * - 19
+     - With RBL slews of 0.01, 0.1 and 1.6 ns only, setup between them lay more than 5% above the tables, so STA could pass a failing read.
+     - high
+     - Six RBL slews, 0.01 to 1.6 ns.
+     - ``tests/test_constraint_grid.py``, pending above SAE 0.1 ns.

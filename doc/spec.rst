@@ -571,9 +571,11 @@ signoff's arcs check does not simulate the two arcs from PCH_N to RBL: it notes 
 Tables and grids
 ''''''''''''''''
 
-The delay, transition and energy tables of col_sense have their own 7 by 5 grid, made of points of the library's grid: slews of 0.01, 0.045, 0.1, 0.2, 0.4, 0.8 and 1.6 ns and loads of 0.0005, 0.0027, 0.006, 0.028 and 0.13 pF. The setup, hold and pulse width tables use slews of 0.01, 0.1 and 1.6 ns for both pins.
+The delay, transition and energy tables of col_sense have their own 7 by 5 grid, made of points of the library's grid: slews of 0.01, 0.045, 0.1, 0.2, 0.4, 0.8 and 1.6 ns and loads of 0.0005, 0.0027, 0.006, 0.028 and 0.13 pF. The setup and hold tables use slews of 0.01, 0.1, 0.2, 0.4, 0.8 and 1.6 ns for RBL (index_1) and 0.01, 0.1 and 1.6 ns for SAE (index_2), and the pulse width table uses the slews of SAE.
 
 The grid was chosen with a one-off study on a schematic netlist of col_sense (the script is not in the repository), which ran the characteriser's timing deck at every point and midpoint of several candidate grids and compared the midpoints with bilinear interpolation. On the 7 by 5 grid every delay and transition lies within 2.98% of ngspice at tt and 2.30% at ss. Without 0.2 ns the worst midpoint came to 4.43% at tt. A 5 by 5 grid with slews of 0.01, 0.045, 0.1, 0.4 and 1.6 ns failed signoff's arcs check at ss, where the SAE to Q rise delay at 1.0 ns and 1.6 fF was 5.8% short of ngspice.
+
+Setup and hold are far from straight in the slew of RBL, so their tables take every slew of the delay grid but 0.045 ns for RBL. SAE has three slews only, because each pair of slews adds a search of its own to the characterisation. Between 0.1 and 1.6 ns of SAE the constraints bend and the tables of RBL falling pass through zero, so 5% or 2 ps does not hold there (see "Constraints"). Drive SAE with a slew of at most 0.1 ns wherever STA must hold a read to these tables.
 
 Constraints
 '''''''''''
@@ -605,6 +607,32 @@ All the searches of one corner share one ngspice run in each round, and every tr
 signoff's arcs check requires the latch to work at each constraint and to be disturbed 30% short of it, so a table that is too cautious fails that check as surely as one that is too bold.
 
 The tables are taken with Q at 0.0005 pF, while STA applies them at every load up to max_capacitance. ``tests/test_q_load.py`` therefore holds setup and hold of both RBL edges and the least SAE pulse to the Liberty at 0.1 ns on both pins with Q at 0.0005, 0.006, 0.028 pF and max_capacitance, at tt and ss, on the netlist of ``signoff extract``. It tries each constraint at the Liberty's value less and plus 5% or 2 ps, whichever is greater, by the criteria above. The latch must fail at the lower value and work at the higher one. The pulse width is judged as the greater of the two levels, as in the table. The reference delay of each setup and pulse trial is the Liberty's RBL to Q or SAE to Q delay at 0.1 ns and the trial's load, which signoff's arcs check re-simulates. The test runs the trials of a corner as instances of two transients, one for the loads up to 0.006 pF and one for the rest, with a 10 ps time step, and runs the four decks two at a time.
+
+``tests/test_constraint_grid.py`` holds the constraints between the grid's points in the same way, with Q at 0.0005 pF, at tt and ss. It tries setup and hold of both RBL edges at every midpoint of their grid and at RBL 0.4 and 0.8 ns against SAE 0.05 and 0.1 ns, where the read bit line of a tall column falls, and the least SAE pulse at every midpoint of its grid. Each Liberty value is the table interpolated bilinearly, as OpenSTA reads it, and each reference delay the Liberty's RBL to Q or SAE to Q delay at the slew of the moving pin. Every trial is a transient of its own, with the characteriser's ngspice options and time step, and the test runs its decks two at a time. A case outside 5% or 2 ps fails unless its table has a row ``request:between:col_sense_KIND`` on the pending list, and a listed table all of whose cases lie within fails too.
+
+.. list-table:: Constraints between grid points (``tests/test_constraint_grid.py`` on the committed Liberty, tt and ss)
+   :header-rows: 1
+
+   * - Table
+     - SAE 0.055 ns, and the points at 0.05 and 0.1 ns
+     - SAE 0.85 ns
+   * - setup, RBL rising
+     - within
+     - within
+   * - setup, RBL falling
+     - within
+     - more than 5% below the table at every RBL slew
+   * - hold, RBL rising
+     - within
+     - more than 5% below the table at RBL 0.055, 0.15 and 0.3 ns, and at 0.6 ns at tt
+   * - hold, RBL falling
+     - within
+     - more than 5% or 2 ps above the table at every RBL slew
+   * - least SAE pulse
+     - within
+     - more than 5% above the table (the latch fails with 306.2 ps at tt, where the table gives 291.7 ps)
+
+The RBL slews are the midpoints 0.055, 0.15, 0.3, 0.6 and 1.2 ns, and 0.4 and 0.8 ns at the points. Where the latch needs more than the table, STA is optimistic, and where it needs less, STA is pessimistic.
 
 Runs
 ''''

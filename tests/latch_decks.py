@@ -2,7 +2,7 @@
 
 import pathlib
 
-from udslice.characteriser import liberty, measure, spice
+from udslice.characteriser import engine, liberty, measure, spice
 from udslice.characteriser.engine import full_ramp
 from udslice.slices import SLICES
 
@@ -66,10 +66,11 @@ def run_trials(corner, folder, title, instances, step):
     return waves["time"], [waves[name] for name in saved]
 
 
-def run_transients(corner, folder, title, old, load, trials, step):
+def run_transients(corner, folder, title, old, load, trials):
     """One transient for each (RBL wave, SAE wave, stop in s) of trials, on one instance of col_sense with PCH_N high,
     Q loaded by load pF and starting at the old level; returns (time, output) of each. The waves move between
-    transients by alter, so that the models load once."""
+    transients by alter, so that the models load once, and each transient runs with the characteriser's options and
+    time step."""
     vdd, text = corner.vdd, NETLIST.read_text()
     order = spice.ports(text, CELL)
     nodes = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PCH_N": "vdd", "RBL": "rbl", "SAE": "sae", "Q": "q"}
@@ -81,10 +82,10 @@ def run_transients(corner, folder, title, old, load, trials, step):
 
     # Hint the starting state, which SAE high decides, so that the operating point needs no gmin stepping
     lines.append(f".nodeset v(q)={spice.number(old * vdd)} v(x0.{COMPLEMENT})={spice.number((1 - old) * vdd)}")
-    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "save v(q)"]
+    lines += [engine.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "save v(q)"]
     for number, (rbl, sae, stop) in enumerate(trials):
         lines += [f"alter @vrbl[pwl] = [ {rbl[4:-1]} ]", f"alter @vsae[pwl] = [ {sae[4:-1]} ]",
-                  f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}",
+                  f"tran {spice.number(stop / engine.STEPS)} {spice.number(stop)}",
                   f"wrdata waves{number}.txt v(q)", "destroy all"]
     lines += [".endc", ".end"]
     print(f"{title}: {len(trials)} transients", flush=True)

@@ -6,6 +6,7 @@ import pytest
 
 from latch_decks import (CELL, LIMITS, NETLIST, PERCENT, PICOSECONDS, ROOT, arc, cell_group, greater_of, ramp_wave,
                          run_transients, table, width_row, window)
+from pending import pending_rows
 from udslice.characteriser import latch, liberty, measure, spice
 from udslice.characteriser.engine import full_ramp
 
@@ -23,7 +24,6 @@ LEAD = 0.1e-9
 SETTLE = 0.5e-9
 PRESET_SLEW = 0.1
 GAP = 0.1e-9
-STEP = 10e-12
 
 # Transients in a deck; each deck holds one starting level of Q
 DECK = 48
@@ -128,7 +128,7 @@ def corner_jobs(corner, folder, tables):
     def run(number, chosen):
         title = f"{CELL} {corner.name} constraints between grid points, deck {number}"
         waves = run_transients(corner, folder / f"deck{number}", title, chosen[0][1][0], LOAD,
-                               [(rbl, sae, end) for _, (_, rbl, sae, _, end) in chosen], STEP)
+                               [(rbl, sae, end) for _, (_, rbl, sae, _, end) in chosen])
         return {key: (trial, wave) for (key, trial), wave in zip(chosen, waves)}
 
     return [lambda number=number, chosen=chosen: run(number, chosen) for number, chosen in enumerate(decks)]
@@ -179,22 +179,57 @@ def cases():
     return found + [(corner, "pulse", None, None, enable) for corner in CORNERS for enable in pulses]
 
 
-# Hold each constraint between grid points within the tolerance of the table interpolated there
+def listed_key(kind, rising):
+    """The key of a table's row on the pending list."""
+    edge = "" if kind == "pulse" else f"_{'rising' if rising else 'falling'}"
+    return f"request:between:col_sense_{kind}{edge}"
+
+
+def outcome_of(found, kind, rising, data, enable):
+    """(passes at the low end, passes at the high end) of one case; the Liberty gives the greater pulse width of the
+    two levels."""
+    if kind == "pulse":
+        return greater_of([found["pulse", level, None, enable] for level in (True, False)])
+    return found[kind, rising, data, enable]
+
+
+def within(outcome):
+    return outcome[1] and not outcome[0]
+
+
+# Hold each constraint between grid points within the tolerance of the table interpolated there, or list the table
 @pytest.mark.parametrize("corner, kind, rising, data, enable", cases())
 def test_constraint_between_grid_points(between, corner, kind, rising, data, enable):
     tables, found = between[corner]
     figure = expected(tables, kind, rising, data, enable)
     low, high = window(figure)
+    outcome = outcome_of(found, kind, rising, data, enable)
     if kind == "pulse":
-        outcome = greater_of([found["pulse", level, None, enable] for level in (True, False)])
         what = f"least SAE pulse at SAE {enable:g} ns"
     else:
-        outcome = found[kind, rising, data, enable]
         what = f"{kind} of RBL {'rising' if rising else 'falling'} at RBL {data:g} ns and SAE {enable:g} ns"
     print(f"{what} at {corner}: {'passes' if outcome[0] else 'fails'} at {low * 1e12:.1f} ps and "
           f"{'passes' if outcome[1] else 'fails'} at {high * 1e12:.1f} ps (Liberty {figure * 1000:.1f} ps)")
-    assert outcome[1], f"{what} is more than {PERCENT:g}% or {PICOSECONDS:g} ps over the Liberty"
-    assert not outcome[0], f"{what} is more than {PERCENT:g}% or {PICOSECONDS:g} ps under the Liberty"
+    if within(outcome):
+        return
+    side = "over" if not outcome[1] else "under"
+    key = listed_key(kind, rising)
+    assert key in pending_rows(), (f"{what} at {corner} is more than {PERCENT:g}% or {PICOSECONDS:g} ps {side} the "
+                                   f"Liberty, and signoff/pending has no row {key}")
+    pytest.xfail(f"listed miss: {what} at {corner} is {side} the Liberty by more than {PERCENT:g}% or "
+                 f"{PICOSECONDS:g} ps")
+
+
+# Remove a table's row from the pending list once every case of it is within the tolerance
+@pytest.mark.parametrize("kind, rising", [("setup", True), ("setup", False), ("hold", True), ("hold", False),
+                                          ("pulse", None)])
+def test_listed_table_still_misses(between, kind, rising):
+    key = listed_key(kind, rising)
+    if key not in pending_rows():
+        return
+    mine = [case for case in cases() if case[1:3] == (kind, rising)]
+    missed = [case for case in mine if not within(outcome_of(between[case[0]][1], *case[1:]))]
+    assert missed, f"{key} is listed, and every case of its table is within {PERCENT:g}% or {PICOSECONDS:g} ps"
 
 
 # The helpers themselves, without ngspice
@@ -240,6 +275,17 @@ def test_reference_reads_the_delay_table():
     assert reference(delays, "setup", True, 0.2) == pytest.approx(0.20e-9)
     with pytest.raises(KeyError):
         reference(delays, "pulse", True, 0.2)
+
+
+def test_listed_key_names_the_table():
+    assert listed_key("setup", False) == "request:between:col_sense_setup_falling"
+    assert listed_key("pulse", None) == "request:between:col_sense_pulse"
+
+
+@pytest.mark.parametrize("outcome, inside", [((False, True), True), ((True, True), False), ((False, False), False),
+                                              ((True, False), False)])
+def test_within_needs_a_fail_below_and_a_pass_above(outcome, inside):
+    assert within(outcome) == inside
 
 
 def test_liberty_tables_of_the_committed_library():

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from udslice.characteriser import latch, liberty, measure, spice, verilog
-from udslice.characteriser.latch import CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS
+from udslice.characteriser.latch import CONSTRAINT_DATA_SLEWS, CONSTRAINT_ENABLE_SLEWS, DELAY_LOADS, DELAY_SLEWS
 from udslice.errors import UdsliceError
 from udslice.slices.col_sense import ColSense
 
@@ -81,11 +81,12 @@ def constraint_results(setup=0.1, hold=-0.05):
     """Setup and hold results, whose values name their grid point."""
     return {(kind, rising, data, enable): base + k / 10 + j / 100 + (0.001 if rising else 0.0)
             for kind, base in (("setup", setup), ("hold", hold)) for rising in (True, False)
-            for k, data in enumerate(CONSTRAINT_SLEWS) for j, enable in enumerate(CONSTRAINT_SLEWS)}
+            for k, data in enumerate(CONSTRAINT_DATA_SLEWS) for j, enable in enumerate(CONSTRAINT_ENABLE_SLEWS)}
 
 
 def pulse_results(rise=0.12, fall=0.1):
-    return {(rising, slew): (rise if rising else fall) + k for k, slew in enumerate(CONSTRAINT_SLEWS) for rising in (True, False)}
+    return {(rising, slew): (rise if rising else fall) + k for k, slew in enumerate(CONSTRAINT_ENABLE_SLEWS)
+            for rising in (True, False)}
 
 
 def leakage_pairs(cell):
@@ -223,7 +224,7 @@ def test_offset_plan_places_data_edge():
     assert stop == pytest.approx(closing + span + latch.full_ramp(0.1) / 2 + latch.SETTLE)
 
 
-@pytest.mark.parametrize("slew", CONSTRAINT_SLEWS)
+@pytest.mark.parametrize("slew", CONSTRAINT_ENABLE_SLEWS)
 def test_pulse_plan_rises_at_start_with_full_width(slew):
     full = latch.full_ramp(slew)
     middle, longest, stop = latch.pulse_plan(slew)
@@ -409,7 +410,8 @@ def test_constraint_tables_land_on_grid(cell):
     tables = latch.constraint_tables(cell, constraint_results(), pulse_results())
     assert tables["setup", True][2, 1] == pytest.approx(0.1 + 0.2 + 0.01 + 0.001)
     assert tables["hold", False][0, 2] == pytest.approx(-0.05 + 0.02)
-    assert list(tables["pulse"]) == pytest.approx([0.12, 1.12, 2.12])
+    assert tables["setup", True].shape == (len(CONSTRAINT_DATA_SLEWS), len(CONSTRAINT_ENABLE_SLEWS))
+    assert list(tables["pulse"]) == pytest.approx([0.12 + k for k in range(len(CONSTRAINT_ENABLE_SLEWS))])
 
 
 @pytest.mark.parametrize("rise, fall", [(0.12, 0.1), (0.1, 0.12)])
@@ -476,7 +478,7 @@ def test_latch_liberty_values(cell):
     rbl = child(group, "pin", "RBL")
     setup = next(timing for timing in children(rbl, "timing") if timing["attrs"]["timing_type"] == "setup_falling")
     index_1, index_2, rows = liberty.table(child(setup, "rise_constraint"))
-    assert index_1 == index_2 == list(CONSTRAINT_SLEWS)
+    assert (index_1, index_2) == (list(CONSTRAINT_DATA_SLEWS), list(CONSTRAINT_ENABLE_SLEWS))
     assert rows[2][1] == pytest.approx(0.311)
     delay = child(next(timing for timing in children(child(group, "pin", "Q"), "timing")
                        if timing["attrs"]["related_pin"] == "SAE"), "cell_rise")
@@ -605,8 +607,8 @@ def test_value_at_missing_point_fails(cell):
         verilog.value_at(child(timing, "cell_rise"), 0.3, 0.006)
     width = child(child(child(group, "pin", "SAE"), "timing"), "rise_constraint")
     assert verilog.value_at(width, 0.1) == pytest.approx(1.12)
-    with pytest.raises(UdsliceError, match="no index value 0.2"):
-        verilog.value_at(width, 0.2)
+    with pytest.raises(UdsliceError, match="no index value 0.3"):
+        verilog.value_at(width, 0.3)
 
 
 # Measure the sequence from waves

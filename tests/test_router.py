@@ -8,6 +8,7 @@ import xml.etree.ElementTree as ElementTree
 
 import pytest
 
+from pending import pending_rows
 from udslice import connectivity, router
 from udslice.errors import UdsliceError
 from udslice.geometry import Part, write_gds
@@ -15,7 +16,6 @@ from udslice.kit import KIT, kit_root
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests/cases/router").glob("*.toml"))
-PENDING = ROOT / "signoff/pending"
 KIT_DRC = "libs.tech/klayout/tech/drc"
 
 # Kit DRC layout
@@ -55,15 +55,6 @@ BY_HAND = {
     "cycle_tight": 1,     # B is given up, A alone
     "blocked": 3,         # X is given up, and Y shares R's track
 }
-
-
-def pending_rows():
-    rows = {}
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
-    return rows
 
 
 def routed(path, out):

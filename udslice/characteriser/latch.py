@@ -15,8 +15,10 @@ from .engine import SETTLE_RESISTANCE, SETTLED, START, STEPS, deck_header, full_
 DELAY_SLEWS = tuple(SLEWS[k] for k in (0, 2, 3, 4, 5, 6, 7))
 DELAY_LOADS = tuple(LOADS[j] for j in (0, 2, 3, 5, 7))
 
-# Index grid of the setup, hold and pulse width tables: slew of the constrained pin, then of the enable
-CONSTRAINT_SLEWS = (0.01, 0.1, 1.6)
+# Index grids of the setup and hold tables, slews of the data pin (index_1) and of the enable (index_2); the pulse
+# width table takes the enable's
+CONSTRAINT_DATA_SLEWS = (0.01, 0.1, 0.2, 0.4, 0.8, 1.6)
+CONSTRAINT_ENABLE_SLEWS = (0.01, 0.1, 1.6)
 
 # Grid point of the capacitance and the constraint runs' load
 CAPACITANCE_SLEW = 0.1
@@ -391,8 +393,8 @@ def setup_hold(cell, corner, folder, usage=None):
     enable slew). Every search runs in the same ngspice run of each round, so that the models load once a round."""
     vdd, output = corner.vdd, f"v({_node(cell.output, 0)})"
     searches, keys = [], []
-    for enable_slew in CONSTRAINT_SLEWS:
-        for data_slew in CONSTRAINT_SLEWS:
+    for enable_slew in CONSTRAINT_ENABLE_SLEWS:
+        for data_slew in CONSTRAINT_DATA_SLEWS:
             span = _span(data_slew, enable_slew)
             for rising in (True, False):
                 for kind in ("setup", "hold"):
@@ -467,7 +469,7 @@ def pulse(cell, corner, folder, usage=None):
     (rising, slew)."""
     vdd = corner.vdd
     searches, keys = [], []
-    for slew in CONSTRAINT_SLEWS:
+    for slew in CONSTRAINT_ENABLE_SLEWS:
         for rising in (True, False):
             edge = "rising" if rising else "falling"
             searches.append(Search(f"{cell.name} {corner.name} pulse width of {cell.enable} with {cell.data} {edge} "
@@ -706,16 +708,16 @@ def constraint_tables(cell, setup_hold_results, pulse_results):
     tables = {}
     for kind in ("setup", "hold"):
         for rising in (True, False):
-            table = numpy.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)))
-            for k, data_slew in enumerate(CONSTRAINT_SLEWS):
-                for j, enable_slew in enumerate(CONSTRAINT_SLEWS):
+            table = numpy.zeros((len(CONSTRAINT_DATA_SLEWS), len(CONSTRAINT_ENABLE_SLEWS)))
+            for k, data_slew in enumerate(CONSTRAINT_DATA_SLEWS):
+                for j, enable_slew in enumerate(CONSTRAINT_ENABLE_SLEWS):
                     try:
                         table[k, j] = setup_hold_results[kind, rising, data_slew, enable_slew]
                     except KeyError:
                         raise UdsliceError(f"{cell.name}: no {kind} at slews {data_slew:g} and {enable_slew:g} ns") from None
             tables[kind, rising] = table
     width = []
-    for slew in CONSTRAINT_SLEWS:
+    for slew in CONSTRAINT_ENABLE_SLEWS:
         levels = [(pulse_results[key], key) for key in ((True, slew), (False, slew)) if key in pulse_results]
         if len(levels) != 2:
             raise UdsliceError(f"{cell.name}: no pulse width of both levels at slew {slew:g} ns")

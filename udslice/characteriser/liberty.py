@@ -6,7 +6,7 @@ import re
 from ..errors import UdsliceError
 from ..logic import condition
 from .cells import LOADS, SLEWS, THRESHOLDS
-from .latch import CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, contention
+from .latch import CONSTRAINT_DATA_SLEWS, CONSTRAINT_ENABLE_SLEWS, DELAY_LOADS, DELAY_SLEWS, contention
 from . import spice
 
 
@@ -102,13 +102,14 @@ def header(name, corner, generator, latches=False):
 DELAY = f"latch_delay_{len(DELAY_SLEWS)}x{len(DELAY_LOADS)}"
 ENERGY = f"latch_energy_{len(DELAY_SLEWS)}x{len(DELAY_LOADS)}"
 PASSIVE = f"latch_passive_{len(DELAY_SLEWS)}"
-CONSTRAINT = f"constraint_{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}"
-WIDTH = f"width_{len(CONSTRAINT_SLEWS)}"
+CONSTRAINT = f"constraint_{len(CONSTRAINT_DATA_SLEWS)}x{len(CONSTRAINT_ENABLE_SLEWS)}"
+WIDTH = f"width_{len(CONSTRAINT_ENABLE_SLEWS)}"
 TURN_OFF = f"latch_turn_off_{len(DELAY_SLEWS)}"
 
 
 def _latch_templates():
-    slews, loads, constraint = _values(DELAY_SLEWS), _values(DELAY_LOADS), _values(CONSTRAINT_SLEWS)
+    slews, loads = _values(DELAY_SLEWS), _values(DELAY_LOADS)
+    data, enable = _values(CONSTRAINT_DATA_SLEWS), _values(CONSTRAINT_ENABLE_SLEWS)
     return [
         f"  lu_table_template ({DELAY}) {{", "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;", f"    index_1 (\"{slews}\");", f"    index_2 (\"{loads}\");", "  }",
@@ -116,8 +117,8 @@ def _latch_templates():
         "    variable_2 : total_output_net_capacitance;", f"    index_1 (\"{slews}\");", f"    index_2 (\"{loads}\");", "  }",
         f"  power_lut_template ({PASSIVE}) {{", "    variable_1 : input_transition_time;", f"    index_1 (\"{slews}\");", "  }",
         f"  lu_table_template ({CONSTRAINT}) {{", "    variable_1 : constrained_pin_transition;",
-        "    variable_2 : related_pin_transition;", f"    index_1 (\"{constraint}\");", f"    index_2 (\"{constraint}\");", "  }",
-        f"  lu_table_template ({WIDTH}) {{", "    variable_1 : constrained_pin_transition;", f"    index_1 (\"{constraint}\");", "  }",
+        "    variable_2 : related_pin_transition;", f"    index_1 (\"{data}\");", f"    index_2 (\"{enable}\");", "  }",
+        f"  lu_table_template ({WIDTH}) {{", "    variable_1 : constrained_pin_transition;", f"    index_1 (\"{enable}\");", "  }",
         f"  lu_table_template ({TURN_OFF}) {{", "    variable_1 : input_net_transition;", f"    index_1 (\"{slews}\");", "  }",
     ]
 
@@ -249,11 +250,12 @@ def latch_cell(cell, arcs, pins, constraints, leakage, precharge=None, vdd=None)
                 text += (f"      timing () {{\n        related_pin : \"{cell.enable}\";\n"
                          f"        timing_type : {kind}_falling;\n")
                 for rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
-                    text += _table(name, CONSTRAINT, constraints[kind, rising], 8, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+                    text += _table(name, CONSTRAINT, constraints[kind, rising], 8, CONSTRAINT_DATA_SLEWS,
+                                   CONSTRAINT_ENABLE_SLEWS)
                 text += "      }\n"
         if pin == cell.enable:
             text += (f"      timing () {{\n        related_pin : \"{cell.enable}\";\n        timing_type : min_pulse_width;\n"
-                     + _row("rise_constraint", WIDTH, constraints["pulse"], 8, CONSTRAINT_SLEWS) + "      }\n")
+                     + _row("rise_constraint", WIDTH, constraints["pulse"], 8, CONSTRAINT_ENABLE_SLEWS) + "      }\n")
         if direction == "inout":
             text += (f"      timing () {{\n        related_pin : \"{cell.precharge}\";\n        timing_sense : negative_unate;\n"
                      f"        timing_type : three_state_enable;\n"

@@ -1,5 +1,6 @@
 # puf_bit foot tests
 
+import concurrent.futures
 import re
 
 import pytest
@@ -22,11 +23,15 @@ def schematic(split):
 # Compare the offset of a 1.5 times inverter on Q with one foot and with a foot for each side
 def test_one_foot_makes_the_inverters_decide(monkeypatch, tmp_path, tt):
     monkeypatch.setitem(SIZES, "inverter_q", {"nmos": 0.45, "pmos": 0.45})
-    found = {}
-    for split in (False, True):
-        text = schematic(split)
+    texts = {split: schematic(split) for split in (False, True)}
+    for split, text in texts.items():
         assert text.count("XF") == (2 if split else 1)
-        found[split] = puf_study.offset(text, tt, tmp_path / f"split{split}", bound=0.06, steps=9)
+
+    # Search both netlists at once, each in its own folder
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = dict(zip(texts, pool.map(lambda split: puf_study.offset(texts[split], tt, tmp_path / f"split{split}",
+                                                                         bound=0.06, steps=9), texts)))
+    for split in texts:
         print(f"{'a foot for each side' if split else 'one foot'}: balance at {found[split] * 1e3:.1f} mV on N1's gate")
 
     # Expect the wide inverter on Q to pull Q low, so N1 needs a lower gate to balance

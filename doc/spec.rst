@@ -575,7 +575,7 @@ The delay, transition and energy tables of col_sense have their own 7 by 5 grid,
 
 The grid was chosen with a one-off study on a schematic netlist of col_sense (the script is not in the repository), which ran the characteriser's timing deck at every point and midpoint of several candidate grids and compared the midpoints with bilinear interpolation. On the 7 by 5 grid every delay and transition lies within 2.98% of ngspice at tt and 2.30% at ss. Without 0.2 ns the worst midpoint came to 4.43% at tt. A 5 by 5 grid with slews of 0.01, 0.045, 0.1, 0.4 and 1.6 ns failed signoff's arcs check at ss, where the SAE to Q rise delay at 1.0 ns and 1.6 fF was 5.8% short of ngspice.
 
-Setup and hold are far from straight in the slew of RBL, so their tables take every slew of the delay grid but 0.045 ns for RBL. SAE has three slews only, because each pair of slews adds a search of its own to the characterisation. Between 0.1 and 1.6 ns of SAE the constraints bend and the tables of RBL falling pass through zero, so 5% or 2 ps does not hold there (see "Constraints"). Drive SAE with a slew of at most 0.1 ns wherever STA must hold a read to these tables.
+Setup and hold are far from straight in the slew of RBL, so their tables take every slew of the delay grid but 0.045 ns for RBL. SAE has three slews only, because each pair of slews adds a search of its own to the characterisation, about 6.6 CPU s at tt and ss together (119.0 CPU s for the 18 pairs in the run given under "Runs"). Between 0.1 and 1.6 ns of SAE the constraints bend and the tables of RBL falling pass through zero, so 5% or 2 ps does not hold there (see "Constraints"). Drive SAE with a slew of at most 0.1 ns wherever STA must hold a read to these tables.
 
 Constraints
 '''''''''''
@@ -610,7 +610,7 @@ The tables are taken with Q at 0.0005 pF, while STA applies them at every load u
 
 ``tests/test_constraint_grid.py`` holds the constraints between the grid's points in the same way, with Q at 0.0005 pF, at tt and ss. It tries setup and hold of both RBL edges at every midpoint of their grid and at RBL 0.4 and 0.8 ns against SAE 0.05 and 0.1 ns, where the read bit line of a tall column falls, and the least SAE pulse at every midpoint of its grid. Each Liberty value is the table interpolated bilinearly, as OpenSTA reads it, and each reference delay the Liberty's RBL to Q or SAE to Q delay at the slew of the moving pin. Every trial is a transient of its own, with the characteriser's ngspice options and time step, and the test runs its decks two at a time. A case outside 5% or 2 ps fails unless its table has a row ``request:between:col_sense_KIND`` on the pending list, and a listed table all of whose cases lie within fails too.
 
-.. list-table:: Constraints between grid points (``tests/test_constraint_grid.py`` on the committed Liberty, tt and ss)
+.. list-table:: Constraints between grid points (``tests/test_constraint_grid.py`` in the tests step of ``.ci/run`` at commit d0230db, tt and ss)
    :header-rows: 1
 
    * - Table
@@ -656,7 +656,7 @@ Runs
      - every state
      - none (an operating point)
 
-In the characterisation step of ``.ci/run`` on a clean clone of commit a1144ff on 2 cores (``taskset -c 0,1``), the whole library took 186.8 s, and the col_sense decks took 125.1 CPU s at tt and ss together: 51.2 for setuphold, 36.2 for latch, 21.2 for pulse, 15.0 for precharge and 1.5 for latchleak.
+In the characterisation step of ``.ci/run`` on a clean clone of commit d0230db on 2 cores (``taskset -c 0,1``), the whole library took 236.2 s, and the col_sense decks took 205.0 CPU s at tt and ss together: 119.0 for setuphold, 41.5 for latch, 26.3 for pulse, 16.6 for precharge and 1.6 for latchleak.
 
 The sequence of a timing transient starts with SAE high and RBL low. RBL rises and falls with SAE high, and for each level SAE falls, RBL moves while SAE is low and SAE rises to load it. At the smallest load PCH_N also falls and rises with RBL high, and SAE rises and falls once with RBL equal to Q. Every edge has the slew of the grid point. An edge that moves Q has the logic cells' window, and every transient ends with Q within 0.2% of its rail or runs again with twice the window. An edge that should leave Q where it is fails the run if Q moves by more than 10% of the swing.
 

@@ -80,7 +80,7 @@ The project characterises its own cells. `make models` extracts every cell with 
 
     make models
 
-Each ngspice run uses one thread and holds one deck, and the decks are spread over every core, each worker in its own folder under `build/lib/work`. The command prints a line as each deck finishes and as each cell and corner is complete, with the decks done and left, and at the end the runs, CPU seconds and time points of each kind of deck. It took 195 s on 2 cores (`taskset -c 0,1`) in the characterisation step of `.ci/run` on a clean clone of commit a1144ff, and 65 s on 8 cores (`make models` in the same clone). `make commit-models` copies the results to `lib/` and `verilog/`, where they are committed. `make between` compares the committed Liberty with ngspice at the midpoint of every grid cell and writes `reports/between_tt.md` and `reports/between_ss.md`. The conventions (thresholds, grids, side states, energy and capacitance) are in the specification.
+Each ngspice run uses one thread and holds one deck, and the decks are spread over every core, each worker in its own folder under `build/lib/work`. The command prints a line as each deck finishes and as each cell and corner is complete, with the decks done and left, and at the end the runs, CPU seconds and time points of each kind of deck. It took 247 s on 2 cores (`taskset -c 0,1`) in the characterisation step of `.ci/run` on a clean clone of commit d0230db, and 93 s on 8 cores (`make models` in the same clone). `make commit-models` copies the results to `lib/` and `verilog/`, where they are committed. `make between` compares the committed Liberty with ngspice at the midpoint of every grid cell and writes `reports/between_tt.md` and `reports/between_ss.md`. The conventions (thresholds, grids, side states, energy and capacitance) are in the specification.
 
 The specification gives the reason the project writes its own characteriser rather than configuring an open one.
 

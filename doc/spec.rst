@@ -573,7 +573,7 @@ Tables and grids
 
 The delay, transition and energy tables of col_sense have their own 7 by 5 grid, made of points of the library's grid: slews of 0.01, 0.045, 0.1, 0.2, 0.4, 0.8 and 1.6 ns and loads of 0.0005, 0.0027, 0.006, 0.028 and 0.13 pF. The setup and hold tables use slews of 0.01, 0.1, 0.2, 0.4, 0.8 and 1.6 ns for RBL (index_1) and 0.01, 0.1 and 1.6 ns for SAE (index_2), and the pulse width table uses the slews of SAE.
 
-The grid was chosen with a one-off study on a schematic netlist of col_sense (the script is not in the repository), which ran the characteriser's timing deck at every point and midpoint of several candidate grids and compared the midpoints with bilinear interpolation. On the 7 by 5 grid every delay and transition lies within 2.98% of ngspice at tt and 2.30% at ss. Without 0.2 ns the worst midpoint came to 4.43% at tt. A 5 by 5 grid with slews of 0.01, 0.045, 0.1, 0.4 and 1.6 ns failed signoff's arcs check at ss, where the SAE to Q rise delay at 1.0 ns and 1.6 fF was 5.8% short of ngspice.
+The delay grid was chosen with a one-off study on a schematic netlist of col_sense (the script is not in the repository), which ran the characteriser's timing deck at every point and midpoint of several candidate grids and compared the midpoints with bilinear interpolation. On the 7 by 5 grid every delay and transition lies within 2.98% of ngspice at tt and 2.30% at ss. Without 0.2 ns the worst midpoint came to 4.43% at tt. A 5 by 5 grid with slews of 0.01, 0.045, 0.1, 0.4 and 1.6 ns failed signoff's arcs check at ss, where the SAE to Q rise delay at 1.0 ns and 1.6 fF was 5.8% short of ngspice.
 
 Setup and hold are far from straight in the slew of RBL, so their tables take every slew of the delay grid but 0.045 ns for RBL. SAE has three slews only, because each pair of slews adds a search of its own to the characterisation, about 6.6 CPU s at tt and ss together (119.0 CPU s for the 18 pairs in the run given under "Runs"). Between 0.1 and 1.6 ns of SAE the constraints bend and the tables of RBL falling pass through zero, so 5% or 2 ps does not hold there (see "Constraints"). Drive SAE with a slew of at most 0.1 ns wherever STA must hold a read to these tables.
 

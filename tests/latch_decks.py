@@ -2,7 +2,7 @@
 
 import pathlib
 
-from udslice.characteriser import engine, liberty, measure, spice
+from udslice.characteriser import engine, latch, liberty, measure, spice
 from udslice.characteriser.engine import full_ramp
 from udslice.slices import SLICES
 
@@ -21,8 +21,6 @@ PICOSECONDS = 2.0
 def ramp_wave(start, edges, vdd, slew, pulse=None):
     """A PWL text that starts at level start and turns over at each (middle, rising) of edges, on straight ramps of
     the given slew in ns, then gives a high pulse of (middle, width) as the characteriser draws it."""
-    from udslice.characteriser import latch
-
     half = full_ramp(slew) / 2
     points = [(0.0, start)]
     for middle, rising in edges:
@@ -33,18 +31,30 @@ def ramp_wave(start, edges, vdd, slew, pulse=None):
     return "pwl(" + " ".join(f"{spice.number(time)} {spice.number(level * vdd)}" for time, level in points) + ")"
 
 
+def deck_head(corner, title):
+    """The title, the kit's model sections, the netlist and the corner's temperature and supply of a trial deck, and
+    the netlist's port order."""
+    text = NETLIST.read_text()
+    lines = [f"* {title}"] + spice.model_lines(text, corner)
+    lines += [f".include {NETLIST}", f".temp {corner.temp:g}", f"vvdd vdd 0 {spice.number(corner.vdd)}"]
+    return lines, spice.ports(text, CELL)
+
+
+def instance_nodes(suffix):
+    """The node of each port of an instance whose signals end in suffix, on the shared supplies with PCH_N high."""
+    return {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PCH_N": "vdd", "RBL": f"rbl{suffix}", "SAE": f"sae{suffix}",
+            "Q": f"q{suffix}"}
+
+
 def run_trials(corner, folder, title, instances, step):
     """One transient of every (old level of Q, load in pF, RBL wave, SAE wave, stop in s) of instances, each an
     instance of col_sense on shared supplies with PCH_N high and the given time step; returns the time and the
     output of each."""
-    vdd, text = corner.vdd, NETLIST.read_text()
-    order = spice.ports(text, CELL)
-    lines = [f"* {title}"] + spice.model_lines(text, corner)
-    lines += [f".include {NETLIST}", f".temp {corner.temp:g}", f"vvdd vdd 0 {spice.number(vdd)}"]
+    vdd = corner.vdd
+    lines, order = deck_head(corner, title)
     stop, hints = 0.0, []
     for index, (old, load, rbl, sae, end) in enumerate(instances):
-        nodes = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PCH_N": "vdd", "RBL": f"rbl{index}", "SAE": f"sae{index}",
-                 "Q": f"q{index}"}
+        nodes = instance_nodes(index)
         lines += [f"x{index} {' '.join(nodes[port] for port in order)} {CELL}", f"vrbl{index} rbl{index} 0 {rbl}",
                   f"vsae{index} sae{index} 0 {sae}", f"cq{index} q{index} 0 {spice.number(load * 1e-12)}"]
         hints += [f"v(q{index})={spice.number(old * vdd)}", f"v(x{index}.{COMPLEMENT})={spice.number((1 - old) * vdd)}"]
@@ -71,13 +81,11 @@ def run_transients(corner, folder, title, old, load, trials):
     Q loaded by load pF and starting at the old level; returns (time, output) of each. The waves move between
     transients by alter, so that the models load once, and each transient runs with the characteriser's options and
     time step."""
-    vdd, text = corner.vdd, NETLIST.read_text()
-    order = spice.ports(text, CELL)
-    nodes = {"VDD": "vdd", "VSS": "0", "VDDQ": "vdd", "PCH_N": "vdd", "RBL": "rbl", "SAE": "sae", "Q": "q"}
+    vdd = corner.vdd
+    lines, order = deck_head(corner, title)
+    nodes = instance_nodes("")
     rbl, sae, _ = trials[0]
-    lines = [f"* {title}"] + spice.model_lines(text, corner)
-    lines += [f".include {NETLIST}", f".temp {corner.temp:g}", f"vvdd vdd 0 {spice.number(vdd)}",
-              f"x0 {' '.join(nodes[port] for port in order)} {CELL}", f"vrbl rbl 0 {rbl}", f"vsae sae 0 {sae}",
+    lines += [f"x0 {' '.join(nodes[port] for port in order)} {CELL}", f"vrbl rbl 0 {rbl}", f"vsae sae 0 {sae}",
               f"cq q 0 {spice.number(load * 1e-12)}"]
 
     # Hint the starting state, which SAE high decides, so that the operating point needs no gmin stepping
@@ -147,3 +155,8 @@ def width_row(group):
     if "index_2" in attrs:
         raise measure.MeasureError(f"the {group['name']} table has two indices where one was expected")
     return liberty.numbers(attrs["index_1"][0][0]), liberty.numbers(attrs["values"][0][0])
+
+
+def row_at(index, values, slew):
+    """A one-index table at the slew, interpolated and extrapolated straight as a timer does."""
+    return measure.interpolate(index, [0.0, 1.0], [[value] * 2 for value in values], slew, 0.0)

@@ -5,7 +5,7 @@ import concurrent.futures
 import pytest
 
 from latch_decks import (CELL, LIMITS, NETLIST, PERCENT, PICOSECONDS, ROOT, arc, cell_group, greater_of, ramp_wave,
-                         run_transients, table, width_row, window)
+                         row_at, run_transients, table, width_row, window)
 from pending import pending_rows
 from udslice.characteriser import latch, liberty, measure, spice
 from udslice.characteriser.engine import full_ramp
@@ -14,9 +14,6 @@ CORNERS = ("tt", "ss")
 
 # Points of a tall column's read, (RBL slew, SAE slew) in ns, tried beside the midpoints of every grid
 FIXED = ((0.4, 0.05), (0.4, 0.1), (0.8, 0.05), (0.8, 0.1))
-
-# Load on Q in pF, that of the constraint tables
-LOAD = 0.0005
 
 # Trial times in s. The first edge starts at LEAD, SETTLE is the time beyond both ramps as in the characteriser, and
 # a pulse trial moves RBL at PRESET_SLEW ns, GAP after SAE has closed on the old level.
@@ -66,8 +63,7 @@ def points(tables):
 def expected(tables, kind, rising, data, enable):
     """The table's value in ns at the point, interpolated bilinearly as OpenSTA does."""
     if kind == "pulse":
-        index, widths = tables["pulse"]
-        return measure.interpolate(index, [0.0, 1.0], [[width] * 2 for width in widths], enable, 0.0)
+        return row_at(*tables["pulse"], enable)
     return measure.interpolate(*tables[kind, rising], data, enable)
 
 
@@ -98,9 +94,9 @@ def pulse_trial(rising, enable, width, vdd):
 
 
 def reference(delays, kind, rising, slew):
-    """The Liberty's delay in s from RBL ("setup") or SAE ("pulse") to Q at the slew and LOAD, the reference of the
-    push-out criterion."""
-    return measure.interpolate(*delays[kind, rising], slew, LOAD) * 1e-9
+    """The Liberty's delay in s from RBL ("setup") or SAE ("pulse") to Q at the slew and the constraint tables' load,
+    the reference of the push-out criterion."""
+    return measure.interpolate(*delays[kind, rising], slew, latch.CONSTRAINT_LOAD) * 1e-9
 
 
 # Window decks of one corner
@@ -127,7 +123,7 @@ def corner_jobs(corner, folder, tables):
 
     def run(number, chosen):
         title = f"{CELL} {corner.name} constraints between grid points, deck {number}"
-        waves = run_transients(corner, folder / f"deck{number}", title, chosen[0][1][0], LOAD,
+        waves = run_transients(corner, folder / f"deck{number}", title, chosen[0][1][0], latch.CONSTRAINT_LOAD,
                                [(rbl, sae, end) for _, (_, rbl, sae, _, end) in chosen])
         return {key: (trial, wave) for (key, trial), wave in zip(chosen, waves)}
 
@@ -163,6 +159,10 @@ def between(tmp_path_factory):
         assert path.is_file(), f"{path} is missing"
         tables[name] = liberty_tables(path.read_text())
         jobs += [(name, job) for job in corner_jobs(corners[name], base / name, tables[name][0])]
+
+    # Check that every corner has the grid of tt, from which the cases are taken
+    for name in CORNERS:
+        assert points(tables[name][0]) == points(tables["tt"][0]), f"the {name} Liberty's constraint grid differs from tt's"
     found = {name: {} for name in CORNERS}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         for (name, _), runs in zip(jobs, pool.map(lambda job: job[1](), jobs)):
@@ -257,6 +257,12 @@ def test_expected_interpolates_between_points():
     assert expected(tables, "setup", True, 0.2, 0.06) == pytest.approx((0.10 + 0.20 + 0.30 + 0.60) / 4)
     assert expected(tables, "setup", True, 0.1, 0.11) == pytest.approx(0.20)
     assert expected(tables, "pulse", None, None, 0.06) == pytest.approx(0.3)
+
+
+def test_row_at_extrapolates_straight_at_both_ends():
+    assert row_at([0.01, 0.11], [0.2, 0.4], 0.06) == pytest.approx(0.3)
+    assert row_at([0.01, 0.11], [0.2, 0.4], 0.21) == pytest.approx(0.6)
+    assert row_at([0.01, 0.11], [0.2, 0.4], 0.0) == pytest.approx(0.18)
 
 
 def test_offset_trial_places_the_edges():

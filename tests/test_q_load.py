@@ -5,7 +5,7 @@ import concurrent.futures
 import pytest
 
 from latch_decks import (CELL, LIMITS, NETLIST, PERCENT, PICOSECONDS, ROOT, arc, cell_group, greater_of, pin, ramp_wave,
-                         run_trials, table, width_row, window)
+                         row_at, run_trials, table, width_row, window)
 from udslice.characteriser import latch, liberty, measure, spice
 
 CORNERS = ("tt", "ss")
@@ -55,8 +55,7 @@ def instance(kind, rising, load, sources, vdd):
 def constraint(timing, name):
     found = table(timing, name)
     if "index_2" not in found["attrs"]:
-        index_1, values = width_row(found)
-        return measure.interpolate(index_1, [0.0, 1.0], [[value] * 2 for value in values], SLEW, 0.0)
+        return row_at(*width_row(found), SLEW)
     index_1, index_2, rows = liberty.table(found)
     return measure.interpolate(index_1, index_2, rows, SLEW, SLEW)
 

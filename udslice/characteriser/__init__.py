@@ -51,12 +51,13 @@ def _decks(cell, corner):
 def _latch_decks(cell, corner):
     """Tasks of one latch at one corner: a timing deck for each slew, the setup and hold search, the pulse width
     search and the leakage of its states."""
-    searches = len(latch.CONSTRAINT_ENABLE_SLEWS) * (latch.ROUNDS + 1)
+    rounds = latch.ROUNDS + 1
+    pairs = len(latch.CONSTRAINT_DATA_SLEWS) * len(latch.CONSTRAINT_ENABLE_SLEWS)
     found = [("latch", slew, functools.partial(latch.timing, cell, corner, slew), 4 * len(latch.DELAY_LOADS))
              for slew in latch.DELAY_SLEWS]
-    found.append(("setuphold", None, functools.partial(latch.setup_hold, cell, corner),
-                  4 * len(latch.CONSTRAINT_DATA_SLEWS) * searches))
-    found.append(("pulse", None, functools.partial(latch.pulse, cell, corner), 4 * searches))
+    found.append(("setuphold", None, functools.partial(latch.setup_hold, cell, corner), 4 * pairs * rounds))
+    found.append(("pulse", None, functools.partial(latch.pulse, cell, corner),
+                  4 * len(latch.CONSTRAINT_ENABLE_SLEWS) * rounds))
     found.append(("latchleak", None, functools.partial(latch.leakage, cell, corner), 1))
     if cell.three_state:
         found += [("precharge", slew, functools.partial(latch.precharge, cell, corner, slew), len(latch.DELAY_LOADS))

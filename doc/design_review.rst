@@ -138,3 +138,8 @@ Cases found while building
      - high
      - Six RBL slews, 0.01 to 1.6 ns.
      - ``tests/test_constraint_grid.py``, pending above SAE 0.1 ns.
+   * - 20
+     - Nothing gave the least PRE width, the read window for taller columns, or that deselected rows hold bits only dynamically.
+     - high
+     - Section "Operation" of the macro states them.
+     - Pending: the macro's port Liberty (``request:macro:liberty``).

@@ -249,7 +249,7 @@ Results
    * - Idle current per bit at ss and 125 C, VDDQ equal to VDD
      - 32.7 pA from VDDQ, 1.51 pA from VDD, 34.5 pA from RBL
      - ``make puf-study``
-   * - Power-up with VDD first, peak current per bit at ss
+   * - Power-up with VDD first, each supply ramping in 1 us and the second 1 us after the first has arrived, peak current per bit at ss
      - 9.05 nA from VDDQ, 2.45 nA from VDD
      - ``make puf-study``
    * - Area
@@ -908,6 +908,24 @@ Pins
      - stripes 0.72 um wide in the supply column, VSS nearest the rows, over the whole height of the rows
 
 Signal pins are 0.20 um squares at the edge. The LEF obstructs Metal1 over the whole macro, Metal2 and Metal3 beyond the depth of the pins, and Metal4 and Metal5 over everything but the supply column. The block's grid therefore reaches VDD, VSS and VDDQ with Metal5 straps across the supply column, each dropping Via4 onto its own stripe. TopMetal1 and TopMetal2 are free over the whole macro. VDDQ is always a pin of its own.
+
+Operation
+~~~~~~~~~
+
+You operate the macro one row at a time, in this order:
+
+1. Raise the row's SEL and PRE.
+2. Lower PRE once PRE_N_R has fallen along the row.
+3. Raise EVAL.
+4. Raise PCH_N, and then RD and SAE together.
+5. Lower SAE at the end of the read window.
+6. Lower RD, EVAL, SEL and PCH_N.
+
+Hold PRE high until PRE_N_R has fallen along the row. The row_drv Liberty gives that fall from PRE at the row's PRE_N load. At ss, the 38 columns of the widest row load PRE_N_R with 103 fF of pin capacitance, where the Liberty gives 831 ps of delay at a PRE slew of 0.1 ns and 1021 ps of transition. A precharge of 1.0 ns fails to reset such a row at ss. In a one-off transient that is not committed, one row_drv driving 38 extracted puf_bit at ss left all 114 bits of three mismatch samples on their previous values with PRE high for 1.0 ns, and reset every bit with PRE high for 2.0 ns.
+
+Read each row while it stays selected after its evaluation. EVAL_R falls with SEL and opens the foot switch of the latch, so a deselected row holds its bits only dynamically.
+
+The read window runs from the rise of RD and SAE to the fall of SAE. The read benches use 1.0 ns, which is shown only for their columns of four and three rows. RBL discharges more slowly in a taller column. In one-off runs that are not committed, a stored 1 was read wrongly with SAE falling 1.0 ns after RD rose at the input of row_drv, in a column of 8 rows at ss and of 32 rows at tt. No read window is given for other heights until the macro's port Liberty is built.
 
 Sign-off and read bench
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -18,6 +18,23 @@ PERCENT = 5.0
 PICOSECONDS = 2.0
 
 
+# Inputs of the trials
+def trial_corners(names):
+    """The named corners of the limits file, once the extracted netlist is there."""
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
+    corners = {corner.name: corner for corner in spice.corners(LIMITS)}
+    missing = [name for name in names if name not in corners]
+    assert not missing, f"{LIMITS} has no corner {', '.join(missing)}"
+    return {name: corners[name] for name in names}
+
+
+def library(corner):
+    """The text of the committed Liberty of a corner."""
+    path = ROOT / "lib" / f"udslice_{corner}.lib"
+    assert path.is_file(), f"{path} is missing"
+    return path.read_text()
+
+
 def ramp_wave(start, edges, vdd, slew, pulse=None):
     """A PWL text that starts at level start and turns over at each (middle, rising) of edges, on straight ramps of
     the given slew in ns, then gives a high pulse of (middle, width) as the characteriser draws it."""
@@ -160,3 +177,15 @@ def width_row(group):
 def row_at(index, values, slew):
     """A one-index table at the slew, interpolated and extrapolated straight as a timer does."""
     return measure.interpolate(index, [0.0, 1.0], [[value] * 2 for value in values], slew, 0.0)
+
+
+# Damaged copies of the committed Liberty that every reader of col_sense's tables must refuse, (old, new, message)
+DAMAGES = [("cell (udslice_col_sense)", "cell (udslice_other)", "0 cells"),
+           ("min_pulse_width", "minimum_period", "0 min_pulse_width"),
+           ("timing_type : rising_edge", "timing_type : falling_edge", "0 rising_edge")]
+
+
+def garbled(text, timing_type):
+    """The Liberty with the first number of col_sense's first table after timing_type turned into a word."""
+    at = text.index("values", text.index(timing_type, text.index(f"cell ({CELL})")))
+    return text[:at] + text[at:].replace("0.", "x.", 1)

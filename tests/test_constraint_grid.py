@@ -4,10 +4,10 @@ import concurrent.futures
 
 import pytest
 
-from latch_decks import (CELL, LIMITS, NETLIST, PERCENT, PICOSECONDS, ROOT, arc, cell_group, greater_of, ramp_wave,
-                         row_at, run_transients, table, width_row, window)
+from latch_decks import (CELL, DAMAGES, PERCENT, PICOSECONDS, arc, cell_group, garbled, greater_of, library, ramp_wave,
+                         row_at, run_transients, table, trial_corners, width_row, window)
 from pending import pending_rows
-from udslice.characteriser import latch, liberty, measure, spice
+from udslice.characteriser import latch, liberty, measure
 from udslice.characteriser.engine import full_ramp
 
 CORNERS = ("tt", "ss")
@@ -148,16 +148,11 @@ def decide(found, delays, vdd):
 @pytest.fixture(scope="module")
 def between(tmp_path_factory):
     """Tables and window outcomes of both corners, the decks run two at a time."""
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
-    corners = {corner.name: corner for corner in spice.corners(LIMITS)}
-    missing = [name for name in CORNERS if name not in corners]
-    assert not missing, f"{LIMITS} has no corner {', '.join(missing)}"
+    corners = trial_corners(CORNERS)
     tables, jobs = {}, []
     base = tmp_path_factory.mktemp("constraint_grid")
     for name in CORNERS:
-        path = ROOT / "lib" / f"udslice_{name}.lib"
-        assert path.is_file(), f"{path} is missing"
-        tables[name] = liberty_tables(path.read_text())
+        tables[name] = liberty_tables(library(name))
         jobs += [(name, job) for job in corner_jobs(corners[name], base / name, tables[name][0])]
 
     # Check that every corner has the grid of tt, from which the cases are taken
@@ -172,8 +167,7 @@ def between(tmp_path_factory):
 
 def cases():
     """Every case of the committed Liberty, (corner, kind, rising, RBL slew, SAE slew), from the tt tables."""
-    text = (ROOT / "lib" / "udslice_tt.lib").read_text()
-    pairs, pulses = points(liberty_tables(text)[0])
+    pairs, pulses = points(liberty_tables(library("tt"))[0])
     found = [(corner, kind, rising, data, enable) for corner in CORNERS for kind in ("setup", "hold")
              for rising in (True, False) for data, enable in pairs]
     return found + [(corner, "pulse", None, None, enable) for corner in CORNERS for enable in pulses]
@@ -295,28 +289,20 @@ def test_within_needs_a_fail_below_and_a_pass_above(outcome, inside):
 
 
 def test_liberty_tables_of_the_committed_library():
-    tables, delays = liberty_tables((ROOT / "lib" / "udslice_tt.lib").read_text())
+    tables, delays = liberty_tables(library("tt"))
     assert set(tables) == {("setup", True), ("setup", False), ("hold", True), ("hold", False), "pulse"}
     assert set(delays) == {(kind, rising) for kind in ("setup", "pulse") for rising in (True, False)}
     pairs, pulses = points(tables)
     assert set(FIXED) <= set(pairs) and pulses
 
 
-@pytest.mark.parametrize("damage, cause", [
-    (lambda text: text.replace("cell (udslice_col_sense)", "cell (udslice_other)"), "0 cells"),
-    (lambda text: text.replace("setup_falling", "setup_rising"), "0 setup_falling"),
-    (lambda text: text.replace("min_pulse_width", "minimum_period"), "0 min_pulse_width"),
-    (lambda text: text.replace("fall_constraint", "fall_transition"), "0 fall_constraint"),
-    (lambda text: text.replace("timing_type : rising_edge", "timing_type : falling_edge"), "0 rising_edge"),
-])
-def test_liberty_tables_refuse_a_damaged_library(damage, cause):
-    text = damage((ROOT / "lib" / "udslice_tt.lib").read_text())
+@pytest.mark.parametrize("old, new, cause", DAMAGES + [("setup_falling", "setup_rising", "0 setup_falling"),
+                                                     ("fall_constraint", "fall_transition", "0 fall_constraint")])
+def test_liberty_tables_refuse_a_damaged_library(old, new, cause):
     with pytest.raises(measure.MeasureError, match=cause):
-        liberty_tables(text)
+        liberty_tables(library("tt").replace(old, new))
 
 
 def test_liberty_tables_refuse_a_garbled_table():
-    text = (ROOT / "lib" / "udslice_tt.lib").read_text()
-    at = text.index("values", text.index("hold_falling", text.index("cell (udslice_col_sense)")))
     with pytest.raises(Exception, match="not a list of numbers"):
-        liberty_tables(text[:at] + text[at:].replace("0.", "x.", 1))
+        liberty_tables(garbled(library("tt"), "hold_falling"))

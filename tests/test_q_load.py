@@ -4,9 +4,9 @@ import concurrent.futures
 
 import pytest
 
-from latch_decks import (CELL, LIMITS, NETLIST, PERCENT, PICOSECONDS, ROOT, arc, cell_group, greater_of, pin, ramp_wave,
-                         row_at, run_trials, table, width_row, window)
-from udslice.characteriser import latch, liberty, measure, spice
+from latch_decks import (CELL, DAMAGES, PERCENT, PICOSECONDS, arc, cell_group, garbled, greater_of, library, pin,
+                         ramp_wave, row_at, run_trials, table, trial_corners, width_row, window)
+from udslice.characteriser import latch, liberty, measure
 
 CORNERS = ("tt", "ss")
 
@@ -129,15 +129,8 @@ def window_jobs(corner, folder, figures, references, loads):
 def windows(tmp_path_factory):
     """Figures and window outcomes of both corners. The heavy decks go first into a pool of two threads, each deck in
     its own folder."""
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extracted first"
-    corners = {corner.name: corner for corner in spice.corners(LIMITS)}
-    missing = [name for name in CORNERS if name not in corners]
-    assert not missing, f"{LIMITS} has no corner {', '.join(missing)}"
-    figures = {}
-    for name in CORNERS:
-        path = ROOT / "lib" / f"udslice_{name}.lib"
-        assert path.is_file(), f"{path} is missing"
-        figures[name] = liberty_figures(path.read_text())
+    corners = trial_corners(CORNERS)
+    figures = {name: liberty_figures(library(name)) for name in CORNERS}
     base = tmp_path_factory.mktemp("q_load")
     jobs = [(name, part, run) for name in CORNERS
             for part, run in window_jobs(corners[name], base / name, figures[name][0], figures[name][2],
@@ -192,7 +185,7 @@ def test_greater_width_decides_in_either_order(ends, outcome):
 
 
 def test_liberty_figures_of_the_committed_library():
-    figures, limit, references = liberty_figures((ROOT / "lib" / "udslice_tt.lib").read_text())
+    figures, limit, references = liberty_figures(library("tt"))
     assert set(figures) == {("setup", True), ("setup", False), ("hold", True), ("hold", False), ("pulse", None)}
     assert limit > 0.05
     assert set(references) == {(kind, rising, load) for kind in ("setup", "pulse") for rising in (True, False)
@@ -205,25 +198,14 @@ def test_liberty_figures_of_the_committed_library():
             assert delays == sorted(delays) and delays[0] > 0
 
 
-@pytest.mark.parametrize("damage, cause", [
-    (lambda text: text.replace("cell (udslice_col_sense)", "cell (udslice_other)"), "0 cells"),
-    (lambda text: text.replace("min_pulse_width", "minimum_period"), "0 min_pulse_width"),
-    (lambda text: text.replace("hold_falling", "hold_rising"), "0 hold_falling"),
-    (lambda text: text.replace("max_capacitance", "max_fanout"), "no max_capacitance"),
-    (lambda text: text.replace("timing_type : rising_edge", "timing_type : falling_edge"), "0 rising_edge"),
-    (lambda text: text.replace("cell_fall", "fall_power"), "0 cell_fall"),
-])
-def test_liberty_figures_refuse_a_damaged_library(damage, cause):
-    text = damage((ROOT / "lib" / "udslice_tt.lib").read_text())
+@pytest.mark.parametrize("old, new, cause", DAMAGES + [("hold_falling", "hold_rising", "0 hold_falling"),
+                                                     ("max_capacitance", "max_fanout", "no max_capacitance"),
+                                                     ("cell_fall", "fall_power", "0 cell_fall")])
+def test_liberty_figures_refuse_a_damaged_library(old, new, cause):
     with pytest.raises(measure.MeasureError, match=cause):
-        liberty_figures(text)
+        liberty_figures(library("tt").replace(old, new))
 
 
 def test_liberty_figures_refuse_a_garbled_table():
-    text = (ROOT / "lib" / "udslice_tt.lib").read_text()
-    start = text.index("cell (udslice_col_sense)")
-    at = text.index("setup_falling", start)
-    at = text.index("values", at)
-    garbled = text[:at] + text[at:].replace("0.", "x.", 1)
     with pytest.raises(Exception, match="not a list of numbers"):
-        liberty_figures(garbled)
+        liberty_figures(garbled(library("tt"), "setup_falling"))

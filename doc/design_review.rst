@@ -141,5 +141,5 @@ Cases found while building
    * - 20
      - Nothing gave the least PRE width, the read window for taller columns, or that deselected rows hold bits only dynamically.
      - high
-     - Section "Operation" of the macro states them.
+     - The macro's section "Operation" states them, with PRE held for PRE_N_R's whole fall.
      - Pending: the macro's port Liberty (``request:macro:liberty``).

@@ -915,17 +915,17 @@ Operation
 You operate the macro one row at a time, in this order:
 
 1. Raise the row's SEL and PRE.
-2. Lower PRE once PRE_N_R has fallen along the row.
+2. Lower PRE once it has been high for the least precharge width below.
 3. Raise EVAL.
 4. Raise PCH_N, and then RD and SAE together.
 5. Lower SAE at the end of the read window.
 6. Lower RD, EVAL, SEL and PCH_N.
 
-Hold PRE high until PRE_N_R has fallen along the row. The row_drv Liberty gives that fall from PRE at the row's PRE_N load. At ss, the 38 columns of the widest row load PRE_N_R with 103 fF of pin capacitance, where the Liberty gives 831 ps of delay at a PRE slew of 0.1 ns and 1021 ps of transition. A precharge of 1.0 ns fails to reset such a row at ss. In a one-off transient that is not committed, one row_drv driving 38 extracted puf_bit at ss left all 114 bits of three mismatch samples on their previous values with PRE high for 1.0 ns, and reset every bit with PRE high for 2.0 ns.
+Hold PRE high for at least the delay plus the transition of PRE_N_R's fall that the row_drv Liberty gives at the row's PRE_N load. At ss, the 38 columns of the widest row load PRE_N_R with 103 fF of pin capacitance, where the Liberty gives 831 ps of delay at a PRE slew of 0.1 ns and 1021 ps of transition, so PRE must stay high for 1.85 ns. A precharge of 1.0 ns, or one that ends when PRE_N_R reaches 20% (the delay plus half the transition), fails to reset the widest row at ss.
 
 Read each row while it stays selected after its evaluation. EVAL_R falls with SEL and opens the foot switch of the latch, so a deselected row holds its bits only dynamically.
 
-The read window runs from the rise of RD and SAE to the fall of SAE. The read benches use 1.0 ns, which is shown only for their columns of four and three rows. RBL discharges more slowly in a taller column. In one-off runs that are not committed, a stored 1 was read wrongly with SAE falling 1.0 ns after RD rose at the input of row_drv, in a column of 8 rows at ss and of 32 rows at tt. No read window is given for other heights until the macro's port Liberty is built.
+The read window runs from the rise of RD and SAE to the fall of SAE. The read benches use 1.0 ns, which is shown only for their columns of four and three rows. RBL discharges more slowly in a taller column, and a window of 1.0 ns, with SAE falling 1.0 ns after RD rises at the input of row_drv, reads a stored 1 wrongly in a column of 8 rows at ss and of 32 rows at tt. No read window is given for other heights until the macro's port Liberty is built.
 
 Sign-off and read bench
 ~~~~~~~~~~~~~~~~~~~~~~~

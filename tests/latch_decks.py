@@ -8,6 +8,7 @@ from udslice.slices import SLICES
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "udslice.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
 NETLIST = ROOT / "build" / "extracted" / "udslice_col_sense.spice"
 CELL = "udslice_col_sense"
 COMPLEMENT = SLICES[CELL].latch["Q"]["complement"]

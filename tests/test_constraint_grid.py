@@ -4,11 +4,11 @@ import concurrent.futures
 
 import pytest
 
-from latch_decks import (CELL, DAMAGES, PERCENT, PICOSECONDS, arc, cell_group, garbled, greater_of, library, ramp_wave,
-                         row_at, run_transients, table, trial_corners, width_row, window)
-from pending import pending_rows
+from latch_decks import (CELL, DAMAGES, PENDING, PERCENT, PICOSECONDS, arc, cell_group, garbled, greater_of, library,
+                         ramp_wave, row_at, run_transients, table, trial_corners, width_row, window)
 from udslice.characteriser import latch, liberty, measure
 from udslice.characteriser.engine import full_ramp
+from udslice.pending import read_pending
 
 CORNERS = ("tt", "ss")
 
@@ -208,7 +208,7 @@ def test_constraint_between_grid_points(between, corner, kind, rising, data, ena
         return
     side = "over" if not outcome[1] else "under"
     key = listed_key(kind, rising)
-    assert key in pending_rows(), (f"{what} at {corner} is more than {PERCENT:g}% or {PICOSECONDS:g} ps {side} the "
+    assert key in read_pending(PENDING), (f"{what} at {corner} is more than {PERCENT:g}% or {PICOSECONDS:g} ps {side} the "
                                    f"Liberty, and signoff/pending has no row {key}")
     pytest.xfail(f"listed miss: {what} at {corner} is {side} the Liberty by more than {PERCENT:g}% or "
                  f"{PICOSECONDS:g} ps")
@@ -219,7 +219,7 @@ def test_constraint_between_grid_points(between, corner, kind, rising, data, ena
                                           ("pulse", None)])
 def test_listed_table_still_misses(between, kind, rising):
     key = listed_key(kind, rising)
-    if key not in pending_rows():
+    if key not in read_pending(PENDING):
         return
     mine = [case for case in cases() if case[1:3] == (kind, rising)]
     missed = [case for case in mine if not within(outcome_of(between[case[0]][1], *case[1:]))]

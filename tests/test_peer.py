@@ -305,7 +305,7 @@ def test_listed_misses(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# Open items\nrequest:cell:trng_bit     not drawn yet\n"
                        "request:peer:rsil_a       the peer draws no heads   \n"
-                       "request:peer:cmim_b the peer's MIM is smaller\n  request:peer:nmos_a indented, so not a row\n"
+                       "request:peer:cmim_b the peer's MIM is smaller\n  # an indented comment\n"
                        "request:peer:via_a\tafter a tab\n")
     assert peer.listed_misses(pending, cases) == {"rsil_a": "the peer draws no heads", "cmim_b": "the peer's MIM is smaller",
                                                   "via_a": "after a tab"}
@@ -316,6 +316,7 @@ def test_listed_misses(tmp_path):
     ("request:peer:  no case named", "names no case"),
     ("request:peer:rsil_a", "request:peer:rsil_a gives no reason"),
     ("request:peer:rsil_a    ", "gives no reason"),
+    ("  request:peer:rsil_a indented", "line 2 is indented"),
 ])
 def test_garbled_pending_row_fails(tmp_path, row, match):
     pending = tmp_path / "pending"

@@ -8,14 +8,15 @@ import xml.etree.ElementTree as ElementTree
 
 import pytest
 
-from pending import pending_rows
 from udslice import connectivity, router
 from udslice.errors import UdsliceError
 from udslice.geometry import Part, write_gds
 from udslice.kit import KIT, kit_root
+from udslice.pending import read_pending
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests/cases/router").glob("*.toml"))
+PENDING = ROOT / "signoff/pending"
 KIT_DRC = "libs.tech/klayout/tech/drc"
 
 # Kit DRC layout
@@ -85,12 +86,13 @@ def test_misses_are_named_and_listed(path, tmp_path):
     key = f"request:router:{case.name}"
     if case.expect_misses:
         assert result.misses, f"{case.name} exists to make a miss, and every net was routed"
-        assert key not in pending_rows()
+        assert key not in read_pending(PENDING)
     elif result.misses:
-        assert key in pending_rows(), f"{case.name} misses {', '.join(result.misses)} and has no row {key} in signoff/pending"
+        assert key in read_pending(PENDING), (f"{case.name} misses {', '.join(result.misses)} and has no row {key} in "
+                                              "signoff/pending")
         pytest.xfail(f"listed miss: {case.name} misses {', '.join(result.misses)}")
     else:
-        assert key not in pending_rows(), f"{key} is listed, and every net of {case.name} is routed"
+        assert key not in read_pending(PENDING), f"{key} is listed, and every net of {case.name} is routed"
 
 
 # Tracks against the hand count and the density bound

@@ -19,6 +19,7 @@ from .errors import UdsliceError, read_toml
 from .geometry import write_gds
 from .kit import kit_root
 from .layers import LAYERS
+from .pending import read_pending
 from .primitives import PRIMITIVES
 
 LVS_RUNNER = "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -184,25 +185,18 @@ def _check_coverage(path, cases):
 
 def listed_misses(path, cases):
     """Case names that signoff/pending lists as misses, with their reasons."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise UdsliceError(f"{path}: {error.strerror}") from None
     names = {case.name for case in cases}
     differ = {case.name for case in cases if case.expect == "differ"}
     misses = {}
-    for line in lines:
-        if not line.startswith(MISS_KEY):
+    for key, reason in read_pending(path).items():
+        if not key.startswith(MISS_KEY):
             continue
-        key, _, reason = line.replace("\t", " ").partition(" ")
         case = key[len(MISS_KEY):]
         if case not in names:
             raise UdsliceError(f"{path}: {key} names no case")
         if case in differ:
             raise UdsliceError(f"{path}: {key} names a case that must differ, which can be no listed miss")
-        if not reason.strip():
-            raise UdsliceError(f"{path}: {key} gives no reason")
-        misses[case] = reason.strip()
+        misses[case] = reason
     return misses
 
 

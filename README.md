@@ -14,7 +14,7 @@ This release holds the rule table, the pitch, the primitives with their comparis
 
 Every cell carries the prefix `udslice_` in every view, so that a chip GDS can merge it with the kit's `sg13g2_` cells. The Python modules and the command line use the short names (`row_drv`).
 
-The pitch, the ports and every number that verification needs are in the udslice specification (doc/spec.rst). The design review (doc/design_review.rst) keeps each case found in the plan with the test or run that covers it. What is not built or not met yet is listed in signoff/pending.
+The pitch, the ports and every number that verification needs are in the udslice specification (doc/spec.rst). The design review (doc/design_review.rst) keeps each case found in the plan with the test or run that covers it. What is not built or not met yet is listed in signoff/pending. Each row starts in the first column with its key, followed by its reason. The peer comparison and the tests read the list with `udslice/pending.py`, which refuses a row with no reason, an indented row and a key listed twice.
 
 ## Setting up
 
